@@ -1,0 +1,37 @@
+# ambiedgeio: `make` runs the main job (build, sign off, characterise the release cells; views,
+# reports, UNMET.md), `make test` the tests.  One step for one cell: `make drc CELL=aeio_lsup_x1`.
+# Batch only; every tool runs from a venv made here and the kit under $$PDK_ROOT.
+SHELL  := /bin/bash
+VENV   ?= .venv
+PY     := $(VENV)/bin/python
+NPROC  := $(shell nproc)
+JOBS   ?= $(NPROC)
+CELLARG = $(if $(CELL),--cell $(CELL))
+export PDK_ROOT ?= /opt/pdk
+export OMP_NUM_THREADS := 1
+
+.PHONY: all venv gds drc lvs pex char kitref views report abut test unmet clean
+all: venv
+	$(PY) -m ambiedgeio all $(CELLARG)
+	@cat UNMET.md
+
+venv: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+gds drc lvs pex char kitref views report abut: venv
+	$(PY) -m ambiedgeio $@ $(CELLARG)
+
+# The tests build what they need in build/test-<worker>; -n spreads them over the cores,
+# each DRC/LVS/ngspice run on one thread.
+test: venv
+	$(PY) -m pytest -n $(JOBS) --dist loadgroup $(PYTEST_ARGS)
+
+unmet:
+	@cat UNMET.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,82 @@
+"""Command line: python -m ambiedgeio [--kit NAME] STEP [--cell CELL].  Batch only, no server.
+
+Steps: all (the main job), gds, drc, lvs, pex, char, kitref, views, report, abut."""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from . import cells as cellreg
+from .kit import KitError
+from .spec import Spec
+
+STEPS = ("all", "gds", "drc", "lvs", "pex", "char", "kitref", "views", "report", "abut")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="ambiedgeio", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("step", choices=STEPS)
+    ap.add_argument("--cell", default=None, help=f"one of {', '.join(cellreg.RELEASE)} (default: all)")
+    ap.add_argument("--kit", default=None, help="process kit under $PDK_ROOT (default: the spec's)")
+    args = ap.parse_args(argv)
+    try:
+        from .flow import Flow, FlowError
+        flow = Flow(Spec(kit_name=args.kit))
+    except KitError as exc:
+        print(f"ambiedgeio: {exc}", file=sys.stderr)
+        return 2
+    cells = [args.cell] if args.cell else cellreg.RELEASE
+    try:
+        for c in cells:
+            cellreg.get(c)
+        if args.step == "all":
+            flow.main_job(cells)
+        elif args.step == "kitref":
+            flow.kit_reference()
+        elif args.step == "views":
+            for p in flow.write_views(cells):
+                print(p)
+        else:
+            for c in cells:
+                _step(flow, args.step, c)
+    except (FlowError, KeyError) as exc:
+        print(f"ambiedgeio: {exc}", file=sys.stderr)
+        return 1
+    for k, v in flow.log.items():
+        print(f"  {k}: {v:.1f} s")
+    return 0
+
+
+def _step(flow, step: str, cell: str) -> None:
+    if step == "gds":
+        print(flow.gds(cell))
+    elif step == "drc":
+        r = flow.drc(cell)
+        print(f"{cell}: {r.summary()}")
+        if not r.clean:
+            raise SystemExit(1)
+    elif step == "lvs":
+        r = flow.lvs(cell)
+        print(f"{cell}: {r.summary()}")
+        if not r.match:
+            raise SystemExit(1)
+    elif step == "pex":
+        e = flow.pex(cell)
+        print(f"{cell}: {e.netlist} ({e.devices} transistors)")
+    elif step == "char":
+        gds, ext = flow.signoff(cell)
+        for cn, res in flow.characterise(cell, ext.netlist, cell).items():
+            print(f"{cell} {cn}: {len(res.points)} points")
+    elif step == "report":
+        print(flow.write_report(cell, {})[0])
+    elif step == "abut":
+        from .signoff import abutment
+        r = abutment.run(flow, cell)
+        print(f"{cell}: {r.summary()}")
+        if not r.ok:
+            raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,125 @@
+"""Abutment gate: our cell between kit I/O cells read from the kit's sg13g2_io GDS (a pad on the
+left, sg13g2_Filler200 on the right), as the ring places them.
+
+Three checks, all must pass:
+  boundaries   prBoundary.boundary boxes touch exactly: no overlap, no gap;
+  rails        on every rail layer, the rail pieces meeting a shared edge from our side are
+               exactly those meeting it from the neighbour's side (same y, same extent);
+  DRC          the kit DRC (as the cell gate) on the assembled top cell is clean.
+A DRC cannot make a misplaced cell pass, so it runs only when the geometry holds.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from ..layers import Layers
+from ..template.ring import rail_layers
+from .drc import DrcResult, run_drc
+
+LEFT = "sg13g2_IOPadOut4mA"
+RIGHT = "sg13g2_Filler200"
+
+
+@dataclass
+class AbutResult:
+    problems: list[str] = field(default_factory=list)
+    drc: DrcResult | None = None
+
+    @property
+    def ok(self) -> bool:
+        return not self.problems and self.drc is not None and self.drc.clean
+
+    def summary(self) -> str:
+        if self.problems:
+            return "abutment broken: " + "; ".join(self.problems[:4])
+        return f"abutment geometry holds; {self.drc.summary()}"
+
+
+def assemble(kit, cell_gds: Path, cell: str, out: Path, offset_left: int = 0,
+             offset_right: int = 0) -> Path:
+    """Top cell: LEFT pad at x=0, our cell after it, RIGHT filler after ours.  The offsets (nm,
+    tests only) push our cell into (+) or away from (-) a neighbour."""
+    ly = db.Layout()
+    ly.read(str(kit.io_gds))
+    ours = db.Layout()
+    ours.read(str(cell_gds))
+    ly.dbu = ours.dbu
+    ocell = ly.create_cell(cell)
+    ocell.copy_tree(ours.cell(cell))
+    top = ly.create_cell(f"{cell}_abut")
+    pad, fill = ly.cell(LEFT), ly.cell(RIGHT)
+    layers = Layers(kit)
+    bl = layers.li(ly, "prBoundary.boundary")
+    pw = pad.bbox_per_layer(bl).width()
+    cw = ocell.bbox_per_layer(bl).width()
+    top.insert(db.CellInstArray(pad.cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(ocell.cell_index(), db.Trans(pw - offset_left, 0)))
+    top.insert(db.CellInstArray(fill.cell_index(), db.Trans(pw - offset_left + cw + offset_right, 0)))
+    # keep only the assembled tree in the file
+    out.parent.mkdir(parents=True, exist_ok=True)
+    opt = db.SaveLayoutOptions()
+    opt.clear_cells()
+    opt.add_cell(top.cell_index())
+    ly.write(str(out), opt)
+    return out
+
+
+def _instances(ly: db.Layout, top: db.Cell) -> list[tuple[db.Cell, db.Trans]]:
+    out = [(ly.cell(i.cell_index), i.trans) for i in top.each_inst()]
+    return sorted(out, key=lambda ct: ct[1].disp.x)
+
+
+def check_geometry(gds: Path, top_name: str, layers: Layers) -> list[str]:
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(top_name)
+    insts = _instances(ly, top)
+    bl = layers.li(ly, "prBoundary.boundary")
+    problems = []
+    boxes = [c.bbox_per_layer(bl).transformed(t) for c, t in insts]
+    for (a, ca), (b, cb) in zip(zip(boxes, insts), zip(boxes[1:], insts[1:])):
+        if a.right != b.left:
+            kind = "overlaps" if a.right > b.left else "leaves a gap to"
+            problems.append(f"{ca[0].name} {kind} {cb[0].name} by {abs(a.right - b.left)} nm")
+    for (ca, ta), (cb, tb), a in zip(insts, insts[1:], boxes):
+        edge = a.right
+        for metal in rail_layers():
+            li = layers.li(ly, f"{metal}.drawing")
+            left = _edge_spans(ca, ta, li, edge, side=-1)
+            right = _edge_spans(cb, tb, li, edge, side=+1)
+            if left != right:
+                problems.append(f"{metal} rails at x={edge / 1000:g} um do not meet: "
+                                f"{ca.name} {_fmt(left)} vs {cb.name} {_fmt(right)}")
+    return problems
+
+
+def _edge_spans(cell: db.Cell, t: db.Trans, li: int, x: int, side: int) -> list[tuple[int, int]]:
+    """y spans of the cell's shapes on `li` that reach the line x from the given side
+    (within the cell's own boundary: overhangs past it do not count)."""
+    reg = db.Region(cell.begin_shapes_rec(li)).transformed(t)
+    reg.merge()
+    strip = db.Box(x - 1, -10**9, x, 10**9) if side < 0 else db.Box(x, -10**9, x + 1, 10**9)
+    return sorted((p.bbox().bottom, p.bbox().top) for p in (reg & db.Region(strip)).merged().each())
+
+
+def _fmt(spans) -> str:
+    return "[" + ", ".join(f"{a / 1000:g}-{b / 1000:g}" for a, b in spans) + "]"
+
+
+def gate(kit, cell_gds: Path, cell: str, run_dir: Path, offset_left: int = 0,
+         offset_right: int = 0) -> AbutResult:
+    run_dir = Path(run_dir)
+    top = f"{cell}_abut"
+    gds = assemble(kit, cell_gds, cell, run_dir / f"{top}.gds", offset_left, offset_right)
+    res = AbutResult(check_geometry(gds, top, Layers(kit)))
+    if not res.problems:
+        res.drc = run_drc(kit, gds, top, run_dir / "drc")
+    return res
+
+
+def run(flow, cell: str) -> AbutResult:
+    gds = flow.gds(cell)
+    return gate(flow.kit, gds, cell, flow.dir(cell, "abut"))

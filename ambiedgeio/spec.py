@@ -1,0 +1,61 @@
+"""The spec file (spec.yaml): supplies, corners, loads, slews, thresholds, limits, targets."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from .kit import Kit, open_kit
+
+SPEC = Path(__file__).resolve().parent.parent / "spec.yaml"
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    liberty: str
+    models: dict
+    vdd: float
+    iovdd: float
+    temperature: float
+    kit_stdcell: str
+    kit_io: str
+
+
+class Spec:
+    def __init__(self, path: str | Path = SPEC, kit_name: str | None = None):
+        self.path = Path(path)
+        self.data = yaml.safe_load(self.path.read_text())
+        self.kit_name = kit_name or self.data["kit"]
+        self.library = self.data["library"]
+        self.pre_layout = int(self.data["pre_layout"])
+        if self.pre_layout not in (0, 1):
+            raise SpecError(f"pre_layout must be 0 or 1, not {self.pre_layout}")
+        self.corners = {n: Corner(n, **c) for n, c in self.data["corners"].items()}
+        self.thresholds = self.data["thresholds"]
+        self.input_slews = [float(v) for v in self.data["input_slews_ns"]]
+        self.loads = [float(v) for v in self.data["loads_pf"]]
+        self.limits = self.data["limits"]
+        self.sim = self.data["simulation"]
+        self.reference = self.data["reference"]
+        self.targets = self.data["targets"]
+        if self.limits["max_transition_ns"] > max(self.input_slews):
+            raise SpecError("max_transition lies outside the characterised slews")
+        if self.limits["max_capacitance_pf"] > max(self.loads):
+            raise SpecError("max_capacitance lies outside the characterised loads")
+        ref = self.reference
+        if ref["input_slew_ns"] not in self.input_slews or ref["load_pf"] not in self.loads:
+            raise SpecError("the reference point must be a point of the characterisation grid")
+        if sorted(self.input_slews) != self.input_slews or sorted(self.loads) != self.loads:
+            raise SpecError("input_slews_ns and loads_pf must be ascending")
+
+    def kit(self) -> Kit:
+        return open_kit(self.kit_name)
+
+    def slew_fraction(self) -> tuple[float, float]:
+        return self.thresholds["slew_lower_pct"] / 100, self.thresholds["slew_upper_pct"] / 100
