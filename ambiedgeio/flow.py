@@ -101,6 +101,8 @@ class Flow:
             results = dict(zip(names, pool.map(one, names)))
         for cn, res in results.items():
             bad = levelshifter.functional_failures(res, self.spec)
+            if cell in cellreg.RELEASE:
+                bad += levelshifter.limit_failures(res, self.spec)
             if bad:
                 raise FlowError(f"{cell} ({tag}, {cn}) does not follow its input: {bad[0]}")
             (self.dir(cell, "char", tag) / f"{cn}.json").write_text(json.dumps(res.to_dict(), indent=1))
@@ -120,8 +122,11 @@ class Flow:
         from .characterise import kitref
         cell = kitref.CELL
         ext = kitref.extract(self.kit, self.dir(cell))
-        return {"pex": self.characterise(cell, ext.netlist, cell, "pex"),
-                "sch": self.characterise(cell, self.kit.io_spice, cell, "sch")}
+        sources = {"pex": ext.netlist, "sch": self.kit.io_spice}
+        # each source fans out over the corners: run both side by side only with cores to spare
+        with ThreadPoolExecutor(max_workers=2 if (os.cpu_count() or 1) >= 4 else 1) as pool:
+            runs = {tag: pool.submit(self.characterise, cell, path, cell, tag) for tag, path in sources.items()}
+            return {tag: run.result() for tag, run in runs.items()}
 
     # --- views and reports --------------------------------------------------------------
     def area(self, cell: str) -> float:
@@ -185,7 +190,7 @@ class Flow:
             self.characterise(cell, ext.netlist, cell)
             signoff[cell] = {"DRC (main + extra + antenna, no density)": d.summary(),
                              "LVS (kit run_lvs.py against the CDL)": f"{v.summary()} ({v.seconds:.1f} s)",
-                             "extraction (Magic)": f"{ext.devices} transistors, {ext.seconds:.1f} s"}
+                             "extraction (Magic)": f"{ext.devices} transistor fingers, {ext.seconds:.1f} s"}
         self.kit_reference()
         self.write_views(cells)
         from . import report

@@ -79,7 +79,7 @@ def _fmt(v: float, unit: str) -> str:
 
 def cell_md(mod, figs, ours, kit_pex, kit_sch, spec: Spec, areas: dict, signoff: dict) -> str:
     ref = spec.reference
-    L = [f"# {mod.CELL}", "", mod.__doc__.strip().splitlines()[0], "",
+    L = [f"# {mod.CELL}", "", mod.__doc__.strip().split(".")[0].split(" - ", 1)[-1] + ".", "",
          f"Written by `make report`. Figures are post-layout: Magic-extracted netlist (wiring and coupling",
          f"capacitance) in ngspice with the kit models, pre_layout={spec.pre_layout} for ours and the kit's alike.",
          "", "![layout of the cell (upper metals hidden)](layout.png)", "",

@@ -169,3 +169,16 @@ def functional_failures(res: Result, spec: Spec) -> list[str]:
         if max(p.cell_rise, p.cell_fall) > float(spec.sim["settle_ns"]) / 2:
             bad.append(f"delay past half the settle window at {at}")
     return bad
+
+
+def limit_failures(res: Result, spec: Spec) -> list[str]:
+    """The Liberty's limits must hold for the cell itself: at max_capacitance and the slowest
+    input the output's own transition stays within max_transition."""
+    lim = spec.limits
+    worst = max((p for p in res.points if p.load <= lim["max_capacitance_pf"] + 1e-15),
+                key=lambda p: max(p.rise_transition, p.fall_transition))
+    t = max(worst.rise_transition, worst.fall_transition)
+    if t > lim["max_transition_ns"]:
+        return [f"{res.corner}: output transition {t:.4g} ns at {worst.load} pF, input "
+                f"{worst.slew} ns exceeds max_transition {lim['max_transition_ns']} ns"]
+    return []

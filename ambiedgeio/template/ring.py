@@ -86,3 +86,43 @@ class Frame:
 
 def rail_layers() -> tuple[str, ...]:
     return tuple(m for m in METALS if m not in ("Metal1", "Metal2"))
+
+
+def check_cell(gds, cell_name: str, kit, layers, rules: Rules) -> list[str]:
+    """The LEF-template gate on a drawn cell: every rail of the kit's I/O LEF present edge to edge
+    at its LEF y on its LEF layer (and nothing else on those layers), a whole number of io sites,
+    ring depth tall, and every front-end and Metal1/Metal2 shape inside the keepouts."""
+    from .lef_read import rail_segments, read_lef
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell_name)
+    problems = []
+    bnd = c.bbox_per_layer(layers.li(ly, "prBoundary.boundary"))
+    site, depth = rules.nm("io_site_width"), rules.nm("ring_depth")
+    if bnd.left or bnd.bottom or bnd.height() != depth or bnd.width() % site:
+        problems.append(f"boundary {bnd} is not n io sites by the ring depth")
+    lef = read_lef(kit.io_lef)
+    want: dict[str, db.Region] = {}
+    for (net, layer), segs in rail_segments(lef.macros["sg13g2_Filler200"]).items():
+        for y0, y1 in segs:
+            box = db.Box(0, round(y0 * 1000), bnd.width(), round(y1 * 1000))
+            want.setdefault(layer, db.Region()).insert(box)
+    for layer, region in want.items():
+        got = db.Region(c.begin_shapes_rec(layers.li(ly, f"{layer}.drawing")))
+        got.merge()
+        region.merge()
+        if not (got ^ region).is_empty():
+            problems.append(f"{layer}: rails differ from the kit LEF by {(got ^ region).area()} nm2")
+    keep = keepout(rules)
+    for layer, side in (("NWell", keep.nwell), ("Activ", keep.feol), ("pSD", rules.nm("psd_nactiv_space_min")),
+                        ("GatPoly", keep.feol), ("ThickGateOx", keep.feol - rules.nm("tgo_ext_activ_min")),
+                        ("Metal1", keep.metal), ("Metal2", keep.metal)):
+        ext = c.bbox_per_layer(layers.li(ly, f"{layer}.drawing"))
+        if ext.empty():
+            continue
+        if ext.left < side or ext.right > bnd.width() - side:
+            problems.append(f"{layer} comes within {min(ext.left, bnd.width() - ext.right)} nm "
+                            f"of a side edge (keepout {side} nm)")
+        if layer not in ("Metal2",) and ext.top > depth - keep.core:
+            problems.append(f"{layer} comes within {depth - ext.top} nm of the core edge")
+    return problems

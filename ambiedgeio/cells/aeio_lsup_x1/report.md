@@ -1,6 +1,6 @@
 # aeio_lsup_x1
 
-aeio_lsup_x1 - up-shifter, 1.2 V core to 3.3 V I/O, x1.  Its whole story sits in this folder:
+up-shifter, 1.
 
 Written by `make report`. Figures are post-layout: Magic-extracted netlist (wiring and coupling
 capacitance) in ngspice with the kit models, pre_layout=1 for ours and the kit's alike.
@@ -9,9 +9,9 @@ capacitance) in ngspice with the kit models, pre_layout=1 for ours and the kit's
 
 ## Sign-off
 
-- DRC (main + extra + antenna, no density): DRC clean (893 rule categories checked, 14.1 s)
-- LVS (kit run_lvs.py against the CDL): LVS match (3.9 s)
-- extraction (Magic): 13 transistors, 0.4 s
+- DRC (main + extra + antenna, no density): DRC clean (893 rule categories checked, 11.7 s)
+- LVS (kit run_lvs.py against the CDL): LVS match (3.2 s)
+- extraction (Magic): 13 transistor fingers, 0.3 s
 
 ## Area
 

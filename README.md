@@ -1,0 +1,51 @@
+# ambiedgeio
+
+Open I/O-ring cells for IHP SG13G2, drawn in Python at the pad-ring pitch of the kit's `sg13g2_io`
+library: level shifters, isolation cells and dual-edge registers between the 1.2 V core and the
+3.3 V pads.  Every cell is drawn by our own `klayout.db` code from one rule table, signed off with
+the kit's own DRC and LVS, extracted with Magic and characterised post-layout with ngspice.
+
+Release 1 so far: `aeio_lsup_x1`, the 1.2 V to 3.3 V up-shifter
+([its report](ambiedgeio/cells/aeio_lsup_x1/report.md)).  Figures not yet met: [UNMET.md](UNMET.md).
+
+## On a fresh machine
+
+Needs the tools of the `chip` machines on PATH (klayout, magic, ngspice, sta, openroad, iverilog)
+and the kit at `$PDK_ROOT/ihp-sg13g2`.  Both commands make their own venv (`.venv`) first.
+
+```sh
+make         # main job: build, sign off (DRC, LVS), extract and characterise the release cells,
+             # write views/ (Liberty, LEF, Verilog), each cell's report.md + layout.png, UNMET.md
+make test    # the tests (pytest, one worker per core); CI runs this through .ci/run
+```
+
+One step, one cell: `make gds|drc|lvs|pex|char|abut|report CELL=aeio_lsup_x1`, `make kitref` (the
+kit's sg13g2_LevelUp measured with our bench), `make views`, `make clean`.  Big outputs (GDS, run
+folders, netlists, raw results) stay in `build/`; views and reports are committed.
+
+## Where things are (in the order of the flow)
+
+| | |
+|---|---|
+| `rules/sg13g2.csv` | the one rule table: kit DRC rules, the ring template read from the kit I/O LEF, facts measured on the kit I/O GDS |
+| `spec.yaml` | supplies, corners (each paired with the kit's libraries), loads, slews, thresholds, limits, targets |
+| `ambiedgeio/template/` | the ring frame: boundary, the kit's rails continued on every layer, keepouts |
+| `ambiedgeio/devices/` | transistors, ptap1/ntap1 rings, supply domains, routing, CDL reader |
+| `ambiedgeio/cells/<cell>/` | a cell's whole story: schematic (`.cdl`, the LVS reference), `generator.py`, `report.md`, `layout.png` |
+| `ambiedgeio/signoff/` | DRC, LVS, Magic extraction, tap-ring check, abutment with kit cells, areas |
+| `ambiedgeio/characterise/` | ngspice benches (`levelshifter.py`), the kit reference |
+| `ambiedgeio/views/` | Liberty, LEF, Verilog writers; the written views are in `views/` |
+| `tests/` | one file per gate; `tests/independent/` is a second bench that re-checks every Liberty entry |
+
+## Conventions
+
+- Liberty units as the kit's `sg13g2_io`: ns, pF, pJ internal energy, pW leakage; delay at 50 % of
+  each pin's own supply, transitions 10-90 %.  Two corners: typ (1.2 V / 3.3 V / 25 C, `mos_tt`)
+  and slow (1.08 V / 3.0 V / 125 C, `mos_ss`), matching the kit's stdcell and I/O libraries.
+- Kit MOS models run with `pre_layout=1` everywhere (our netlists and the kit's alike): Magic's
+  extraction lacks the gate-to-contact fringe, so `pre_layout=0` would be optimistic.
+- The 3.3 V supply (iovdd) only ever sits on its own rails; cell pins i/o are on Metal2 at the
+  core edge; supplies are the ring's rails, labelled on their Metal3 segment nearest the core.
+- An unknown kit (`--kit nokit`) stops every tool with a clear error before anything is written.
+
+Developers: read [DEVELOPERS.md](DEVELOPERS.md) and `../shared/KIT-NOTES.md`.
