@@ -37,6 +37,9 @@ def main(argv: list[str] | None = None) -> int:
         elif args.step == "views":
             for p in flow.write_views(cells):
                 print(p)
+        elif args.step == "report":
+            for p in flow.write_reports(cells):
+                print(p)
         else:
             for c in cells:
                 _step(flow, args.step, c)
@@ -68,8 +71,6 @@ def _step(flow, step: str, cell: str) -> None:
         gds, ext = flow.signoff(cell)
         for cn, res in flow.characterise(cell, ext.netlist, cell).items():
             print(f"{cell} {cn}: {len(res.points)} points")
-    elif step == "report":
-        print(flow.write_report(cell, {})[0])
     elif step == "abut":
         from .signoff import abutment
         r = abutment.run(flow, cell)

@@ -151,13 +151,20 @@ class Flow:
         out.append(verilog.write(self.views / f"{self.spec.library}.v", mods))
         return out
 
-    def write_report(self, cell: str, signoff: dict[str, str]) -> tuple[Path, list]:
+    def write_report(self, cell: str, signoff: dict[str, str] | None = None) -> tuple[Path, list]:
         from . import report
         from .characterise import kitref
         from .devices.schematic import read_cdl
         from .layers import Layers
         from .signoff.area import device_region, gate_area
         mod = cellreg.get(cell)
+        saved = self.build / cell / "signoff.json"
+        if signoff:
+            saved.write_text(json.dumps(signoff, indent=1))
+        elif saved.is_file():
+            signoff = json.loads(saved.read_text())
+        else:
+            raise FlowError(f"no sign-off of {cell} on record: run `make` first")
         layers = Layers(self.kit)
         kcell = kitref.CELL
         ours, kit_pex, kit_sch = self.results(cell), self.results(kcell, "pex"), self.results(kcell, "sch")
@@ -172,6 +179,7 @@ class Flow:
         folder = Path(mod.__file__).parent
         report.layout_png(self.build / cell / f"{cell}.gds", cell, self.kit, folder / "layout.png",
                           zoom=(r_ours.left - 1, r_ours.bottom - 1, r_ours.right + 1, r_ours.top + 1))
+        report.delay_plot(ours, kit_pex, self.spec, folder / "delay.png", cell, kcell)
         (folder / "report.md").write_text(report.cell_md(mod, figs, ours, kit_pex, kit_sch, self.spec,
                                                           areas, signoff))
         return folder / "report.md", figs
@@ -193,8 +201,15 @@ class Flow:
                              "extraction (Magic)": f"{ext.devices} transistor fingers, {ext.seconds:.1f} s"}
         self.kit_reference()
         self.write_views(cells)
+        self.write_reports(cells, signoff)
+
+    def write_reports(self, cells: list[str], signoff: dict | None = None) -> list[Path]:
+        """Each cell's report, and UNMET.md over all of them."""
         from . import report
-        figs = []
+        figs, paths = [], []
         for cell in cells:
-            figs += self.write_report(cell, signoff[cell])[1]
+            path, f = self.write_report(cell, (signoff or {}).get(cell))
+            paths.append(path)
+            figs += f
         (ROOT / "UNMET.md").write_text(report.unmet_md(figs, self.spec))
+        return paths + [ROOT / "UNMET.md"]

@@ -44,11 +44,15 @@ class Layers:
         return layout.layer(db.LayerInfo(ld, dt))
 
 
-# The layers our generators draw, by the kit's names.
-DRAWN = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "NWell.drawing",
-         "ThickGateOx.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing",
-         "Via2.drawing", "Metal3.drawing", "Metal4.drawing", "Metal5.drawing",
-         "TopMetal1.drawing", "TopMetal2.drawing", "prBoundary.boundary")
+# The layers our generators draw, by the kit's names, and the DRC deck's name for each.
+DRAWN = {"Activ.drawing": "activ_drw", "GatPoly.drawing": "gatpoly_drw", "Cont.drawing": "cont_drw",
+         "pSD.drawing": "psd_drw", "NWell.drawing": "nwell_drw", "ThickGateOx.drawing": "thickgateox_drw",
+         "Metal1.drawing": "metal1_drw", "Via1.drawing": "via1_drw", "Metal2.drawing": "metal2_drw",
+         "Metal2.pin": "metal2_pin", "Metal2.text": "metal2_text", "Via2.drawing": "via2_drw",
+         "Metal3.drawing": "metal3_drw", "Metal3.pin": "metal3_pin", "Metal3.text": "metal3_text",
+         "Metal4.drawing": "metal4_drw", "Metal4.pin": "metal4_pin", "Metal5.drawing": "metal5_drw",
+         "Metal5.pin": "metal5_pin", "TopMetal1.drawing": "topmetal1_drw", "TopMetal1.pin": "topmetal1_pin",
+         "TopMetal2.drawing": "topmetal2_drw", "TopMetal2.pin": "topmetal2_pin"}
 
 # Routing/rail metals in stack order, as the LEF names them.
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")

@@ -79,10 +79,11 @@ def _fmt(v: float, unit: str) -> str:
 
 def cell_md(mod, figs, ours, kit_pex, kit_sch, spec: Spec, areas: dict, signoff: dict) -> str:
     ref = spec.reference
-    L = [f"# {mod.CELL}", "", mod.__doc__.strip().split(".")[0].split(" - ", 1)[-1] + ".", "",
+    L = [f"# {mod.CELL}", "", mod.TITLE, "",
          f"Written by `make report`. Figures are post-layout: Magic-extracted netlist (wiring and coupling",
          f"capacitance) in ngspice with the kit models, pre_layout={spec.pre_layout} for ours and the kit's alike.",
          "", "![layout of the cell (upper metals hidden)](layout.png)", "",
+         "![delay against load, post-layout, ours and the kit's](delay.png)", "",
          "## Sign-off", ""]
     L += [f"- {k}: {v}" for k, v in signoff.items()]
     L += ["", "## Area", "", f"| | {mod.CELL} | {ref['kit_cell']} (kit) |", "|---|---|---|",
@@ -140,4 +141,31 @@ def layout_png(gds: Path, cell: str, kit, out: Path, zoom=None) -> Path:
         lv.zoom_fit()
     out.parent.mkdir(parents=True, exist_ok=True)
     lv.save_image(str(out), 700, 1100)
+    return out
+
+
+def delay_plot(ours: dict[str, Result], kit: dict[str, Result], spec: Spec, out: Path,
+               cell: str, kit_cell: str) -> Path:
+    """Delay against load at the reference input slew, each edge and corner on its own."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    slew = spec.reference["input_slew_ns"]
+    fig, axes = plt.subplots(1, len(spec.corners), figsize=(4.2 * len(spec.corners), 3.4), sharey=False)
+    for ax, cn in zip(axes, spec.corners):
+        for res, name, style in ((ours[cn], cell, "-"), (kit[cn], f"{kit_cell} (kit layout)", "--")):
+            pts = sorted((p for p in res.points if p.slew == slew), key=lambda p: p.load)
+            loads = [p.load * 1e3 for p in pts]
+            ax.plot(loads, [p.cell_rise * 1e3 for p in pts], "o" + style, color="tab:red", label=f"{name} rise")
+            ax.plot(loads, [p.cell_fall * 1e3 for p in pts], "s" + style, color="tab:blue", label=f"{name} fall")
+        c = spec.corners[cn]
+        ax.set_title(f"{cn}: {c.vdd:g} V / {c.iovdd:g} V, {c.temperature:g} C", fontsize=9)
+        ax.set_xlabel("load (fF)")
+        ax.set_ylabel(f"delay (ps), input slew {slew * 1e3:g} ps")
+        ax.grid(alpha=0.3)
+    axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
     return out

@@ -56,11 +56,6 @@ class Canvas:
         self._check(x, y)
         self.cell.shapes(self.li(f"{layer}.text")).insert(db.Text(text, db.Trans(x, y)))
 
-    def region(self, layer: str) -> db.Region:
-        r = db.Region(self.cell.begin_shapes_rec(self.li(layer)))
-        r.merge()
-        return r
-
     # --- cuts ------------------------------------------------------------------
     def cut_row(self, layer: str, size: int, space: int, x0: int, x1: int, y0: int, y1: int,
                 enclosure: int) -> list[db.Box]:

@@ -7,7 +7,7 @@ Gate poly is drawn across the Activ with its end caps; the router extends it to 
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -59,7 +59,6 @@ class Placed:
     row_m1: list[db.Box]                 # Metal1 over each row's contacts
     gates: list[db.Box]                  # GatPoly stripe of each finger
     psd: db.Box | None = None
-    extra: dict = field(default_factory=dict)
 
 
 def sd_pitch(rules: Rules, l: int) -> int:

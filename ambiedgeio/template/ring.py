@@ -76,13 +76,6 @@ class Frame:
                 cv.label(layer, net, self.width // 2 // cv.grid * cv.grid,
                          ((y0 + y1) // 2 + shift) // cv.grid * cv.grid)
 
-    def inside(self, box: db.Box, layer: str) -> bool:
-        """Does `box` of `layer` keep the template's clearances?"""
-        k = self.keepout
-        side = {"NWell": k.nwell, "Metal1": k.metal, "Metal2": k.metal}.get(layer, k.feol)
-        return (box.left >= side and box.right <= self.width - side
-                and box.top <= self.depth - (k.core if layer not in ("Metal2",) else 0))
-
 
 def rail_layers() -> tuple[str, ...]:
     return tuple(m for m in METALS if m not in ("Metal1", "Metal2"))

@@ -3,6 +3,7 @@ aeio_lsup_x1.cdl (schematic, LVS reference), generator.py (layout), report.md an
 (measured figures); benches: ambiedgeio/characterise/levelshifter.py (kind 'levelshifter')."""
 from .generator import CELL, FAULTS, SCHEMATIC, build  # noqa: F401
 
+TITLE = "Up-shifter, 1.2 V core (vdd) to 3.3 V I/O (iovdd), non-inverting, drive x1."
 KIND = "levelshifter"
 FUNCTION = "o = i, level-shifted from vdd to iovdd"
 INPUTS = {"i": "vdd"}          # pin: the supply its level refers to

@@ -1,17 +1,19 @@
 # aeio_lsup_x1
 
-up-shifter, 1.
+Up-shifter, 1.2 V core (vdd) to 3.3 V I/O (iovdd), non-inverting, drive x1.
 
 Written by `make report`. Figures are post-layout: Magic-extracted netlist (wiring and coupling
 capacitance) in ngspice with the kit models, pre_layout=1 for ours and the kit's alike.
 
 ![layout of the cell (upper metals hidden)](layout.png)
 
+![delay against load, post-layout, ours and the kit's](delay.png)
+
 ## Sign-off
 
-- DRC (main + extra + antenna, no density): DRC clean (893 rule categories checked, 11.7 s)
-- LVS (kit run_lvs.py against the CDL): LVS match (3.2 s)
-- extraction (Magic): 13 transistor fingers, 0.3 s
+- DRC (main + extra + antenna, no density): DRC clean (893 rule categories checked, 16.4 s)
+- LVS (kit run_lvs.py against the CDL): LVS match (4.9 s)
+- extraction (Magic): 13 transistor fingers, 0.4 s
 
 ## Area
 
