@@ -66,3 +66,26 @@ def test_a_crashed_deck_is_no_verdict(tmp_path, probes):
             (tmp_path / f.name).write_text(text)
     with pytest.raises(DrcError, match="sg13g2_maximal"):
         read_verdict(tmp_path, "probe_at")
+
+
+def test_a_run_without_verdict_is_run_again_then_refused(monkeypatch, tmp_path):
+    """One crash is retried (by count, not time); a second leaves an error, never a pass."""
+    from ambiedgeio.signoff import drc as drcmod
+    calls = []
+
+    def crash_then(result):
+        def once(*args):
+            calls.append(1)
+            if len(calls) == 1 or result is None:
+                raise DrcError("deck did not finish")
+            return result
+        return once
+
+    ok = drcmod.DrcResult({"M1.a": 0}, tmp_path / "x.lyrdb", 1.0, 1)
+    monkeypatch.setattr(drcmod, "_run_once", crash_then(ok))
+    assert drcmod.run_drc(None, tmp_path / "x.gds", CELL, tmp_path) is ok and len(calls) == 2
+    calls.clear()
+    monkeypatch.setattr(drcmod, "_run_once", crash_then(None))
+    with pytest.raises(DrcError):
+        drcmod.run_drc(None, tmp_path / "x.gds", CELL, tmp_path)
+    assert len(calls) == 2

@@ -48,10 +48,21 @@ class DrcResult:
         return "DRC violations: " + ", ".join(f"{k} x{v}" for k, v in self.violations().items())
 
 
-def run_drc(kit: Kit, gds: Path, top: str, run_dir: Path, threads: int = 1) -> DrcResult:
-    run_dir = Path(run_dir)
+def run_drc(kit: Kit, gds: Path, top: str, run_dir: Path, threads: int = 1, attempts: int = 2) -> DrcResult:
+    """KLayout has crashed on this kit about once in 30 runs: a run that leaves no verdict is run
+    again (up to `attempts` times, by count), and only a verdict is ever returned."""
+    for n in range(1, attempts + 1):
+        try:
+            return _run_once(kit, gds, top, Path(run_dir), threads)
+        except DrcError:
+            if n == attempts:
+                raise
+    raise AssertionError("unreachable")
+
+
+def _run_once(kit: Kit, gds: Path, top: str, run_dir: Path, threads: int) -> DrcResult:
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lyrdb"):
+    for old in list(run_dir.glob("*.lyrdb")) + list(run_dir.glob("*.log")):
         old.unlink()
     cmd = [sys.executable, str(kit.drc_script), f"--path={Path(gds).resolve()}", f"--topcell={top}",
            f"--run_dir={run_dir.resolve()}", "--no_density", "--antenna", "--mp=1",

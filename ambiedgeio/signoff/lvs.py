@@ -33,8 +33,18 @@ class LvsResult:
         return "LVS match" if self.match else "LVS mismatch: " + "; ".join(self.reasons[:6])
 
 
-def run_lvs(kit: Kit, gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:
-    run_dir = Path(run_dir)
+def run_lvs(kit: Kit, gds: Path, cdl: Path, top: str, run_dir: Path, attempts: int = 2) -> LvsResult:
+    """A run that leaves no verdict (a KLayout crash) is run again, up to `attempts` times."""
+    for n in range(1, attempts + 1):
+        try:
+            return _run_once(kit, gds, cdl, top, Path(run_dir))
+        except LvsError:
+            if n == attempts:
+                raise
+    raise AssertionError("unreachable")
+
+
+def _run_once(kit: Kit, gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
