@@ -68,7 +68,7 @@ def _step(flow, step: str, cell: str) -> None:
         e = flow.pex(cell)
         print(f"{cell}: {e.netlist} ({e.devices} transistors)")
     elif step == "char":
-        gds, ext = flow.signoff(cell)
+        ext, _ = flow.signoff(cell)
         for cn, res in flow.characterise(cell, ext.netlist, cell).items():
             print(f"{cell} {cn}: {len(res.points)} points")
     elif step == "abut":

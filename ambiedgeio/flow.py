@@ -72,8 +72,9 @@ class Flow:
         self.log[f"{cell}.pex"] = ext.seconds
         return ext
 
-    def signoff(self, cell: str) -> tuple[Path, pex.Extracted]:
-        """Layout that passed DRC and LVS, and its extraction: the input of characterisation."""
+    def signoff(self, cell: str) -> tuple[pex.Extracted, dict[str, str]]:
+        """Layout that passed DRC and LVS, its extraction (the input of characterisation), and
+        what the sign-off said, for the report."""
         gds = self.gds(cell)
         d = self.drc(cell, gds)
         if not d.clean:
@@ -81,7 +82,11 @@ class Flow:
         v = self.lvs(cell, gds)
         if not v.match:
             raise FlowError(f"{cell}: {v.summary()}")
-        return gds, self.pex(cell, gds)
+        ext = self.pex(cell, gds)
+        said = {"DRC (main + extra + antenna, no density)": d.summary(),
+                "LVS (kit run_lvs.py against the CDL)": f"{v.summary()} ({v.seconds:.1f} s)",
+                "extraction (Magic)": f"{ext.devices} transistor fingers, {ext.seconds:.1f} s"}
+        return ext, said
 
     # --- characterisation -------------------------------------------------------------
     def characterise(self, cell: str, netlist: Path, subckt: str, tag: str = "pex",
@@ -189,16 +194,8 @@ class Flow:
         cells = cells or cellreg.RELEASE
         signoff = {}
         for cell in cells:
-            gds = self.gds(cell)
-            d = self.drc(cell, gds)
-            v = self.lvs(cell, gds)
-            if not d.clean or not v.match:
-                raise FlowError(f"{cell}: {d.summary()}; {v.summary()}")
-            ext = self.pex(cell, gds)
+            ext, signoff[cell] = self.signoff(cell)
             self.characterise(cell, ext.netlist, cell)
-            signoff[cell] = {"DRC (main + extra + antenna, no density)": d.summary(),
-                             "LVS (kit run_lvs.py against the CDL)": f"{v.summary()} ({v.seconds:.1f} s)",
-                             "extraction (Magic)": f"{ext.devices} transistor fingers, {ext.seconds:.1f} s"}
         self.kit_reference()
         self.write_views(cells)
         self.write_reports(cells, signoff)

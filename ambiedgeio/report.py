@@ -2,7 +2,6 @@
 figure not met today, with its target, today's value and its issue."""
 from __future__ import annotations
 
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -101,18 +100,24 @@ def cell_md(mod, figs, ours, kit_pex, kit_sch, spec: Spec, areas: dict, signoff:
                "energy per cycle": energy_per_cycle(ks)}[f.name]
         L.append(f"| {f.corner} | {f.name} | {_fmt(f.ours, f.unit)} | {_fmt(f.kit, f.unit)} | "
                  f"{_fmt(sch, f.unit)} | {f.ratio:.2f} | <= {f.ratio_max:g} | {'yes' if f.met else 'no'} |")
-    L += ["", "## Our cell over the grid (post-layout)", ""]
-    for cn, res in ours.items():
-        c = spec.corners[cn]
-        L += [f"{cn}: vdd {c.vdd:g} V, iovdd {c.iovdd:g} V, {c.temperature:g} C, "
-              f"models {c.models['lv']}/{c.models['hv']}", "",
-              "| slew ns | load pF | rise ps | fall ps | rise tr ps | fall tr ps | energy/cycle fJ |",
-              "|---|---|---|---|---|---|---|"]
-        for p in res.points:
-            L.append(f"| {p.slew:g} | {p.load:g} | {p.cell_rise * 1e3:.0f} | {p.cell_fall * 1e3:.0f} | "
-                     f"{p.rise_transition * 1e3:.0f} | {p.fall_transition * 1e3:.0f} | {energy_per_cycle(p) * 1e3:.0f} |")
-        L.append("")
+    slew = spec.reference["input_slew_ns"]
+    L += ["", f"## Delay against load at {slew * 1e3:g} ps input slew (the points of delay.png)", "",
+          "The whole grid, transitions and energies are in the Liberty views (views/).", "",
+          "| corner | load | ours rise | ours fall | kit (layout) rise | kit (layout) fall |",
+          "|---|---|---|---|---|---|"]
+    for cn in spec.corners:
+        for (load, r, f), (_, kr, kf) in zip(load_series(ours[cn], spec), load_series(kit_pex[cn], spec)):
+            L.append(f"| {cn} | {load * 1e3:g} fF | {r * 1e3:.0f} ps | {f * 1e3:.0f} ps | "
+                     f"{kr * 1e3:.0f} ps | {kf * 1e3:.0f} ps |")
+    L.append("")
     return "\n".join(L)
+
+
+def load_series(res: Result, spec: Spec) -> list[tuple[float, float, float]]:
+    """(load, rise delay, fall delay) at the reference input slew, by load: the plot's points."""
+    slew = spec.reference["input_slew_ns"]
+    return [(p.load, p.cell_rise, p.cell_fall)
+            for p in sorted((p for p in res.points if p.slew == slew), key=lambda p: p.load)]
 
 
 def layout_png(gds: Path, cell: str, kit, out: Path, zoom=None) -> Path:
@@ -154,10 +159,11 @@ def delay_plot(ours: dict[str, Result], kit: dict[str, Result], spec: Spec, out:
     fig, axes = plt.subplots(1, len(spec.corners), figsize=(4.2 * len(spec.corners), 3.4), sharey=False)
     for ax, cn in zip(axes, spec.corners):
         for res, name, style in ((ours[cn], cell, "-"), (kit[cn], f"{kit_cell} (kit layout)", "--")):
-            pts = sorted((p for p in res.points if p.slew == slew), key=lambda p: p.load)
-            loads = [p.load * 1e3 for p in pts]
-            ax.plot(loads, [p.cell_rise * 1e3 for p in pts], "o" + style, color="tab:red", label=f"{name} rise")
-            ax.plot(loads, [p.cell_fall * 1e3 for p in pts], "s" + style, color="tab:blue", label=f"{name} fall")
+            loads, rise, fall = zip(*load_series(res, spec))
+            ax.plot([c * 1e3 for c in loads], [t * 1e3 for t in rise], "o" + style, color="tab:red",
+                    label=f"{name} rise")
+            ax.plot([c * 1e3 for c in loads], [t * 1e3 for t in fall], "s" + style, color="tab:blue",
+                    label=f"{name} fall")
         c = spec.corners[cn]
         ax.set_title(f"{cn}: {c.vdd:g} V / {c.iovdd:g} V, {c.temperature:g} C", fontsize=9)
         ax.set_xlabel("load (fF)")

@@ -1,5 +1,5 @@
-"""Every figure of the cell report (report.md: the reference-point table and the area table) and
-of UNMET.md against an independent simulation and independent geometry.
+"""Every figure of the cell report (report.md: the reference-point table, the delay-against-load
+table behind delay.png and the area table) and of UNMET.md against an independent simulation and independent geometry.
 
 Delays and energies come from our own bench (tests/independent/bench.py: one deck per point,
 PULSE input, .measure in the netlist), run at the spec's reference point on three netlists: our
@@ -111,12 +111,15 @@ def _table_name(doc: str, heading: str) -> str | None:
         return "reference"
     if doc == "report" and heading == "Area":
         return "area"
+    if doc == "report" and heading.startswith("Delay against load"):
+        return "load"
     if doc == "unmet" and heading == "Figures not yet met":
         return "unmet"
     return None
 
 
-ROW_KEY = {"reference": lambda c: tuple(c[:2]), "area": lambda c: (c[0].split(" (")[0],),
+ROW_KEY = {"reference": lambda c: tuple(c[:2]), "load": lambda c: tuple(c[:2]),
+           "area": lambda c: (c[0].split(" (")[0],),
            "unmet": lambda c: tuple(c[:3])}
 SEPARATOR = re.compile(r"\|(\s*:?-+:?\s*\|)+")
 
@@ -290,9 +293,16 @@ class Point:
                 "energy per cycle": self.energy}[name]
 
 
-def simulate(kit, spec, corner: str, dut: bench.Dut, folder: Path) -> Point:
-    sim = check.simulate(kit, spec, corner, dut, [REF], folder)
-    e = sim.edges[0]
+LOAD_COLUMNS = {SOURCES[0]: ("ours rise", "ours fall"), SOURCES[1]: ("kit (layout) rise", "kit (layout) fall")}
+
+
+def simulate(kit, spec, corner: str, dut: bench.Dut, folder: Path,
+             loads: list[float]) -> tuple[Point, dict[float, tuple[float, float]]]:
+    """The reference point's figures, and (rise, fall) delay at the reference slew per load."""
+    points = sorted({REF} | {(REF[0], c) for c in loads})
+    sim = check.simulate(kit, spec, corner, dut, points, folder)
+    by_load = {e.load: (e.values["cell_rise"], e.values["cell_fall"]) for e in sim.edges}
+    e = next(e for e in sim.edges if e.load == REF[1])
     v = e.values
     # The bench's edge energies follow the Liberty: supply energy over the edge's window less the
     # final state's static power x window, and on a rising output less C*iovdd^2 from iovdd.  The
@@ -302,7 +312,7 @@ def simulate(kit, spec, corner: str, dut: bench.Dut, folder: Path) -> Point:
     load_charge = e.load * sim.cond.iovdd ** 2
     return Point(v["cell_rise"], v["cell_fall"],
                  v["rise_power@iovdd"] + v["rise_power@vdd"] + load_charge,
-                 v["fall_power@iovdd"] + v["fall_power@vdd"], load_charge, e.sense, dut.mos)
+                 v["fall_power@iovdd"] + v["fall_power@vdd"], load_charge, e.sense, dut.mos), by_load
 
 
 def front_end_box(gds: Path, cell: str, layers) -> db.DBox:
@@ -379,6 +389,7 @@ def gate_area_netlist(path: Path, subckt: str) -> tuple[float, int]:
 class Independent:
     points: dict[tuple[str, str], Point]        # (corner, source column) -> Point
     geometry: dict[str, float]                  # name -> um / um2
+    loads: dict[tuple[str, str, float], tuple[float, float]]   # (corner, source, load) -> rise, fall
 
     def ratio(self, corner: str, figure: str) -> float:
         return (self.points[(corner, SOURCES[0])].figure(figure)
@@ -417,6 +428,12 @@ def expectations(ind: Independent, spec) -> dict[Where, Expect]:
             ex[Where("report", "reference", row, "target", 0)] = Expect(float(target))
             ex[Where("report", "reference", row, "met", -1)] = Expect(
                 "yes" if ratio <= target else "no")
+    # the delay-against-load table (the points of delay.png): whole ps; the load echoes the spec
+    for (c, src, load), (rise, fall) in ind.loads.items():
+        row = (c, f"{load * 1e3:g} fF")
+        ex[Where("report", "load", row, "load", 0)] = Expect(load, "pF")
+        for col, v in zip(LOAD_COLUMNS[src], (rise, fall)):
+            ex[Where("report", "load", row, col, 0)] = Expect(v, "ns", "delay", 5e-4)
     # the area table: device region to 0.1 um2, gate area to 0.01 um2, footprint as '%g'
     g = ind.geometry
     cols = {"ours": CELL, "kit": f"{KIT_CELL} (kit)"}
@@ -457,11 +474,13 @@ def duts(spec, kit, extracted, work) -> dict[str, bench.Dut]:
 @pytest.fixture(scope="module")
 def independent(spec, kit, layers, duts, cell_gds, work) -> Independent:
     folder = work / "independent_report"
-    points = {}
+    points, loads = {}, {}
     for c in spec.corners:
         for src, dut in duts.items():
             slug = re.sub(r"\W+", "_", src).strip("_")
-            points[(c, src)] = simulate(kit, spec, c, dut, folder / c / slug)
+            swept = spec.loads if src in LOAD_COLUMNS else []
+            points[(c, src)], by_load = simulate(kit, spec, c, dut, folder / c / slug, swept)
+            loads.update({(c, src, load): v for load, v in by_load.items() if load in swept})
     ours, theirs = front_end_box(cell_gds, CELL, layers), front_end_box(kit.io_gds, KIT_CELL, layers)
     fp = footprint(cell_gds, CELL, layers)
     geometry = {"device region ours": ours.width() * ours.height(),
@@ -469,7 +488,7 @@ def independent(spec, kit, layers, duts, cell_gds, work) -> Independent:
                 "gate area ours": gate_area_netlist(CDL, CELL)[0],
                 "gate area kit": gate_area_netlist(kit.io_spice, KIT_CELL)[0],
                 "width": fp.width(), "depth": fp.height(), "footprint": fp.width() * fp.height()}
-    return Independent(points, geometry)
+    return Independent(points, geometry, loads)
 
 
 @pytest.fixture(scope="module")
@@ -521,10 +540,11 @@ def test_report_and_unmet_match_independent_figures(expected, work):
     findings = compare(committed(), expected)
     (work / "independent_report").mkdir(parents=True, exist_ok=True)
     (work / "independent_report" / "agreement.txt").write_text(agreement(findings))
-    # heading 4, reference table 5 per row, area 7, UNMET 4 per row: nothing left out
+    # heading 4, reference table 5 per row, load table 5 per row, area 7, UNMET 4 per row:
+    # nothing left out
     n_unmet = sum(1 for w in expected if w.table == "unmet" and w.column == "today" and w.index == 0)
     assert sum(1 for w, e in expected.items() if w.index >= 0) == \
-        4 + 5 * len(CORNERS) * len(FIGURES) + 7 + 4 * n_unmet
+        4 + 5 * len(CORNERS) * len(FIGURES) + 5 * len(CORNERS) * len(SPEC.loads) + 7 + 4 * n_unmet
     bad = [f for f in findings if not f.ok]
     assert not bad, "report.md / UNMET.md disagree with the independent figures:\n" + \
         "\n".join(map(str, bad))
@@ -554,7 +574,12 @@ UNMET_ROWS = sorted({w.row for w in NUMERIC if w.table == "unmet"})
 def test_scaled_figure_is_caught(expected, where, k):
     docs = committed()
     numbers, _, _ = read_docs(docs)
-    assert failures(edit(docs, {where: numbers[where].value * k}), expected) == {where}
+    found = failures(edit(docs, {where: numbers[where].value * k}), expected)
+    if (where.table, where.column) == ("load", "load"):
+        # the load names its row: a wrong load leaves the spec's row missing, all of it
+        assert where in found and all(w in found for w in expected if w.row == where.row)
+    else:
+        assert found == {where}
 
 
 def _pair_swap(expected, a: Where, b: Where) -> None:
@@ -580,6 +605,17 @@ RISE_FALL += [("tt", RATIO)]
 def test_rise_fall_swap_is_caught(expected, corner, column):
     _pair_swap(expected, Where("report", "reference", (corner, "rise delay"), column, 0),
                Where("report", "reference", (corner, "fall delay"), column, 0))
+
+
+LOAD_SWAPS = [(c, f"{load * 1e3:g} fF", cols) for c in CORNERS for load in SPEC.loads
+              for cols in LOAD_COLUMNS.values()]
+
+
+@pytest.mark.parametrize("corner,row,columns", LOAD_SWAPS,
+                         ids=[f"{c}-{r}-{k[0].rsplit(' ', 1)[0]}" for c, r, k in LOAD_SWAPS])
+def test_rise_fall_swap_in_load_table_is_caught(expected, corner, row, columns):
+    _pair_swap(expected, Where("report", "load", (corner, row), columns[0], 0),
+               Where("report", "load", (corner, row), columns[1], 0))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -639,7 +675,8 @@ def test_dropped_unmet_row_is_caught(expected, row):
 
 # --- the edge of each band ---------------------------------------------------------------------
 # spec numbers echoed (reference point, target ratios) are exact: x2 and x0.5 cover them
-BANDED = [w for w in NUMERIC if w.row != ("heading",) and not (w.column == "target" and w.index == 0)]
+BANDED = [w for w in NUMERIC if w.row != ("heading",) and not (w.column == "target" and w.index == 0)
+          and not (w.table == "load" and w.column == "load")]
 EDGES = [(w, side, reach) for w in BANDED for side in (+1, -1) for reach in (0.9, 1.1)]
 
 

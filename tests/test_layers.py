@@ -37,3 +37,11 @@ def test_the_cell_uses_only_those_layers(cell_gds, layers):
 def test_a_wrong_number_is_caught(layers, kit):
     wrong = {**DRAWN, "Metal2.pin": "metal2_drw", "ThickGateOx.drawing": "nwell_drw"}
     assert sorted(mismatches(layers, deck_layers(kit), wrong)) == ["Metal2.pin", "ThickGateOx.drawing"]
+
+
+def test_the_cell_holds_no_kit_cell(cell_gds):
+    """Our layout is all ours: one cell, no kit cell copied, renamed or instanced in it."""
+    ly = db.Layout()
+    ly.read(str(cell_gds))
+    assert [c.name for c in ly.each_cell()] == [CELL]
+    assert ly.cell(CELL).child_instances() == 0

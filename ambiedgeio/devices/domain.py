@@ -51,7 +51,7 @@ class XPlan:
 
 
 def x_plan(rules: Rules, plans: list[DomainPlan], track_nets: list[str], keep, site: int) -> XPlan:
-    w = tap_width_rules(rules)
+    w = tap_width(rules)
     x_ptap = keep.feol
     nwell_left, column = {}, 0
     for hv in {p.hv for p in plans}:
@@ -87,10 +87,6 @@ def x_plan(rules: Rules, plans: list[DomainPlan], track_nets: list[str], keep, s
                  column + dx, {k: v + dx for k, v in tracks.items()})
 
 
-def tap_width_rules(rules: Rules) -> int:
-    return rules.nm("cont_size") + 2 * rules.nm("activ_enc_cont_min")
-
-
 def gate_pad_drop(rules: Rules) -> int:
     """How far below its via a gate's Metal1 pad reaches: the lone pad must hold M1.d's area.
     It grows downwards, towards the finger's source row, which leaves its Activ only leftwards."""
@@ -123,7 +119,7 @@ def place_domain(cv: Canvas, plan: DomainPlan, top: int, xp: XPlan, faults: froz
     """Draw the domain with its ptap ring's outer top edge at `top`."""
     r = cv.rules
     hv = plan.hv
-    w = tap_width(cv)
+    w = tap_width(r)
     nw_f = _hvlv(r, hv, "nwell_ptap_space_hv_min", "nwell_ptap_space_lv_min")
     nw_e = _hvlv(r, hv, "nwell_enc_ntap_hv_min", "nwell_enc_ntap_lv_min")
     nw_d = _hvlv(r, hv, "nwell_nactiv_space_hv_min", "nwell_nactiv_space_lv_min")

@@ -25,8 +25,9 @@ class Ring:
         return self.inner.left - self.outer.left
 
 
-def tap_width(cv: Canvas) -> int:
-    return cv.rules.nm("cont_size") + 2 * cv.rules.nm("activ_enc_cont_min")
+def tap_width(rules) -> int:
+    """A tap ring's Activ width: one contact row with its Activ enclosure."""
+    return rules.nm("cont_size") + 2 * rules.nm("activ_enc_cont_min")
 
 
 def _ring_region(outer: db.Box, inner: db.Box) -> db.Region:
@@ -36,7 +37,7 @@ def _ring_region(outer: db.Box, inner: db.Box) -> db.Region:
 def draw_ring(cv: Canvas, kind: str, net: str, outer: db.Box, faults: frozenset = frozenset()) -> Ring:
     """Draw a tap ring whose Activ outer edge is `outer`.  `faults` (tests only) break it on purpose."""
     r = cv.rules
-    w = tap_width(cv)
+    w = tap_width(r)
     inner = outer.enlarged(-w, -w)
     activ = _ring_region(outer, inner)
     if f"open_{kind}_ring" in faults:

@@ -25,7 +25,6 @@ class Extracted:
     subckt: str
     ports: list[str]
     devices: int
-    wiring_cap_ff: float
     seconds: float
 
 
@@ -71,14 +70,6 @@ def summarise(path: Path, top: str, seconds: float = 0.0) -> Extracted:
         raise PexError(f"{path}: no .subckt {top}")
     ports = m.group(1).split()
     devices = len(re.findall(r"^X\S*\s.*sg13_(lv|hv)_[np]mos", text, re.M))
-    cap = sum(_farads(v) for v in re.findall(r"^C\S*\s+\S+\s+\S+\s+(\S+)", text, re.M))
     if devices == 0:
         raise PexError(f"{path}: no transistors extracted")
-    return Extracted(path, top, ports, devices, cap * 1e15, seconds)
-
-
-def _farads(v: str) -> float:
-    m = re.fullmatch(r"([0-9.eE+-]+)([fpnu]?)F?", v, re.I)
-    if not m:
-        raise PexError(f"cannot read capacitance '{v}'")
-    return float(m.group(1)) * {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[m.group(2).lower()]
+    return Extracted(path, top, ports, devices, seconds)

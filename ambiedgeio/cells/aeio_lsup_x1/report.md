@@ -11,9 +11,9 @@ capacitance) in ngspice with the kit models, pre_layout=1 for ours and the kit's
 
 ## Sign-off
 
-- DRC (main + extra + antenna, no density): DRC clean (893 rule categories checked, 16.4 s)
-- LVS (kit run_lvs.py against the CDL): LVS match (4.9 s)
-- extraction (Magic): 13 transistor fingers, 0.4 s
+- DRC (main + extra + antenna, no density): DRC clean (893 rule categories checked, 10.2 s)
+- LVS (kit run_lvs.py against the CDL): LVS match (2.8 s)
+- extraction (Magic): 13 transistor fingers, 0.3 s
 
 ## Area
 
@@ -34,38 +34,15 @@ capacitance) in ngspice with the kit models, pre_layout=1 for ours and the kit's
 | ss | fall delay | 1004 ps | 1624 ps | 1262 ps | 0.62 | <= 0.5 | no |
 | ss | energy per cycle | 601 fJ | 937 fJ | 732 fJ | 0.64 | <= 0.35 | no |
 
-## Our cell over the grid (post-layout)
+## Delay against load at 100 ps input slew (the points of delay.png)
 
-tt: vdd 1.2 V, iovdd 3.3 V, 25 C, models mos_tt/mos_tt
+The whole grid, transitions and energies are in the Liberty views (views/).
 
-| slew ns | load pF | rise ps | fall ps | rise tr ps | fall tr ps | energy/cycle fJ |
-|---|---|---|---|---|---|---|
-| 0.02 | 0.002 | 340 | 497 | 194 | 162 | 558 |
-| 0.02 | 0.01 | 396 | 545 | 268 | 221 | 642 |
-| 0.02 | 0.04 | 561 | 685 | 584 | 432 | 962 |
-| 0.1 | 0.002 | 372 | 515 | 195 | 162 | 553 |
-| 0.1 | 0.01 | 428 | 563 | 268 | 221 | 637 |
-| 0.1 | 0.04 | 593 | 703 | 584 | 432 | 957 |
-| 0.4 | 0.002 | 505 | 571 | 195 | 162 | 560 |
-| 0.4 | 0.01 | 561 | 619 | 268 | 222 | 643 |
-| 0.4 | 0.04 | 726 | 758 | 584 | 432 | 963 |
-| 1.2 | 0.002 | 903 | 630 | 193 | 164 | 618 |
-| 1.2 | 0.01 | 957 | 678 | 267 | 223 | 699 |
-| 1.2 | 0.04 | 1119 | 818 | 584 | 433 | 1017 |
-
-ss: vdd 1.08 V, iovdd 3 V, 125 C, models mos_ss/mos_ss
-
-| slew ns | load pF | rise ps | fall ps | rise tr ps | fall tr ps | energy/cycle fJ |
-|---|---|---|---|---|---|---|
-| 0.02 | 0.002 | 928 | 912 | 457 | 251 | 537 |
-| 0.02 | 0.01 | 1034 | 986 | 574 | 342 | 604 |
-| 0.02 | 0.04 | 1311 | 1195 | 1028 | 656 | 863 |
-| 0.1 | 0.002 | 964 | 930 | 457 | 251 | 535 |
-| 0.1 | 0.01 | 1069 | 1004 | 575 | 342 | 601 |
-| 0.1 | 0.04 | 1347 | 1213 | 1028 | 656 | 861 |
-| 0.4 | 0.002 | 1098 | 1003 | 457 | 252 | 533 |
-| 0.4 | 0.01 | 1203 | 1076 | 574 | 342 | 599 |
-| 0.4 | 0.04 | 1480 | 1285 | 1027 | 656 | 858 |
-| 1.2 | 0.002 | 1491 | 1116 | 451 | 252 | 545 |
-| 1.2 | 0.01 | 1595 | 1188 | 569 | 343 | 612 |
-| 1.2 | 0.04 | 1871 | 1397 | 1024 | 656 | 870 |
+| corner | load | ours rise | ours fall | kit (layout) rise | kit (layout) fall |
+|---|---|---|---|---|---|
+| tt | 2 fF | 372 ps | 515 ps | 638 ps | 752 ps |
+| tt | 10 fF | 428 ps | 563 ps | 678 ps | 790 ps |
+| tt | 40 fF | 593 ps | 703 ps | 772 ps | 889 ps |
+| ss | 2 fF | 964 ps | 930 ps | 1633 ps | 1564 ps |
+| ss | 10 fF | 1069 ps | 1004 ps | 1700 ps | 1624 ps |
+| ss | 40 fF | 1347 ps | 1213 ps | 1862 ps | 1778 ps |
