@@ -69,6 +69,15 @@ class Kit:
     def stdcell_liberty(self, stem: str) -> Path:
         return self.root / f"libs.ref/sg13g2_stdcell/lib/{stem}.lib"
 
+    # --- kit stdcell library (bench drivers and loads, the single-edge reference) ---
+    @property
+    def stdcell_spice(self) -> Path:
+        return self.root / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+    @property
+    def stdcell_gds(self) -> Path:
+        return self.root / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
     @property
     def tech_lef(self) -> Path:
         return self.root / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
