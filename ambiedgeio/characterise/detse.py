@@ -1,0 +1,600 @@
+"""Characterise a flip-flop by the performance-based method (Nedovic and Oklobdzija, DETSE, TVLSI
+2005): one ngspice session per corner runs every sweep of that corner.
+
+Benches (spec.yaml `sequential`):
+- the paper's bench: CLK and D each from an ideal ramp through a sg13g2_inv_1 pre-driver and a
+  sg13g2_inv_1 driver, Q loaded by 14 x sg13g2_inv_1; every supply on its own source so the
+  energy splits into cell, CLK driver and D driver; the pin currents give C_CLK and C_D by charge;
+- the Liberty bench: ideal ramps on the pins and a lumped load, over D slew x CLK slew x load.
+
+Per clock edge (rising, falling; a single-edge cell has the rising one only) and data polarity
+(Q rising, Q falling) t_DC is swept on a coarse grid, then refined by count: bisection to the
+failure edge and a golden-section search for the minimum D-to-Q.  Hold sweeps move the data
+change after the edge up to the middle of the bit period.  Nothing is mirrored: each edge and
+polarity is simulated on its own.  The timing rules themselves are in method.py.
+"""
+from __future__ import annotations
+
+import math
+import random
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..kit import Kit
+from ..spec import Corner, Spec
+from . import method, ngspice
+from .ngspice import Dut, SimError
+from .session import Session
+
+EDGES = ("rising_edge", "falling_edge")       # Liberty's timing_type of each CLK -> Q arc
+POLARITIES = ("rise", "fall")                 # Q's direction: cell_rise / rise_constraint ...
+GOLDEN = (math.sqrt(5) - 1) / 2
+
+
+class CharError(RuntimeError):
+    pass
+
+
+# --- the cell under test --------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Pins:
+    """What the bench connects: pin names of the cell (any case), extra pins tied to a supply."""
+    data: str = "D"
+    clock: str = "CLK"
+    output: str = "Q"
+    power: str = "vdd"
+    ground: str = "vss"
+    ties: tuple = ()                          # ((pin, 'vdd' | 'vss'), ...)
+
+    def nets(self, ports: list[str]) -> list[str]:
+        role = {self.data.lower(): "d", self.clock.lower(): "clk", self.output.lower(): "q",
+                self.power.lower(): "vcell", self.ground.lower(): "0"}
+        role.update({p.lower(): ("vcell" if s == "vdd" else "0") for p, s in self.ties})
+        missing = set(role) - {p.lower() for p in ports}
+        if missing:
+            raise CharError(f"the cell has no pin {sorted(missing)} (ports: {' '.join(ports)})")
+        return [role.get(p.lower(), f"open_{p}") for p in ports]
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    dut: Dut
+    pins: Pins
+    edges: str                                # 'dual' | 'single'
+
+    @property
+    def edge_list(self) -> tuple[str, ...]:
+        return EDGES if self.edges == "dual" else EDGES[:1]
+
+
+def load_cell(name: str, netlist: Path, pins: Pins, edges: str, pre_layout: int) -> Cell:
+    if edges not in ("dual", "single"):
+        raise CharError(f"{name}: edges must be 'dual' or 'single', not {edges!r}")
+    return Cell(name, ngspice.dut_from_file(netlist, name, pre_layout), pins, edges)
+
+
+# --- the benches ------------------------------------------------------------------------------
+@dataclass
+class Timing:
+    """Where things happen in one sweep point (ns, ideal-source times)."""
+    t_bit: float          # bit period: half the clock period of a dual-edge cell, the period of a single-edge one
+    ramp: float           # 0-100 % ramp of the clock source
+    first: float = 0.5    # the edge that captures the old value
+    gap: float = 0.0      # from that edge to the edge of interest (0: one bit period)
+
+    @property
+    def edge(self) -> float:
+        return self.first + (self.gap or self.t_bit)
+
+    def clock_pwl(self, cell: Cell, edge: str, vdd: float) -> list[tuple[float, float]]:
+        """Ideal clock: the old value captured at `first`, the edge of interest at `edge`."""
+        r, e = self.ramp, self.edge
+        if cell.edges == "dual":
+            hi0 = edge == "rising_edge"            # a rising edge of interest follows a falling one
+            a, b = (vdd, 0.0) if hi0 else (0.0, vdd)
+            return [(0, a), (self.first - r / 2, a), (self.first + r / 2, b), (e - r / 2, b),
+                    (e + r / 2, a), (e + 20, a)]
+        mid = (self.first + e) / 2
+        return [(0, 0), (self.first - r / 2, 0), (self.first + r / 2, vdd), (mid - r / 2, vdd),
+                (mid + r / 2, 0), (e - r / 2, 0), (e + r / 2, vdd), (e + 20, vdd)]
+
+
+def _pwl(points) -> str:
+    return " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
+
+
+def _data_pwl(old: float, new: float, t_new: float, t_back: float, ramp: float) -> list:
+    """D: old, then new (centred at t_new), then old again (centred at t_back)."""
+    return [(0, old), (t_new - ramp / 2, old), (t_new + ramp / 2, new), (t_back - ramp / 2, new),
+            (t_back + ramp / 2, old), (t_back + 40, old)]
+
+
+def _header(kit: Kit, corner: Corner, spec: Spec, cell: Cell, title: str) -> list[str]:
+    inv = ngspice.dut_from_file(kit.stdcell_spice, spec.data["sequential"]["bench"]["driver"],
+                                spec.pre_layout, ground_floating=False)
+    lines = [f"* {cell.name}: {title}, corner {corner.name}",
+             f".lib {kit.model_lib('lv')} {corner.models['lv']}", f".temp {corner.temperature}",
+             inv.text.rstrip(), cell.dut.text.rstrip(),
+             f"Vcell vcell 0 {corner.vdd}",
+             f"X1 {' '.join(cell.pins.nets(cell.dut.ports))} {cell.name}"]
+    if inv.subckt in (cell.name,):
+        raise CharError("the bench driver cannot be the cell under test")
+    return lines
+
+
+def _pwl_lines(name: str, node: str, points) -> list[str]:
+    """A PWL source over continuation lines (a long pattern does not fit one ngspice command)."""
+    body = [_pwl(points[k:k + 8]) for k in range(0, len(points), 8)]
+    return [f"{name} {node} 0 PWL(", *[f"+ {b}" for b in body], "+ )"]
+
+
+def paper_bench(kit: Kit, spec: Spec, corner: Corner, cell: Cell, clk=((0, 0), (1, 0)),
+                d=((0, 0), (1, 0))) -> str:
+    b = spec.data["sequential"]["bench"]
+    inv, vdd = b["driver"], corner.vdd
+    lines = _header(kit, corner, spec, cell, "the paper's bench")
+    lines += [f"Vaux vaux 0 {vdd}", f"Vckdrv vckdrv 0 {vdd}", f"Vddrv vddrv 0 {vdd}",
+              *_pwl_lines("Vclk", "ck_i", clk), *_pwl_lines("Vd", "d_i", d),
+              f"Xckpre ck_p ck_i vaux 0 {b['predriver']}", f"Xckdrv ck_o ck_p vckdrv 0 {inv}",
+              "Vick ck_o clk 0",
+              f"Xdpre d_p d_i vaux 0 {b['predriver']}", f"Xddrv d_o d_p vddrv 0 {inv}",
+              "Vid d_o d 0",
+              f"Xload q_l q vaux 0 {b['load_cell']} m={int(b['load_count'])}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ideal_bench(kit: Kit, spec: Spec, corner: Corner, cell: Cell) -> str:
+    lines = _header(kit, corner, spec, cell, "ideal ramps on the pins, lumped load")
+    lines += ["Vclk clk 0 PWL(0 0 1n 0)", "Vd d 0 PWL(0 0 1n 0)", "Cload q 0 1f", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# --- one sweep point ------------------------------------------------------------------------------
+def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float,
+             last: bool = False, before: float | None = None) -> float | None:
+    """Time (s) where v crosses `level` in the given direction after `after` (the first, or the
+    last before `before`), linear between time points."""
+    s = np.sign(v - level)
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0))[0]
+    idx = idx[t[idx + 1] > after]
+    if before is not None:
+        idx = idx[t[idx] < before]
+    if idx.size == 0:
+        return None
+    i = idx[-1] if last else idx[0]
+    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
+@dataclass
+class Point:
+    t_dc: float                  # ns, data (new value) at the pin to the clock edge at the pin
+    t_h: float | None            # ns, clock edge to the data change back (hold sweeps)
+    t_cq: float | None           # ns, None = Q did not end at the new value
+    swing: float                 # share of vdd Q moved towards the new value after the edge
+
+
+class Runner:
+    """Runs sweep points of one bench in a live session; remembers each input's driver delay so
+    that a requested t_DC lands close to where it is asked (the measured value is what counts)."""
+
+    def __init__(self, session: Session, cell: Cell, corner: Corner, timing: Timing, d_ramp: float,
+                 tstep: float, tmax: float):
+        self.s, self.cell, self.vdd = session, cell, corner.vdd
+        self.timing, self.d_ramp = timing, d_ramp
+        self.tstep, self.tmax = tstep, tmax
+        self.delay: dict[str, float] = {}
+
+    def run(self, edge: str, pol: str, t_dc: float, t_h: float | None = None) -> Point:
+        tm, vdd = self.timing, self.vdd
+        old, new = (0.0, vdd) if pol == "rise" else (vdd, 0.0)
+        lag = self.delay.get(f"clk.{edge}", 0.0) - self.delay.get(f"d.{pol}", 0.0)
+        t_new = tm.edge + lag - t_dc
+        back_pol = "fall" if pol == "rise" else "rise"
+        t_back = tm.edge + 40 if t_h is None else tm.edge + self.delay.get(f"clk.{edge}", 0.0) \
+            - self.delay.get(f"d.{back_pol}", 0.0) + t_h
+        self.s.command(f"alter @vclk[pwl] = [ {_pwl(tm.clock_pwl(self.cell, edge, vdd))} ]")
+        self.s.command(f"alter @vd[pwl] = [ {_pwl(_data_pwl(old, new, t_new, t_back, self.d_ramp))} ]")
+        stop = tm.edge + max(tm.t_bit / 2 + 0.2, (t_h or 0) + 0.6)
+        v = self.s.tran(self.tstep * 1e-9, stop * 1e-9, self.tmax * 1e-9, ["v(clk)", "v(d)", "v(q)"])
+        return self._measure(v, edge, pol, t_new, t_back, t_h is not None, stop)
+
+    def _measure(self, v, edge, pol, t_new, t_back, is_hold, stop) -> Point:
+        tm, vdd, ns = self.timing, self.vdd, 1e-9
+        t, ck, d, q = v["time"], v["v(clk)"], v["v(d)"], v["v(q)"]
+        half, up = vdd / 2, pol == "rise"
+        t_ck = crossing(t, ck, half, edge == "rising_edge", (tm.edge - 0.3) * ns)
+        t_d = crossing(t, d, half, up, (t_new - 0.3) * ns)
+        if t_ck is None or t_d is None:
+            raise CharError(f"{self.cell.name}: no clock or data edge at the pins ({edge}, {pol})")
+        self.delay[f"clk.{edge}"] = t_ck / ns - tm.edge
+        self.delay[f"d.{pol}"] = t_d / ns - t_new
+        t_db = None
+        if is_hold:
+            t_db = crossing(t, d, half, not up, (t_back - 0.3) * ns)
+            if t_db is None:
+                raise CharError(f"{self.cell.name}: data never changed back ({edge}, {pol})")
+            self.delay[f"d.{'fall' if up else 'rise'}"] = t_db / ns - t_back
+        after = t > t_ck
+        dev = (q[after] - (0.0 if up else vdd)) * (1 if up else -1) / vdd
+        swing = float(np.clip(dev.max(), 0.0, 1.0)) if dev.size else 0.0
+        settled = abs(q[-1] - (vdd if up else 0.0)) <= 0.1 * vdd
+        t_q = crossing(t, q, half, up, (tm.first + 0.3) * ns, last=True)
+        t_cq = (t_q - t_ck) / ns if settled and t_q is not None else None
+        return Point((t_ck - t_d) / ns, None if t_db is None else (t_db - t_ck) / ns, t_cq, swing)
+
+
+# --- sweeps ---------------------------------------------------------------------------------------
+def _grid(start: float, stop: float, step: float) -> list[float]:
+    n = int(round((stop - start) / step))
+    return [round(start + i * step, 6) for i in range(n + 1)]
+
+
+def setup_sweep(run, edge: str, pol: str, sw: dict, grid: list[float] | None = None,
+                n_fail: int | None = None, n_min: int | None = None) -> list[Point]:
+    """Coarse grid of t_DC, extended down until a capture fails, then refinement by count."""
+    grid = grid or _grid(sw["t_dc_start_ns"], sw["t_dc_stop_ns"], sw["t_dc_step_ns"])
+    step = grid[1] - grid[0]
+    pts = [run(edge, pol, x) for x in grid]
+    if pts[-1].t_cq is None:
+        raise CharError(f"{edge}/{pol}: capture fails even at t_DC = {grid[-1]} ns")
+    for k in range(1, int(sw["extend"]) + 1):
+        if any(p.t_cq is None for p in pts):
+            break
+        pts.append(run(edge, pol, grid[0] - k * step))
+    if all(p.t_cq is not None for p in pts):
+        raise CharError(f"{edge}/{pol}: no failing t_DC found down to {grid[0] - sw['extend'] * step} ns")
+    for k in range(1, int(sw["extend"]) + 1):         # the minimum must lie inside the grid
+        if _best(pts).t_dc < max(p.t_dc for p in pts) - 1e-9:
+            break
+        pts.append(run(edge, pol, grid[-1] + k * step))
+    _bisect_failure(run, edge, pol, pts, int(sw["refine_fail"] if n_fail is None else n_fail))
+    _golden_min(run, edge, pol, pts, int(sw["refine_min"] if n_min is None else n_min))
+    return sorted(pts, key=lambda p: p.t_dc)
+
+
+def _best(pts: list[Point]) -> Point:
+    return min((p for p in pts if p.t_cq is not None), key=lambda p: p.t_dc + p.t_cq)
+
+
+def _bisect_failure(run, edge, pol, pts: list[Point], n: int) -> None:
+    for _ in range(n):
+        c = _curve(pts)
+        lo, hi = c.failure_edge()
+        pts.append(run(edge, pol, (lo + hi) / 2))
+
+
+def _golden_min(run, edge, pol, pts: list[Point], n: int) -> None:
+    """Golden-section search of t_DQ around the best sample, n new points; a failure counts as +inf."""
+    def dq(x: float) -> float:
+        p = run(edge, pol, x)
+        pts.append(p)
+        return math.inf if p.t_cq is None else p.t_dc + p.t_cq
+    srt = sorted(pts, key=lambda p: p.t_dc)
+    i = min(range(len(srt)), key=lambda k: math.inf if srt[k].t_cq is None else srt[k].t_dc + srt[k].t_cq)
+    a, b = srt[max(i - 1, 0)].t_dc, srt[min(i + 1, len(srt) - 1)].t_dc
+    if n < 2:
+        return
+    x1, x2 = b - GOLDEN * (b - a), a + GOLDEN * (b - a)
+    f1, f2 = dq(x1), dq(x2)
+    for _ in range(n - 2):
+        if f1 <= f2:
+            b, x2, f2 = x2, x1, f1
+            x1 = b - GOLDEN * (b - a)
+            f1 = dq(x1)
+        else:
+            a, x1, f1 = x1, x2, f2
+            x2 = a + GOLDEN * (b - a)
+            f2 = dq(x2)
+
+
+def hold_sweep(run, edge: str, pol: str, limit: float, sw: dict, t_bit: float,
+               start: float | None = None) -> list[Point]:
+    """Data set up long before the edge, changed back t_h after it; coarse to half the bit period,
+    extended earlier until t_CQ breaks the limit, then both criteria refined by bisection."""
+    t0 = sw["t_h_start_ns"] if start is None else start
+    near = _grid(t0, sw["t_h_far_ns"], sw["t_h_step_ns"]) if t0 < sw["t_h_far_ns"] else []
+    far = _grid(sw["t_h_far_ns"], t_bit / 2, sw["t_h_far_step_ns"])
+    far = [x for x in far if not near or x > near[-1] + 1e-9]
+    early = sw["t_dc_stop_ns"]       # data set up as early as the setup sweep goes
+    pts = [run(edge, pol, early, x) for x in near + far]
+
+    def bad(p: Point) -> bool:
+        return p.t_cq is None or p.t_cq > limit
+    for k in range(1, int(sw["extend"]) + 1):
+        if any(bad(p) for p in pts):
+            break
+        pts.append(run(edge, pol, early, t0 - k * sw["t_h_step_ns"]))
+    if not any(bad(p) for p in pts):
+        raise CharError(f"{edge}/{pol}: hold sweep found no failing data change")
+    n = int(sw["refine_hold"])
+    for crit in ("strict", "first"):
+        for _ in range(n):
+            h = method.hold([p.t_h for p in pts], [p.t_cq for p in pts], limit)
+            if crit == "first" and h.first == h.strict:
+                break
+            lo, hi = _hold_bracket(pts, h, crit, bad)
+            if lo is None:
+                break
+            pts.append(run(edge, pol, early, (lo + hi) / 2))
+    return sorted(pts, key=lambda p: p.t_h)
+
+
+def _hold_bracket(pts, h: method.Hold, crit: str, bad):
+    srt = sorted(pts, key=lambda p: p.t_h)
+    x = h.strict if crit == "strict" else h.first
+    prev = [p.t_h for p in srt if p.t_h < x - 1e-12]
+    if not prev or not bad(next(p for p in reversed(srt) if p.t_h < x - 1e-12)):
+        return None, None
+    return prev[-1], x
+
+
+def _curve(pts: list[Point]) -> method.Curve:
+    return method.Curve([p.t_dc for p in pts], [p.t_cq for p in pts], [p.swing for p in pts])
+
+
+# --- energy and input capacitance ----------------------------------------------------------------------
+def pattern(bits: int, activity: float, seed: int) -> list[int]:
+    """A fixed bit pattern with round(activity x bits) changes (even, so it closes on itself)."""
+    n = int(round(activity * bits / 2)) * 2
+    where = sorted(random.Random(seed).sample(range(bits), n))
+    out, v = [], 0
+    for i in range(bits):
+        if i in where:
+            v ^= 1
+        out.append(v)
+    return out
+
+
+def energy_run(session: Session, kit: Kit, cell: Cell, corner: Corner, spec: Spec) -> dict:
+    """The clock running at the cell's rate and D at 25 % activity: energy per supply, charge per
+    pin edge.  Two warm-up bits ahead of the measured window."""
+    seq = spec.data["sequential"]
+    b, e = seq["bench"], seq["energy"]
+    vdd, ramp = corner.vdd, float(b["ideal_ramp_ns"])
+    t_bit = 1e3 / float(b["bit_rate_mbps"])
+    bits = pattern(int(e["bits"]), float(e["activity"]), int(e["seed"]))
+    warm = 2
+    stream = [bits[-1]] * warm + bits
+    ck = _clock_train(cell, t_bit, len(stream) + 1, ramp, vdd)
+    dpts = [(0, stream[0] * vdd)]
+    for k in range(1, len(stream)):
+        if stream[k] != stream[k - 1]:
+            tc = 0.5 + k * t_bit - t_bit / 2          # mid-way between capturing edges
+            dpts += [(tc - ramp / 2, stream[k - 1] * vdd), (tc + ramp / 2, stream[k] * vdd)]
+    t0, t1 = 0.5 + warm * t_bit - t_bit / 2, 0.5 + len(stream) * t_bit - t_bit / 2
+    dpts.append((t1 + 10, stream[-1] * vdd))
+    session.load(paper_bench(kit, spec, corner, cell, ck, dpts), "energy_bench")
+    sim = spec.data["sequential"]["sim"]
+    v = session.tran(sim["tstep_ns"] * 1e-9, (t1 + 0.01) * 1e-9, sim["tmax_ns"] * 1e-9,
+                     ["i(vcell)", "i(vckdrv)", "i(vddrv)", "i(vick)", "i(vid)", "v(q)", "v(clk)"])
+    t = v["time"]
+    win = (t >= t0 * 1e-9) & (t <= t1 * 1e-9)
+
+    def joules(name: str) -> float:
+        return float(-np.trapezoid(v[name][win], t[win]) * vdd)
+    energy = {"cell": joules("i(vcell)"), "clk_driver": joules("i(vckdrv)"), "d_driver": joules("i(vddrv)")}
+    captured = _captured(v, cell, t_bit, len(stream), vdd)
+    if captured[warm:] != bits:
+        raise CharError(f"{cell.name}: Q does not follow the pattern in the energy run")
+    return {"pattern": "".join(map(str, bits)), "bits": len(bits), "window_ns": [t0, t1],
+            "energy_pj": {k: x * 1e12 for k, x in energy.items()},
+            "c_clk_pf": _pin_caps(t, v["i(vick)"], vdd, _edge_times(t, v["v(clk)"], vdd, t0, t1), t_bit / 4),
+            "c_d_pf": _pin_caps(t, v["i(vid)"], vdd, _data_edges(dpts, t0, t1), t_bit / 4)}
+
+
+def _clock_train(cell: Cell, t_bit: float, n_bits: int, ramp: float, vdd: float) -> list:
+    """Capturing edges at 0.5 + k t_bit: every one alternates for a dual-edge cell; a single-edge
+    cell rises there and falls half-way between."""
+    pts, level = [(0.0, 0.0)], 0.0
+    for k in range(n_bits + 1):
+        tc = 0.5 + k * t_bit
+        if cell.edges == "single":
+            pts += [(tc - t_bit / 2 - ramp / 2, vdd), (tc - t_bit / 2 + ramp / 2, 0.0)] if k else []
+            pts += [(tc - ramp / 2, 0.0), (tc + ramp / 2, vdd)]
+        else:
+            nxt = vdd - level
+            pts += [(tc - ramp / 2, level), (tc + ramp / 2, nxt)]
+            level = nxt
+    return pts
+
+
+def _data_edges(dpts, t0, t1) -> list[float]:
+    return [(a[0] + b[0]) / 2 for a, b in zip(dpts[1::2], dpts[2::2]) if t0 < a[0] < t1]
+
+
+def _pin_caps(t, i, vdd: float, edges: list[float], half: float) -> dict:
+    """pF: charge into the pin per full-swing edge over vdd, rising and falling edges apart, each
+    integrated over +-half ns around the edge (no other input moves within it)."""
+    q = {"rise": [], "fall": []}
+    for e in edges:
+        w = (t >= (e - half) * 1e-9) & (t <= (e + half) * 1e-9)
+        charge = float(np.trapezoid(i[w], t[w]))
+        q["rise" if charge > 0 else "fall"].append(abs(charge))
+    if not q["rise"] or not q["fall"]:
+        raise CharError("no rising or no falling pin edge in the energy window")
+    out = {k: (sum(x) / len(x)) / vdd * 1e12 for k, x in q.items()}
+    out["mean"] = (out["rise"] + out["fall"]) / 2
+    return out
+
+
+def _edge_times(t, v, vdd, t0, t1) -> list[float]:
+    """ns: where v crosses vdd/2 inside (t0, t1) ns."""
+    s = np.sign(v - vdd / 2)
+    idx = np.nonzero(s[:-1] != s[1:])[0]
+    return [float(t[i]) * 1e9 for i in idx if t0 < t[i] * 1e9 < t1]
+
+
+def _captured(v, cell: Cell, t_bit: float, n: int, vdd: float) -> list[int]:
+    """Q sampled just before each capturing edge: the bit the previous edge captured."""
+    t, q = v["time"], v["v(q)"]
+    return [int(np.interp((0.5 + k * t_bit - 0.05) * 1e-9, t, q) > vdd / 2) for k in range(1, n + 1)]
+
+
+# --- the whole characterisation of one corner --------------------------------------------------------
+@dataclass
+class Result:
+    cell: str
+    corner: str
+    source: str
+    vdd: float
+    edges: str
+    bench: dict
+    curves: dict = field(default_factory=dict)     # edge -> pol -> {'setup': [...], 'hold': [...]}
+    figures: dict = field(default_factory=dict)
+    liberty: list = field(default_factory=list)
+    cost: dict = field(default_factory=dict)
+
+    def to_dict(self) -> dict:
+        from dataclasses import asdict
+        return asdict(self)
+
+
+def characterise(kit: Kit, spec: Spec, corner: Corner, cell: Cell, run_dir: Path,
+                 liberty: bool = True) -> Result:
+    """Every sweep of one corner in one ngspice session."""
+    t_start = time.monotonic()
+    seq = spec.data["sequential"]
+    sw, b, sim = seq["sweep"], seq["bench"], seq["sim"]
+    t_bit = 1e3 / float(b["bit_rate_mbps"])
+    res = Result(cell.name, corner.name, cell.dut.source, corner.vdd, cell.edges,
+                 {"t_bit_ns": t_bit, "clock_mhz": b["clock_mhz"][cell.edges]})
+    s = Session(kit, run_dir, int(spec.sim["num_threads"]))
+    try:
+        s.load(paper_bench(kit, spec, corner, cell), "paper_bench")
+        ramp = float(b["ideal_ramp_ns"])
+        run = Runner(s, cell, corner, Timing(t_bit, ramp), ramp, sim["tstep_ns"], sim["tmax_ns"]).run
+        _main_bench(res, cell, run, sw, t_bit)
+        res.figures.update(energy_figures(energy_run(s, kit, cell, corner, spec), cell, t_bit))
+        if liberty:
+            s.load(ideal_bench(kit, spec, corner, cell), "liberty_bench")
+            res.liberty = _liberty_grid(s, cell, corner, spec, res)
+    finally:
+        s.flush()
+    res.cost = {"sims": s.sims, "sim_seconds": round(s.seconds, 2),
+                "seconds": round(time.monotonic() - t_start, 2),
+                "per_point_s": round(s.seconds / max(s.sims, 1), 4)}
+    return res
+
+
+def _main_bench(res: Result, cell: Cell, run, sw: dict, t_bit: float) -> None:
+    for edge in cell.edge_list:
+        res.curves[edge] = {pol: {"setup": [vars(p) for p in setup_sweep(run, edge, pol, sw)]}
+                            for pol in POLARITIES}
+    curves = {e: {p: _curve([Point(**x) for x in res.curves[e][p]["setup"]]) for p in POLARITIES}
+              for e in cell.edge_list}
+    setup = setup_figures(curves, cell, t_bit)
+    res.figures.update(setup)
+    for edge in cell.edge_list:
+        x = setup["setup"][edge]
+        for pol in POLARITIES:
+            limit = method.setup_side_max(curves[edge][pol], x)
+            pts = hold_sweep(run, edge, pol, limit, sw, t_bit)
+            res.curves[edge][pol]["hold"] = [vars(p) for p in pts]
+    res.figures.update(hold_figures(res.curves, curves, setup, cell, sw))
+
+
+def setup_figures(curves: dict, cell: Cell, t_bit: float) -> dict:
+    """Setup by the method for the cell's clocking, the optimum duty cycle, minimum D-to-Q per
+    characteristic and the two criteria the method replaces (for comparison only)."""
+    slow = {e: method.slower(curves[e]["rise"], curves[e]["fall"]) for e in cell.edge_list}
+    per = {e: {p: vars(method.min_dq_curve(curves[e][p])) for p in POLARITIES} for e in cell.edge_list}
+    worst = {e: vars(method.min_dq(*slow[e])) for e in cell.edge_list}
+    out = {"min_dq": per, "min_dq_edge": {e: {**w, "t_dq": w["t_dc"] + w["t_cq"]} for e, w in worst.items()}}
+    for e in cell.edge_list:
+        for p in POLARITIES:
+            per[e][p]["t_dq"] = per[e][p]["t_dc"] + per[e][p]["t_cq"]
+    if cell.edges == "dual":
+        sym = method.symmetric_setup(slow["rising_edge"], slow["falling_edge"])
+        opt = method.optimum_duty(slow["rising_edge"], slow["falling_edge"], 2 * t_bit)
+        out["setup"] = {"rising_edge": sym.t_dc_r, "falling_edge": sym.t_dc_f}
+        out["symmetric"] = {**vars(sym), "overhead": sym.overhead}
+        out["optimum_duty"] = {"overhead": opt.overhead, "duty": opt.duty,
+                               "t_dc_r": opt.rise.t_dc, "t_dc_f": opt.fall.t_dc}
+    else:
+        w = method.min_dq(*slow["rising_edge"])
+        out["setup"] = {"rising_edge": w.t_dc}
+        out["symmetric"] = {"t_dc_r": w.t_dc, "overhead": w.t_dq}
+    out["worse_min_dq"] = max(out["min_dq_edge"][e]["t_dq"] for e in cell.edge_list)
+    out["pushout_setup"] = {e: {p: method.pushout_setup(curves[e][p], 10) for p in POLARITIES}
+                            for e in cell.edge_list}
+    out["glitch_setup"] = {e: {p: method.glitch_setup(curves[e][p], 0.1) for p in POLARITIES}
+                           for e in cell.edge_list}
+    return out
+
+
+def hold_figures(raw: dict, curves: dict, setup: dict, cell: Cell, sw: dict) -> dict:
+    holds, iri = {}, {}
+    for e in cell.edge_list:
+        holds[e] = {}
+        for p in POLARITIES:
+            pts = raw[e][p]["hold"]
+            limit = method.setup_side_max(curves[e][p], setup["setup"][e])
+            h = method.hold([x["t_h"] for x in pts], [x["t_cq"] for x in pts], limit)
+            holds[e][p] = {"strict": h.strict, "first": h.first, "limit": h.limit}
+        t_cq_min = min(min(y for y in curves[e][p].region()[1]) for p in POLARITIES)
+        iri[e] = method.race_immunity(t_cq_min, max(holds[e][p]["strict"] for p in POLARITIES))
+    return {"hold": holds, "t_cq_min": {e: min(float(curves[e][p].region()[1].min()) for p in POLARITIES)
+                                        for e in cell.edge_list},
+            "race_immunity": {**iri, "worse": min(iri.values())}}
+
+
+def energy_figures(run: dict, cell: Cell, t_bit: float) -> dict:
+    e = run["energy_pj"]
+    bits = run["bits"]
+    cycles = bits / (2 if cell.edges == "dual" else 1)
+    total = sum(e.values())
+    return {"energy": {"pattern": run["pattern"], "window_ns": run["window_ns"],
+                       "per_cycle_pj": {**{k: v / cycles for k, v in e.items()}, "total": total / cycles},
+                       "per_bit_pj": {**{k: v / bits for k, v in e.items()}, "total": total / bits}},
+            "c_clk_pf": run["c_clk_pf"], "c_d_pf": run["c_d_pf"]}
+
+
+# --- Liberty grid ------------------------------------------------------------------------------------
+def _liberty_grid(s: Session, cell: Cell, corner: Corner, spec: Spec, res: Result) -> list:
+    """Setup, clock-to-Q at the setup point and hold at every grid point and characteristic; each
+    search starts from the last grid point's answer (the first from the paper bench's)."""
+    seq = spec.data["sequential"]
+    g, sw, sim = seq["liberty_grid"], seq["sweep"], seq["sim"]
+    lo, hi = spec.slew_fraction()
+    t_bit = res.bench["t_bit_ns"]
+    seed = {(e, p): (res.figures["min_dq"][e][p]["t_dc"], res.figures["hold"][e][p]["strict"])
+            for e in cell.edge_list for p in POLARITIES}
+    out = []
+    for d_slew in g["d_slews_ns"]:
+        for ck_slew in g["clk_slews_ns"]:
+            for load in g["loads_pf"]:
+                s.command(f"alter cload {load}p")
+                timing = Timing(t_bit, ck_slew / (hi - lo), first=0.3, gap=float(g["edge_gap_ns"]))
+                run = Runner(s, cell, corner, timing, d_slew / (hi - lo), sim["tstep_ns"],
+                             sim["liberty_tmax_ns"]).run
+                entry = {"d_slew": d_slew, "clk_slew": ck_slew, "load": load, "arcs": {}}
+                for edge in cell.edge_list:
+                    entry["arcs"][edge] = {}
+                    for p in POLARITIES:
+                        r = _liberty_point(run, edge, p, seed[(edge, p)], g, sw, t_bit)
+                        entry["arcs"][edge][p] = r
+                        seed[(edge, p)] = (r["setup"], r["hold"])
+                out.append(entry)
+    return out
+
+
+def _liberty_point(run, edge: str, pol: str, seed: tuple[float, float], g: dict, sw: dict,
+                   t_bit: float) -> dict:
+    """Setup = the minimum D-to-Q of this characteristic, so that setup + clock-to-Q in STA is that
+    minimum; clock-to-Q there; strict hold against the setup side's largest clock-to-Q."""
+    x0, h0 = seed
+    step = float(g["search_step_ns"])
+    grid = [round(x0 + k * step, 6) for k in (-2, -1, 0, 1, 2)]
+    pts = setup_sweep(run, edge, pol, sw, grid=grid, n_fail=0, n_min=int(g["refine"]))
+    curve = _curve(pts)
+    best = method.min_dq_curve(curve)
+    limit = method.setup_side_max(curve, best.t_dc)
+    hsw = {**sw, "refine_hold": int(g["refine"]), "t_h_step_ns": step / 2,
+           "t_h_far_ns": round(h0 + step, 6), "t_h_far_step_ns": g["hold_far_step_ns"]}
+    hpts = hold_sweep(run, edge, pol, limit, hsw, t_bit, start=round(h0 - step, 6))
+    h = method.hold([p.t_h for p in hpts], [p.t_cq for p in hpts], limit)
+    return {"setup": best.t_dc, "t_cq": best.t_cq, "hold": h.strict, "hold_first": h.first}

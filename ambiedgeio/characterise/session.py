@@ -1,0 +1,129 @@
+"""One ngspice session (the shared library, libngspice) that a characteriser drives point by point:
+a circuit is loaded once, then each sweep point is `alter` + `tran` + reading vectors, so the
+search logic (refinement around a minimum, bisection to a failure edge) lives in Python while
+ngspice stays one process, one thread, one run folder.
+
+libngspice holds global state, so there is one Session per process: run corners in separate
+processes (ProcessPoolExecutor), never two sessions in one.
+"""
+from __future__ import annotations
+
+import ctypes
+import ctypes.util
+import os
+import time
+from ctypes import CFUNCTYPE, POINTER, Structure, c_bool, c_char_p, c_double, c_int, c_short, c_void_p
+from pathlib import Path
+
+import numpy as np
+
+from ..kit import Kit
+from .ngspice import SimError
+
+_SEND_CHAR = CFUNCTYPE(c_int, c_char_p, c_int, c_void_p)
+_SEND_STAT = CFUNCTYPE(c_int, c_char_p, c_int, c_void_p)
+_EXIT = CFUNCTYPE(c_int, c_int, c_bool, c_bool, c_int, c_void_p)
+_BG_RUNNING = CFUNCTYPE(c_int, c_bool, c_int, c_void_p)
+
+
+class _VecInfo(Structure):
+    _fields_ = [("v_name", c_char_p), ("v_type", c_int), ("v_flags", c_short),
+                ("v_realdata", POINTER(c_double)), ("v_compdata", c_void_p), ("v_length", c_int)]
+
+
+_OPEN: list["Session"] = []
+
+
+def _library() -> ctypes.CDLL:
+    name = ctypes.util.find_library("ngspice") or "libngspice.so.0"
+    try:
+        return ctypes.CDLL(name)
+    except OSError as exc:
+        raise SimError(f"libngspice (ngspice's shared library) is not installed: {exc}") from exc
+
+
+class Session:
+    """A live ngspice with the kit's OSDI models, one thread, output kept in run_dir/session.out."""
+
+    def __init__(self, kit: Kit, run_dir: Path, num_threads: int = 1):
+        if _OPEN:
+            raise SimError("one ngspice session per process: libngspice is not re-entrant")
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.log: list[str] = []
+        self.exited = False
+        self.sims = 0
+        self.seconds = 0.0
+        self._loaded = False
+        os.environ["OMP_NUM_THREADS"] = str(num_threads)
+        self._lib = _library()
+        self._lib.ngGet_Vec_Info.restype = POINTER(_VecInfo)
+        self._lib.ngSpice_Command.argtypes = [c_char_p]
+        # keep the callbacks referenced for the life of the session
+        self._cb = (_SEND_CHAR(self._on_char), _SEND_STAT(lambda *_: 0), _EXIT(self._on_exit),
+                    _BG_RUNNING(lambda *_: 0))
+        self._lib.ngSpice_Init(self._cb[0], self._cb[1], self._cb[2], None, None, self._cb[3], None)
+        _OPEN.append(self)
+        self.command(f"set num_threads={num_threads}")
+        self.command("set ngbehavior=hsa")
+        for osdi in kit.osdi:
+            self.command(f"osdi '{osdi}'")
+
+    def _on_char(self, text, _id, _user) -> int:
+        self.log.append(text.decode(errors="replace"))
+        return 0
+
+    def _on_exit(self, status, _unload, _quit, _id, _user) -> int:
+        self.exited = True
+        self.log.append(f"ngspice exited with status {status}")
+        return 0
+
+    def command(self, line: str) -> None:
+        if self.exited:
+            raise SimError(f"ngspice has exited (see {self.run_dir / 'session.out'})")
+        self._lib.ngSpice_Command(line.encode())
+
+    def load(self, netlist: str, name: str = "bench") -> None:
+        """Replace the session's circuit by `netlist` (a whole deck text, ending with .end)."""
+        (self.run_dir / f"{name}.sp").write_text(netlist)
+        if self._loaded:
+            self.command("remcirc")
+        lines = [ln.encode() for ln in netlist.splitlines()]
+        arr = (c_char_p * (len(lines) + 1))(*lines, None)
+        mark = len(self.log)
+        if self._lib.ngSpice_Circ(arr) != 0 or self._errors(mark):
+            self.flush()
+            raise SimError(f"ngspice rejected {name}.sp: {self._errors(mark) or 'see session.out'}")
+        self._loaded = True
+
+    def _errors(self, mark: int) -> str:
+        bad = [ln for ln in self.log[mark:] if "rror" in ln and "stderr" in ln]
+        return "; ".join(b.replace("stderr", "").strip() for b in bad[:3])
+
+    def tran(self, tstep: float, tstop: float, tmax: float, names: list[str]) -> dict[str, np.ndarray]:
+        """Run one transient (seconds) and return the named vectors plus 'time'."""
+        t0 = time.monotonic()
+        mark = len(self.log)
+        self.command(f"tran {tstep:.9g} {tstop:.9g} 0 {tmax:.9g}")
+        out = {n: self.vector(n) for n in ["time", *names]}
+        self.command("destroy all")
+        self.sims += 1
+        self.seconds += time.monotonic() - t0
+        if out["time"].size < 2 or out["time"][-1] < tstop * (1 - 1e-5):
+            self.flush()
+            raise SimError(f"transient stopped at {out['time'][-1]:.4g} s of {tstop:.4g} s "
+                           f"({self._errors(mark) or 'see session.out'})")
+        return out
+
+    def vector(self, name: str) -> np.ndarray:
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SimError(f"no vector '{name}' after the run")
+        v = info.contents
+        if not v.v_realdata:
+            raise SimError(f"vector '{name}' is not real")
+        return np.ctypeslib.as_array(v.v_realdata, shape=(v.v_length,)).copy()
+
+    def flush(self) -> None:
+        (self.run_dir / "session.out").write_text("".join(ln if ln.endswith("\n") else ln + "\n"
+                                                          for ln in self.log))
