@@ -486,7 +486,7 @@ def _main_bench(res: Result, cell: Cell, run, sw: dict, t_bit: float) -> None:
                             for pol in POLARITIES}
     curves = {e: {p: _curve([Point(**x) for x in res.curves[e][p]["setup"]]) for p in POLARITIES}
               for e in cell.edge_list}
-    setup = setup_figures(curves, cell, t_bit)
+    setup = setup_figures(curves, cell, t_bit, sw)
     res.figures.update(setup)
     for edge in cell.edge_list:
         x = setup["setup"][edge]
@@ -497,7 +497,7 @@ def _main_bench(res: Result, cell: Cell, run, sw: dict, t_bit: float) -> None:
     res.figures.update(hold_figures(res.curves, curves, setup, cell, sw))
 
 
-def setup_figures(curves: dict, cell: Cell, t_bit: float) -> dict:
+def setup_figures(curves: dict, cell: Cell, t_bit: float, sw: dict) -> dict:
     """Setup by the method for the cell's clocking, the optimum duty cycle, minimum D-to-Q per
     characteristic and the two criteria the method replaces (for comparison only)."""
     slow = {e: method.slower(curves[e]["rise"], curves[e]["fall"]) for e in cell.edge_list}
@@ -519,10 +519,10 @@ def setup_figures(curves: dict, cell: Cell, t_bit: float) -> dict:
         out["setup"] = {"rising_edge": w.t_dc}
         out["symmetric"] = {"t_dc_r": w.t_dc, "overhead": w.t_dq}
     out["worse_min_dq"] = max(out["min_dq_edge"][e]["t_dq"] for e in cell.edge_list)
-    out["pushout_setup"] = {e: {p: method.pushout_setup(curves[e][p], 10) for p in POLARITIES}
-                            for e in cell.edge_list}
-    out["glitch_setup"] = {e: {p: method.glitch_setup(curves[e][p], 0.1) for p in POLARITIES}
-                           for e in cell.edge_list}
+    out["pushout_setup"] = {e: {p: method.pushout_setup(curves[e][p], float(sw["pushout_pct"]))
+                                for p in POLARITIES} for e in cell.edge_list}
+    out["glitch_setup"] = {e: {p: method.glitch_setup(curves[e][p], float(sw["glitch_frac"]))
+                               for p in POLARITIES} for e in cell.edge_list}
     return out
 
 
