@@ -1,6 +1,8 @@
 """Command line: python -m ambiedgeio [--kit NAME] STEP [--cell CELL].  Batch only, no server.
 
-Steps: all (the main job), gds, drc, lvs, pex, char, kitref, views, report, abut."""
+Steps: all (the main job), gds, drc, lvs, pex, char, kitref, views, report, abut.  Without --cell a
+step runs over the library's cells it applies to (their manifests say): the layout steps and the
+views over the cells with a layout, the rest over every cell."""
 from __future__ import annotations
 
 import argparse
@@ -11,13 +13,14 @@ from .kit import KitError
 from .spec import Spec
 
 STEPS = ("all", "gds", "drc", "lvs", "pex", "char", "kitref", "views", "report", "abut")
+LAYOUT_STEPS = ("gds", "drc", "lvs", "pex", "abut")
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="ambiedgeio", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("step", choices=STEPS)
-    ap.add_argument("--cell", default=None, help=f"one of {', '.join(cellreg.RELEASE)} (default: all)")
+    ap.add_argument("--cell", default=None, help="a cell of the library (default: every cell the step applies to)")
     ap.add_argument("--kit", default=None, help="process kit under $PDK_ROOT (default: the spec's)")
     args = ap.parse_args(argv)
     try:
@@ -26,14 +29,14 @@ def main(argv: list[str] | None = None) -> int:
     except KitError as exc:
         print(f"ambiedgeio: {exc}", file=sys.stderr)
         return 2
-    cells = [args.cell] if args.cell else cellreg.RELEASE
     try:
-        for c in cells:
-            cellreg.get(c)
+        cells = [cellreg.get(args.cell).name] if args.cell else _applies(args.step)
         if args.step == "all":
             flow.main_job(cells)
         elif args.step == "kitref":
-            flow.kit_reference()
+            for c in cells:
+                if cellreg.get(c).compare_with:
+                    flow.kit_reference(c)
         elif args.step == "views":
             for p in flow.write_views(cells):
                 print(p)
@@ -43,12 +46,17 @@ def main(argv: list[str] | None = None) -> int:
         else:
             for c in cells:
                 _step(flow, args.step, c)
-    except (FlowError, KeyError) as exc:
+    except (FlowError, KeyError, cellreg.ManifestError) as exc:
         print(f"ambiedgeio: {exc}", file=sys.stderr)
         return 1
     for k, v in flow.log.items():
         print(f"  {k}: {v:.1f} s")
     return 0
+
+
+def _applies(step: str) -> list[str]:
+    stage = "layout" if step in LAYOUT_STEPS + ("views",) else None
+    return [c.name for c in cellreg.select(stage=stage)]
 
 
 def _step(flow, step: str, cell: str) -> None:
@@ -68,9 +76,9 @@ def _step(flow, step: str, cell: str) -> None:
         e = flow.pex(cell)
         print(f"{cell}: {e.netlist} ({e.devices} transistors)")
     elif step == "char":
-        ext, _ = flow.signoff(cell)
-        for cn, res in flow.characterise(cell, ext.netlist, cell).items():
-            print(f"{cell} {cn}: {len(res.points)} points")
+        netlist = flow.signoff(cell)[0].netlist if cellreg.get(cell).stage == "layout" else cellreg.get(cell).schematic
+        for cn, arcs in flow.characterise(cell, netlist).items():
+            print(f"{cell} {cn}: {', '.join(arcs)}")
     elif step == "abut":
         from .signoff import abutment
         r = abutment.run(flow, cell)

@@ -1,9 +1,13 @@
 """The main job, step by step: layout -> DRC -> LVS -> extraction -> characterisation per corner
 -> views -> report.  Big outputs (GDS, run folders, netlists, raw results) stay in build/; the
 small views and the reports are written where they are committed (views/, each cell's folder).
-Each step refuses to go on from a failed one."""
+Each step refuses to go on from a failed one.
+
+What each cell is comes from its manifest (ambiedgeio/cells): its stage says whether it has a
+layout to sign off, its kind which bench characterises it and which report measures its targets."""
 from __future__ import annotations
 
+import importlib
 import json
 import os
 import time
@@ -11,7 +15,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells as cellreg
-from .characterise import levelshifter, ngspice
+from .cells import Cell
+from .characterise import kitref, levelshifter, ngspice
 from .kit import Kit
 from .rules import Rules
 from .signoff import drc, lvs, pex
@@ -21,9 +26,36 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 VIEWS = ROOT / "views"
 
+# kind -> the bench module (ambiedgeio/characterise/<module>.py) that characterises it
+BENCHES = {"levelshifter": "levelshifter", "sequential": "detse"}
+
 
 class FlowError(RuntimeError):
     pass
+
+
+def bench(cell: Cell):
+    """The bench module of the cell's kind, or FlowError while there is none."""
+    name = BENCHES.get(cell.kind)
+    if name is None:
+        raise FlowError(f"{cell.name}: no bench for kind '{cell.kind}' (flow.BENCHES)")
+    module = f"{__package__}.characterise.{name}"
+    try:
+        return importlib.import_module(module)
+    except ModuleNotFoundError as exc:
+        if exc.name != module:
+            raise
+        raise FlowError(f"{cell.name}: kind '{cell.kind}' is characterised by "
+                        f"ambiedgeio/characterise/{name}.py, which is not there yet") from None
+
+
+def _kit_library(k: cellreg.KitCell) -> str:
+    """kitref's name of the kit library a manifest names: sg13g2_io -> io, sg13g2_stdcell -> stdcell."""
+    return k.library.removeprefix("sg13g2_")
+
+
+def _slug(arc_key: str) -> str:
+    return arc_key.replace("->", "_to_").replace(" ", "_")
 
 
 class Flow:
@@ -43,11 +75,19 @@ class Flow:
     def _timed(self, key: str, t0: float) -> None:
         self.log[key] = time.monotonic() - t0
 
+    @staticmethod
+    def laid_out(cell: str) -> Cell:
+        """The cell, if its manifest says it has a layout (stage 'layout')."""
+        c = cellreg.get(cell)
+        if c.stage != "layout":
+            raise FlowError(f"{cell} is at stage '{c.stage}': no layout to draw, sign off or extract yet")
+        return c
+
     # --- layout and sign-off ------------------------------------------------------
     def gds(self, cell: str, faults=frozenset(), name: str | None = None) -> Path:
-        mod = cellreg.get(cell)
+        gen = self.laid_out(cell).generator
         t0 = time.monotonic()
-        layout = mod.build(self.kit, self.rules, faults)
+        layout = gen.build(self.kit, self.rules, faults)
         path = self.dir(cell) / f"{name or cell}.gds"
         layout.write(str(path))
         self._timed(f"{cell}.gds", t0)
@@ -60,9 +100,9 @@ class Flow:
         return res
 
     def lvs(self, cell: str, gds: Path | None = None, cdl: Path | None = None) -> lvs.LvsResult:
-        mod = cellreg.get(cell)
+        c = self.laid_out(cell)
         gds = gds or self.gds(cell)
-        res = lvs.run_lvs(self.kit, gds, cdl or mod.SCHEMATIC, cell, self.dir(cell, "lvs", gds.stem))
+        res = lvs.run_lvs(self.kit, gds, cdl or c.schematic, cell, self.dir(cell, "lvs", gds.stem))
         self.log[f"{cell}.lvs"] = res.seconds
         return res
 
@@ -89,49 +129,87 @@ class Flow:
         return ext, said
 
     # --- characterisation -------------------------------------------------------------
-    def characterise(self, cell: str, netlist: Path, subckt: str, tag: str = "pex",
-                     corners: list[str] | None = None) -> dict[str, levelshifter.Result]:
+    def characterise(self, cell: str, netlist: Path, subckt: str | None = None, tag: str = "pex",
+                     corners: list[str] | None = None) -> dict[str, dict]:
+        """`cell`'s arcs measured on `netlist` at every corner: {corner: {arc: result}}.  The
+        .subckt is the cell itself, or (`subckt`) the kit cell it is compared with, measured on
+        the same arcs by the same bench."""
+        c = cellreg.get(cell)
+        return self._bench_run(c)(c, Path(netlist), subckt or cell, tag, corners or list(self.spec.corners))
+
+    def _bench_run(self, c: Cell):
+        """How the flow runs the bench of the cell's kind (FlowError while it cannot)."""
+        bench(c)
+        run = getattr(self, f"_characterise_{c.kind}", None)
+        if run is None:
+            raise FlowError(f"{c.name}: the flow does not run the '{c.kind}' bench "
+                            f"(ambiedgeio/characterise/{BENCHES[c.kind]}.py) yet")
+        return run
+
+    def _characterise_levelshifter(self, c: Cell, netlist: Path, subckt: str, tag: str,
+                                   names: list[str]) -> dict[str, dict[str, levelshifter.Result]]:
+        for a in c.arcs:
+            if (c.pins[a.source].domain, c.pins[a.sink].domain) != ("vdd", "iovdd"):
+                raise FlowError(f"{c.name}: arc {a.key}: the levelshifter bench measures vdd -> iovdd "
+                                f"(up-shifter) arcs only")
         dut = ngspice.dut_from_file(netlist, subckt, self.spec.pre_layout)
 
-        def one(cn: str) -> levelshifter.Result:
+        def one(cn: str) -> dict[str, levelshifter.Result]:
             t0 = time.monotonic()
-            res = levelshifter.characterise(self.kit, self.spec, self.spec.corners[cn], dut,
-                                            self.dir(cell, "char", tag, cn))
-            self._timed(f"{cell}.char.{tag}.{cn}", t0)
+            corner = self.spec.corners[cn]
+            res = {a.key: levelshifter.characterise(self.kit, self.spec, corner, dut,
+                                                    self.dir(subckt, "char", tag, cn, _slug(a.key)), a)
+                   for a in c.arcs}
+            self._timed(f"{subckt}.char.{tag}.{cn}", t0)
             return res
 
-        names = corners or list(self.spec.corners)
         # one ngspice (one thread) per corner, side by side, never more than the cores
         with ThreadPoolExecutor(max_workers=max(1, min(len(names), os.cpu_count() or 1))) as pool:
             results = dict(zip(names, pool.map(one, names)))
-        for cn, res in results.items():
-            bad = levelshifter.functional_failures(res, self.spec)
-            if cell in cellreg.RELEASE:
-                bad += levelshifter.limit_failures(res, self.spec)
-            if bad:
-                raise FlowError(f"{cell} ({tag}, {cn}) does not follow its input: {bad[0]}")
-            (self.dir(cell, "char", tag) / f"{cn}.json").write_text(json.dumps(res.to_dict(), indent=1))
+        for cn, arcs in results.items():
+            for key, res in arcs.items():
+                bad = levelshifter.functional_failures(res, self.spec)
+                if subckt == c.name:                 # our own cell must meet the Liberty's limits
+                    bad += levelshifter.limit_failures(res, self.spec)
+                if bad:
+                    raise FlowError(f"{subckt} ({tag}, {cn}, {key}) does not follow its input: {bad[0]}")
+            (self.dir(subckt, "char", tag) / f"{cn}.json").write_text(
+                json.dumps({k: r.to_dict() for k, r in arcs.items()}, indent=1))
         return results
 
-    def results(self, cell: str, tag: str = "pex") -> dict[str, levelshifter.Result]:
+    def results(self, cell: str, tag: str = "pex", subckt: str | None = None) -> dict[str, dict]:
+        """The saved characterisation of `cell` (or of the kit cell `subckt` on its arcs)."""
+        c = cellreg.get(cell)
+        result = bench(c).Result
         out = {}
         for cn in self.spec.corners:
-            f = self.build / cell / "char" / tag / f"{cn}.json"
+            f = self.build / (subckt or cell) / "char" / tag / f"{cn}.json"
             if not f.is_file():
-                raise FlowError(f"no characterisation of {cell} ({tag}, {cn}): run `make char`")
-            out[cn] = levelshifter.Result.from_dict(json.loads(f.read_text()))
+                raise FlowError(f"no characterisation of {subckt or cell} ({tag}, {cn}): run `make char`")
+            out[cn] = {k: result.from_dict(d) for k, d in json.loads(f.read_text()).items()}
+            if set(out[cn]) != {a.key for a in c.arcs}:
+                raise FlowError(f"{f}: arcs {sorted(out[cn])} are not {cell}'s: run `make char`")
         return out
 
-    # --- the kit's reference cell -----------------------------------------------------
-    def kit_reference(self) -> dict[str, dict[str, levelshifter.Result]]:
-        from .characterise import kitref
-        cell = kitref.CELL
-        ext = kitref.extract(self.kit, self.dir(cell))
-        sources = {"pex": ext.netlist, "sch": self.kit.io_spice}
+    # --- the kit cell a cell is compared with ---------------------------------------------
+    def kit_reference(self, cell: str) -> dict[str, dict]:
+        """The manifest's compare_with measured on the cell's arcs, {tag: {corner: {arc: result}}}:
+        'pex' extracted from the kit GDS by our Magic flow, 'sch' the kit's SPICE netlist."""
+        k = self._compared(cell)
+        ext = kitref.extract(self.kit, self.dir(k.kit_cell), k.kit_cell, _kit_library(k))
+        sources = {"pex": ext.netlist, "sch": kitref.schematic(self.kit, k.kit_cell)}
         # each source fans out over the corners: run both side by side only with cores to spare
         with ThreadPoolExecutor(max_workers=2 if (os.cpu_count() or 1) >= 4 else 1) as pool:
-            runs = {tag: pool.submit(self.characterise, cell, path, cell, tag) for tag, path in sources.items()}
+            runs = {tag: pool.submit(self.characterise, cell, path, k.kit_cell, tag)
+                    for tag, path in sources.items()}
             return {tag: run.result() for tag, run in runs.items()}
+
+    @staticmethod
+    def _compared(cell: str) -> cellreg.KitCell:
+        k = cellreg.get(cell).compare_with
+        if k is None:
+            raise FlowError(f"{cell}: its manifest names no kit cell to compare with")
+        return k
 
     # --- views and reports --------------------------------------------------------------
     def area(self, cell: str) -> float:
@@ -141,28 +219,62 @@ class Flow:
         return round(b.width() * b.height(), 3)
 
     def write_views(self, cells: list[str] | None = None) -> list[Path]:
+        """Liberty per corner, LEF per cell and the Verilog of the cells with a layout."""
         from .views import lef, liberty, verilog
-        cells = cells or cellreg.RELEASE
-        mods = [cellreg.get(c) for c in cells]
-        res = {c: self.results(c) for c in cells}
+        lib = [self.laid_out(n) for n in cells] if cells is not None else cellreg.select(stage="layout")
+        if not lib:
+            raise FlowError("no cell with a layout: no views to write")
+        res = {c.name: self.results(c.name) for c in lib}
         out = []
         for cn, corner in self.spec.corners.items():
             out.append(liberty.write(self.views / f"{corner.liberty}.lib", self.spec, corner,
-                                     [(m, res[m.CELL][cn], self.area(m.CELL)) for m in mods]))
-        for m in mods:
-            io = {**{p: "INPUT" for p in m.INPUTS}, **{p: "OUTPUT" for p in m.OUTPUTS}}
-            out.append(lef.write(self.views / f"{m.CELL}.lef", self.build / m.CELL / f"{m.CELL}.gds",
-                                 m.CELL, io, self.kit, self.rules))
-        out.append(verilog.write(self.views / f"{self.spec.library}.v", mods))
+                                     [(c, res[c.name][cn], self.area(c.name)) for c in lib]))
+        for c in lib:
+            io = {p.name: p.direction.upper() for p in c.pins.values()}
+            out.append(lef.write(self.views / f"{c.name}.lef", self.build / c.name / f"{c.name}.gds",
+                                 c.name, io, self.kit, self.rules))
+        out.append(verilog.write(self.views / f"{self.spec.library}.v", lib))
         return out
 
-    def write_report(self, cell: str, signoff: dict[str, str] | None = None) -> tuple[Path, list]:
+    def figures(self, cell: str) -> list:
+        """The cell's target figures measured today (report.Figure); a target whose figure cannot
+        be measured yet (no layout, or no report for the kind) is there with no value."""
         from . import report
-        from .characterise import kitref
+        c = cellreg.get(cell)
+        measure = getattr(self, f"_figures_{c.kind}", None)
+        if measure is None or c.stage != "layout":
+            return report.not_measured(c, self.spec)
+        return measure(c)
+
+    def _figures_levelshifter(self, c: Cell) -> list:
+        from . import report
+        k = self._compared(c.name)
+        areas = self._areas(c)
+        return report.figures(c, self.results(c.name), self.results(c.name, "pex", k.kit_cell),
+                              self.spec, areas["ours"], areas["kit"])
+
+    def _areas(self, c: Cell) -> dict:
         from .devices.schematic import read_cdl
         from .layers import Layers
         from .signoff.area import device_region, gate_area
-        mod = cellreg.get(cell)
+        k = self._compared(c.name)
+        layers = Layers(self.kit)
+        r_ours = device_region(self.build / c.name / f"{c.name}.gds", c.name, layers)
+        r_kit = device_region(self.build / k.kit_cell / f"{k.kit_cell}.gds", k.kit_cell, layers)
+        spice = kitref.schematic(self.kit, k.kit_cell)
+        return {"ours": r_ours.width() * r_ours.height(), "kit": r_kit.width() * r_kit.height(),
+                "region": r_ours,
+                "gate_ours": gate_area(read_cdl(c.schematic).devices),
+                "gate_kit": gate_area(read_cdl(spice, k.kit_cell).devices),
+                "footprint": f"{self.area(c.name) / self.rules['ring_depth']:g} x {self.rules['ring_depth']:g} um"
+                             f" = {self.area(c.name):g} um2"}
+
+    def write_report(self, cell: str, signoff: dict[str, str] | None = None) -> list[Path]:
+        """The cell's report.md and pictures, where its kind has a report; [] where not yet."""
+        c = cellreg.get(cell)
+        write = getattr(self, f"_report_{c.kind}", None)
+        if write is None or c.stage != "layout":
+            return []
         saved = self.build / cell / "signoff.json"
         if signoff:
             saved.write_text(json.dumps(signoff, indent=1))
@@ -170,43 +282,49 @@ class Flow:
             signoff = json.loads(saved.read_text())
         else:
             raise FlowError(f"no sign-off of {cell} on record: run `make` first")
-        layers = Layers(self.kit)
-        kcell = kitref.CELL
-        ours, kit_pex, kit_sch = self.results(cell), self.results(kcell, "pex"), self.results(kcell, "sch")
-        r_ours = device_region(self.build / cell / f"{cell}.gds", cell, layers)
-        r_kit = device_region(self.build / kcell / f"{kcell}.gds", kcell, layers)
-        areas = {"ours": r_ours.width() * r_ours.height(), "kit": r_kit.width() * r_kit.height(),
-                 "gate_ours": gate_area(read_cdl(mod.SCHEMATIC).devices),
-                 "gate_kit": gate_area(read_cdl(self.kit.io_spice, kcell).devices),
-                 "footprint": f"{self.area(cell) / self.rules['ring_depth']:g} x {self.rules['ring_depth']:g} um"
-                              f" = {self.area(cell):g} um2"}
-        figs = report.figures(cell, ours, kit_pex, self.spec, areas["ours"], areas["kit"])
-        folder = Path(mod.__file__).parent
-        report.layout_png(self.build / cell / f"{cell}.gds", cell, self.kit, folder / "layout.png",
-                          zoom=(r_ours.left - 1, r_ours.bottom - 1, r_ours.right + 1, r_ours.top + 1))
-        report.delay_plot(ours, kit_pex, self.spec, folder / "delay.png", cell, kcell)
-        (folder / "report.md").write_text(report.cell_md(mod, figs, ours, kit_pex, kit_sch, self.spec,
-                                                          areas, signoff))
-        return folder / "report.md", figs
+        return write(c, signoff)
+
+    def _report_levelshifter(self, c: Cell, signoff: dict[str, str]) -> list[Path]:
+        from . import report
+        k = self._compared(c.name)
+        ours = self.results(c.name)
+        kit_pex, kit_sch = (self.results(c.name, tag, k.kit_cell) for tag in ("pex", "sch"))
+        areas = self._areas(c)
+        figs = report.figures(c, ours, kit_pex, self.spec, areas["ours"], areas["kit"])
+        r = areas.pop("region")
+        report.layout_png(self.build / c.name / f"{c.name}.gds", c.name, self.kit, c.folder / "layout.png",
+                          zoom=(r.left - 1, r.bottom - 1, r.right + 1, r.top + 1))
+        report.delay_plot(c, ours, kit_pex, self.spec, c.folder / "delay.png")
+        md = c.folder / "report.md"
+        md.write_text(report.cell_md(c, figs, ours, kit_pex, kit_sch, self.spec, areas, signoff))
+        return [md]
+
+    def write_reports(self, cells: list[str] | None = None, signoff: dict | None = None) -> list[Path]:
+        """The reports of `cells` (default: all), and UNMET.md over every cell of the library."""
+        from . import report
+        paths = []
+        for cell in cells or list(cellreg.library()):
+            paths += self.write_report(cell, (signoff or {}).get(cell))
+        lib = list(cellreg.library().values())
+        figs = [f for c in lib for f in self.figures(c.name)]
+        (ROOT / "UNMET.md").write_text(report.unmet_md(figs, self.spec, lib))
+        return paths + [ROOT / "UNMET.md"]
 
     def main_job(self, cells: list[str] | None = None) -> None:
-        """Build, sign off and characterise the release cells; write views, reports, UNMET.md."""
-        cells = cells or cellreg.RELEASE
+        """Sign off (stage layout) and characterise the cells, measure each against its kit cell;
+        write views, reports, UNMET.md.  Every cell's bench is looked up before anything runs."""
+        lib = [cellreg.get(n) for n in cells] if cells else list(cellreg.library().values())
+        for c in lib:
+            self._bench_run(c)
         signoff = {}
-        for cell in cells:
-            ext, signoff[cell] = self.signoff(cell)
-            self.characterise(cell, ext.netlist, cell)
-        self.kit_reference()
-        self.write_views(cells)
-        self.write_reports(cells, signoff)
-
-    def write_reports(self, cells: list[str], signoff: dict | None = None) -> list[Path]:
-        """Each cell's report, and UNMET.md over all of them."""
-        from . import report
-        figs, paths = [], []
-        for cell in cells:
-            path, f = self.write_report(cell, (signoff or {}).get(cell))
-            paths.append(path)
-            figs += f
-        (ROOT / "UNMET.md").write_text(report.unmet_md(figs, self.spec))
-        return paths + [ROOT / "UNMET.md"]
+        for c in lib:
+            if c.stage == "layout":
+                ext, signoff[c.name] = self.signoff(c.name)
+                self.characterise(c.name, ext.netlist)
+            else:
+                self.characterise(c.name, c.schematic)
+            if c.compare_with:
+                self.kit_reference(c.name)
+        if signoff:
+            self.write_views(list(signoff))
+        self.write_reports([c.name for c in lib], signoff)

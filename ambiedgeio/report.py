@@ -1,25 +1,26 @@
 """The cell report (Markdown beside the cell, with a PNG of the layout) and UNMET.md: every target
-figure not met today, with its target, today's value and its issue."""
+figure of every cell of the library not met today, with its target, today's value and the issue
+that set it (both from the cell's manifest)."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 from pathlib import Path
 
+from .cells import Cell, Target
 from .characterise.levelshifter import Result
 from .spec import Spec
-
-ISSUE = 2  # the issue that set the up-shifter's targets
 
 
 @dataclass
 class Figure:
     cell: str
-    corner: str
-    name: str          # 'rise delay', 'fall delay', 'energy per cycle', 'device region'
-    unit: str
-    ours: float
-    kit: float
-    ratio_max: float
+    corner: str        # '-': not per corner
+    name: str          # the target's figure: 'rise delay', 'fall delay', 'energy per cycle', ...
+    unit: str | None
+    ours: float | None  # None: not measured yet
+    kit: float | None  # the compared kit cell's, for a target against it
+    target: Target
+    arc: str | None = None
 
     @property
     def ratio(self) -> float:
@@ -27,10 +28,21 @@ class Figure:
 
     @property
     def met(self) -> bool:
-        return self.ratio <= self.ratio_max
+        return self.ours is not None and self.target.met(self.ours, self.kit)
+
+    def bounds_text(self) -> str:
+        return ", ".join(f"{op} {v:g}" for op, v in self.target.bounds())
 
     def target_text(self) -> str:
-        return f"<= {self.ratio_max:g} x kit ({self.ratio_max * self.kit:.4g} {self.unit})"
+        if not self.target.is_ratio:
+            return ", ".join(f"{op} {v:g} {self.target.unit}" for op, v in self.target.bounds())
+        at = (lambda v: f" ({v * self.kit:.4g} {self.unit})") if self.kit is not None else (lambda v: "")
+        return ", ".join(f"{op} {v:g} x kit{at(v)}" for op, v in self.target.bounds())
+
+    def today_text(self) -> str:
+        if self.ours is None:
+            return "not measured"
+        return f"{self.ours:.4g} {self.unit}" + (f" ({self.ratio:.2f} x)" if self.target.is_ratio else "")
 
 
 def ref_point(res: Result, spec: Spec):
@@ -42,31 +54,75 @@ def energy_per_cycle(p) -> float:
     return sum(p.energy["rise"].values()) + sum(p.energy["fall"].values())
 
 
-def figures(cell: str, ours: dict[str, Result], kit: dict[str, Result], spec: Spec,
-            area_ours: float, area_kit: float) -> list[Figure]:
-    t = spec.targets
+# what a level shifter's report measures at the reference point: figure -> (unit, value of a Point)
+SHIFTER_FIGURES = {"rise delay": ("ns", lambda p: p.cell_rise), "fall delay": ("ns", lambda p: p.cell_fall),
+                   "energy per cycle": ("pJ", energy_per_cycle)}
+AREA_FIGURE = "device region"
+
+
+def target_corners(t: Target, spec: Spec) -> list[str]:
+    if t.corner is None:
+        return ["-"]
+    if t.corner == "each":
+        return list(spec.corners)
+    if t.corner not in spec.corners:
+        raise ValueError(f"target '{t.figure}': corner '{t.corner}' is not a spec corner")
+    return [t.corner]
+
+
+def target_arc(cell: Cell, t: Target) -> str:
+    """The arc a target is measured on: its own, or the cell's only one."""
+    if t.arc:
+        return t.arc
+    if len(cell.arcs) != 1:
+        raise ValueError(f"{cell.name}: target '{t.figure}' must name its arc, the cell has "
+                         f"{', '.join(a.key for a in cell.arcs)}")
+    return cell.arcs[0].key
+
+
+def figures(cell: Cell, ours: dict, kit: dict, spec: Spec, area_ours: float, area_kit: float) -> list[Figure]:
+    """A level shifter's targets at the reference point, corner by corner, then those not per
+    corner.  ours, kit: {corner: {arc: Result}}."""
+    for t in cell.targets:
+        if t.figure not in SHIFTER_FIGURES and t.figure != AREA_FIGURE:
+            raise ValueError(f"{cell.name}: target '{t.figure}' is no figure a level shifter's report "
+                             f"measures ({', '.join([*SHIFTER_FIGURES, AREA_FIGURE])})")
     out = []
     for cn in spec.corners:
-        a, k = ref_point(ours[cn], spec), ref_point(kit[cn], spec)
-        out += [Figure(cell, cn, "rise delay", "ns", a.cell_rise, k.cell_rise, t["delay_ratio_max"]),
-                Figure(cell, cn, "fall delay", "ns", a.cell_fall, k.cell_fall, t["delay_ratio_max"]),
-                Figure(cell, cn, "energy per cycle", "pJ", energy_per_cycle(a), energy_per_cycle(k),
-                       t["energy_ratio_max"])]
-    out.append(Figure(cell, "-", "device region", "um2", area_ours, area_kit, t["device_area_ratio_max"]))
+        for t in cell.targets:
+            if t.figure in SHIFTER_FIGURES and cn in target_corners(t, spec):
+                unit, value = SHIFTER_FIGURES[t.figure]
+                arc = target_arc(cell, t)
+                out.append(Figure(cell.name, cn, t.figure, unit, value(ref_point(ours[cn][arc], spec)),
+                                  value(ref_point(kit[cn][arc], spec)), t, arc))
+    out += [Figure(cell.name, "-", t.figure, "um2", area_ours, area_kit, t)
+            for t in cell.targets if t.figure == AREA_FIGURE]
     return out
 
 
-def unmet_md(figs: list[Figure], spec: Spec) -> str:
+def not_measured(cell: Cell, spec: Spec) -> list[Figure]:
+    """Every target of a cell whose figures cannot be measured yet: unmet, with no value."""
+    return [Figure(cell.name, cn, t.figure, t.unit, None, None, t, t.arc)
+            for cn in spec.corners for t in cell.targets if t.corner and cn in target_corners(t, spec)] + \
+           [Figure(cell.name, "-", t.figure, t.unit, None, None, t, t.arc) for t in cell.targets if not t.corner]
+
+
+def unmet_md(figs: list[Figure], spec: Spec, cells: list[Cell]) -> str:
     ref = spec.reference
+    measured = {f.cell for f in figs if f.kit is not None}
+    kits = sorted({c.compare_with.kit_cell for c in cells if c.name in measured})
     rows = [f for f in figs if not f.met]
     lines = ["# Figures not yet met", "",
              "Written by `make report` from the post-layout characterisation; CI prints it on every run.",
-             f"Comparisons with the kit's {ref['kit_cell']} (extracted from the kit GDS by the same Magic flow)",
-             f"at {ref['load_pf'] * 1e3:g} fF and {ref['input_slew_ns']:g} ns input slew. No release is cut while a row remains.",
-             "", "| cell | corner | figure | target | today | issue |", "|---|---|---|---|---|---|"]
+             f"Comparisons with the kit's {' and '.join(kits)} (extracted from the kit GDS by the same Magic flow)",
+             f"at {ref['load_pf'] * 1e3:g} fF and {ref['input_slew_ns']:g} ns input slew. No release is cut while a row remains."]
+    if any(f.ours is None for f in rows):
+        lines.append("'not measured': the flow cannot measure that cell's figures yet (no layout, or no bench "
+                     "or report for its kind).")
+    lines += ["", "| cell | corner | figure | target | today | issue |", "|---|---|---|---|---|---|"]
     for f in rows:
-        lines.append(f"| {f.cell} | {f.corner} | {f.name} | {f.target_text()} | "
-                     f"{f.ours:.4g} {f.unit} ({f.ratio:.2f} x) | #{ISSUE} |")
+        lines.append(f"| {f.cell} | {f.corner} | {f.name} | {f.target_text()} | {f.today_text()} | "
+                     f"#{f.target.issue} |")
     if not rows:
         lines.append("| - | - | (none) | - | - | - |")
     return "\n".join(lines) + "\n"
@@ -76,16 +132,18 @@ def _fmt(v: float, unit: str) -> str:
     return f"{v * 1e3:.0f} ps" if unit == "ns" else (f"{v * 1e3:.0f} fJ" if unit == "pJ" else f"{v:.1f} um2")
 
 
-def cell_md(mod, figs, ours, kit_pex, kit_sch, spec: Spec, areas: dict, signoff: dict) -> str:
+def cell_md(cell: Cell, figs, ours, kit_pex, kit_sch, spec: Spec, areas: dict, signoff: dict) -> str:
+    """A level shifter's report; ours, kit_pex, kit_sch: {corner: {arc: Result}}."""
     ref = spec.reference
-    L = [f"# {mod.CELL}", "", mod.TITLE, "",
+    kit_cell = cell.compare_with.kit_cell
+    L = [f"# {cell.name}", "", cell.title, "",
          f"Written by `make report`. Figures are post-layout: Magic-extracted netlist (wiring and coupling",
          f"capacitance) in ngspice with the kit models, pre_layout={spec.pre_layout} for ours and the kit's alike.",
          "", "![layout of the cell (upper metals hidden)](layout.png)", "",
          "![delay against load, post-layout, ours and the kit's](delay.png)", "",
          "## Sign-off", ""]
     L += [f"- {k}: {v}" for k, v in signoff.items()]
-    L += ["", "## Area", "", f"| | {mod.CELL} | {ref['kit_cell']} (kit) |", "|---|---|---|",
+    L += ["", "## Area", "", f"| | {cell.name} | {kit_cell} (kit) |", "|---|---|---|",
           f"| ring footprint (boundary) | {areas['footprint']} | inside each kit pad |",
           f"| device region (front-end bounding box, tap rings included) | {areas['ours']:.1f} um2 | {areas['kit']:.1f} um2 |",
           f"| gate area (sum W x L) | {areas['gate_ours']:.2f} um2 | {areas['gate_kit']:.2f} um2 |", "",
@@ -95,20 +153,21 @@ def cell_md(mod, figs, ours, kit_pex, kit_sch, spec: Spec, areas: dict, signoff:
     for f in figs:
         if f.corner == "-":
             continue
-        ks = ref_point(kit_sch[f.corner], spec)
-        sch = {"rise delay": ks.cell_rise, "fall delay": ks.cell_fall,
-               "energy per cycle": energy_per_cycle(ks)}[f.name]
+        sch = SHIFTER_FIGURES[f.name][1](ref_point(kit_sch[f.corner][f.arc], spec))
         L.append(f"| {f.corner} | {f.name} | {_fmt(f.ours, f.unit)} | {_fmt(f.kit, f.unit)} | "
-                 f"{_fmt(sch, f.unit)} | {f.ratio:.2f} | <= {f.ratio_max:g} | {'yes' if f.met else 'no'} |")
+                 f"{_fmt(sch, f.unit)} | {f.ratio:.2f} | {f.bounds_text()} | {'yes' if f.met else 'no'} |")
     slew = spec.reference["input_slew_ns"]
-    L += ["", f"## Delay against load at {slew * 1e3:g} ps input slew (the points of delay.png)", "",
-          "The whole grid, transitions and energies are in the Liberty views (views/).", "",
-          "| corner | load | ours rise | ours fall | kit (layout) rise | kit (layout) fall |",
-          "|---|---|---|---|---|---|"]
-    for cn in spec.corners:
-        for (load, r, f), (_, kr, kf) in zip(load_series(ours[cn], spec), load_series(kit_pex[cn], spec)):
-            L.append(f"| {cn} | {load * 1e3:g} fF | {r * 1e3:.0f} ps | {f * 1e3:.0f} ps | "
-                     f"{kr * 1e3:.0f} ps | {kf * 1e3:.0f} ps |")
+    for arc in cell.arcs:
+        of = "" if len(cell.arcs) == 1 else f", arc {arc.key}"
+        L += ["", f"## Delay against load at {slew * 1e3:g} ps input slew (the points of delay.png){of}", "",
+              "The whole grid, transitions and energies are in the Liberty views (views/).", "",
+              "| corner | load | ours rise | ours fall | kit (layout) rise | kit (layout) fall |",
+              "|---|---|---|---|---|---|"]
+        for cn in spec.corners:
+            for (load, r, f), (_, kr, kf) in zip(load_series(ours[cn][arc.key], spec),
+                                                 load_series(kit_pex[cn][arc.key], spec)):
+                L.append(f"| {cn} | {load * 1e3:g} fF | {r * 1e3:.0f} ps | {f * 1e3:.0f} ps | "
+                         f"{kr * 1e3:.0f} ps | {kf * 1e3:.0f} ps |")
     L.append("")
     return "\n".join(L)
 
@@ -149,21 +208,23 @@ def layout_png(gds: Path, cell: str, kit, out: Path, zoom=None) -> Path:
     return out
 
 
-def delay_plot(ours: dict[str, Result], kit: dict[str, Result], spec: Spec, out: Path,
-               cell: str, kit_cell: str) -> Path:
-    """Delay against load at the reference input slew, each edge and corner on its own."""
+def delay_plot(cell: Cell, ours: dict, kit: dict, spec: Spec, out: Path) -> Path:
+    """Delay against load at the reference input slew, each edge, arc and corner on its own."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     slew = spec.reference["input_slew_ns"]
+    kit_name = f"{cell.compare_with.kit_cell} (kit layout)"
     fig, axes = plt.subplots(1, len(spec.corners), figsize=(4.2 * len(spec.corners), 3.4), sharey=False)
     for ax, cn in zip(axes, spec.corners):
-        for res, name, style in ((ours[cn], cell, "-"), (kit[cn], f"{kit_cell} (kit layout)", "--")):
-            loads, rise, fall = zip(*load_series(res, spec))
-            ax.plot([c * 1e3 for c in loads], [t * 1e3 for t in rise], "o" + style, color="tab:red",
-                    label=f"{name} rise")
-            ax.plot([c * 1e3 for c in loads], [t * 1e3 for t in fall], "s" + style, color="tab:blue",
-                    label=f"{name} fall")
+        for arc in cell.arcs:
+            of = "" if len(cell.arcs) == 1 else f" {arc.key}"
+            for res, name, style in ((ours[cn][arc.key], cell.name, "-"), (kit[cn][arc.key], kit_name, "--")):
+                loads, rise, fall = zip(*load_series(res, spec))
+                ax.plot([c * 1e3 for c in loads], [t * 1e3 for t in rise], "o" + style, color="tab:red",
+                        label=f"{name}{of} rise")
+                ax.plot([c * 1e3 for c in loads], [t * 1e3 for t in fall], "s" + style, color="tab:blue",
+                        label=f"{name}{of} fall")
         c = spec.corners[cn]
         ax.set_title(f"{cn}: {c.vdd:g} V / {c.iovdd:g} V, {c.temperature:g} C", fontsize=9)
         ax.set_xlabel("load (fF)")

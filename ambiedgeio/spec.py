@@ -1,4 +1,5 @@
-"""The spec file (spec.yaml): supplies, corners, loads, slews, thresholds, limits, targets."""
+"""The spec file (spec.yaml): supplies, corners, grids, thresholds, limits and bench definitions.
+What a cell is and the targets it is held to are in its manifest (ambiedgeio/cells)."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -43,7 +44,6 @@ class Spec:
         self.limits = self.data["limits"]
         self.sim = self.data["simulation"]
         self.reference = self.data["reference"]
-        self.targets = self.data["targets"]
         if self.limits["max_transition_ns"] > max(self.input_slews):
             raise SpecError("max_transition lies outside the characterised slews")
         if self.limits["max_capacitance_pf"] > max(self.loads):

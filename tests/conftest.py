@@ -1,6 +1,11 @@
 """Shared fixtures.  Every pytest-xdist worker builds in its own folder, build/test-<worker>;
-expensive results (DRC, LVS, extraction, characterisation) are made once per worker, and tests
-that share one carry the same xdist_group so they land on the same worker."""
+expensive results (DRC, LVS, extraction, characterisation) are made once per worker and cell, and
+tests that share one carry the same xdist_group so they land on the same worker.
+
+Tests run over the library's cells as their manifests select them (by stage and kind), never
+over a cell named here: a module says which with `pytestmark = over(LAYOUT)` (or SHIFTERS), and
+the fixture `cell` is then each of them in turn.  An empty selection fails at collection
+(pyproject: empty_parameter_set_mark), so nothing is skipped by it."""
 from __future__ import annotations
 
 import os
@@ -8,13 +13,26 @@ from pathlib import Path
 
 import pytest
 
+from ambiedgeio import cells
 from ambiedgeio.flow import ROOT, Flow
 from ambiedgeio.layers import Layers
 from ambiedgeio.rules import Rules
 from ambiedgeio.spec import Spec
 
-CELL = "aeio_lsup_x1"
 VIEWS = ROOT / "views"
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+LAYOUT = [c.name for c in cells.select(stage="layout")]                         # drawn and signed off
+SHIFTERS = [c.name for c in cells.select(stage="layout", kind="levelshifter")]  # ... and level shifters
+
+
+def over(names: list[str]):
+    """Run a test (or a module, as pytestmark) once per cell of `names`."""
+    return pytest.mark.parametrize("cell", names, indirect=True)
+
+
+@pytest.fixture(scope="session")
+def cell(request) -> cells.Cell:
+    return cells.get(request.param)
 
 
 @pytest.fixture(scope="session")
@@ -50,26 +68,53 @@ def flow(work, spec) -> Flow:
 
 
 @pytest.fixture(scope="session")
-def cell_gds(flow) -> Path:
-    return flow.gds(CELL)
+def built(flow):
+    """name -> (GDS, Magic extraction) of a layout cell, made once per worker on first use."""
+    memo = {}
+
+    def get(name: str):
+        if name not in memo:
+            gds = flow.gds(name)
+            memo[name] = (gds, flow.pex(name, gds))
+        return memo[name]
+    return get
 
 
 @pytest.fixture(scope="session")
-def extracted(flow, cell_gds):
-    return flow.pex(CELL, cell_gds)
+def characterised(flow, built):
+    """name -> post-layout characterisation at every spec corner, {corner: {arc: Result}}."""
+    memo = {}
+
+    def get(name: str):
+        if name not in memo:
+            memo[name] = flow.characterise(name, built(name)[1].netlist)
+        return memo[name]
+    return get
 
 
 @pytest.fixture(scope="session")
-def char(flow, extracted):
-    """Post-layout characterisation of the cell at every spec corner: {corner: Result}."""
-    return flow.characterise(CELL, extracted.netlist, CELL)
+def cell_gds(cell, built) -> Path:
+    return built(cell.name)[0]
 
 
 @pytest.fixture(scope="session")
-def fresh_views(flow, char) -> dict[str, Path]:
-    """Views written now from the fresh characterisation (the committed ones are in views/)."""
-    paths = flow.write_views([CELL])
-    return {p.name: p for p in paths}
+def extracted(cell, built):
+    return built(cell.name)[1]
+
+
+@pytest.fixture(scope="session")
+def char(cell, characterised):
+    """Post-layout characterisation of the cell at every spec corner: {corner: {arc: Result}}."""
+    return characterised(cell.name)
+
+
+@pytest.fixture(scope="session")
+def fresh_views(flow, characterised) -> dict[str, Path]:
+    """Views of every layout cell written now from a fresh characterisation (the committed ones
+    are in views/)."""
+    for name in LAYOUT:
+        characterised(name)
+    return {p.name: p for p in flow.write_views(LAYOUT)}
 
 
 @pytest.fixture(scope="session")

@@ -7,32 +7,34 @@ import pytest
 
 from ambiedgeio.signoff import abutment
 
-from .conftest import CELL
+from .conftest import LAYOUT, over
+
+pytestmark = over(LAYOUT)
 
 
 @pytest.mark.xdist_group("abut")
-def test_cell_abuts_the_kit_ring(flow, cell_gds, kit):
-    res = abutment.gate(kit, cell_gds, CELL, flow.dir(CELL, "abut"))
+def test_cell_abuts_the_kit_ring(flow, cell, cell_gds, kit):
+    res = abutment.gate(kit, cell_gds, cell.name, flow.dir(cell.name, "abut"))
     assert res.problems == []
     assert res.drc is not None and res.drc.categories > 800
     assert res.ok, res.summary()
 
 
 @pytest.mark.parametrize("fault", ["rails_up", "rails_down"])
-def test_rails_one_grid_step_off_break_abutment(fault, flow, kit):
-    gds = flow.gds(CELL, faults={fault}, name=f"{CELL}_{fault}")
-    res = abutment.gate(kit, gds, CELL, flow.dir(CELL, f"abut_{fault}"))
+def test_rails_one_grid_step_off_break_abutment(fault, flow, cell, kit):
+    gds = flow.gds(cell.name, faults={fault}, name=f"{cell.name}_{fault}")
+    res = abutment.gate(kit, gds, cell.name, flow.dir(cell.name, f"abut_{fault}"))
     assert not res.ok
     assert sum("do not meet" in p for p in res.problems) == 2 * 5   # both edges, Metal3..TopMetal2
 
 
 @pytest.mark.parametrize("left,right,expect", [
-    (5, 0, f"sg13g2_IOPadOut4mA overlaps {CELL} by 5 nm"),
-    (-5, 0, f"sg13g2_IOPadOut4mA leaves a gap to {CELL} by 5 nm"),
-    (0, -5, f"{CELL} overlaps sg13g2_Filler200 by 5 nm"),
-    (0, 5, f"{CELL} leaves a gap to sg13g2_Filler200 by 5 nm"),
+    (5, 0, "sg13g2_IOPadOut4mA overlaps {cell} by 5 nm"),
+    (-5, 0, "sg13g2_IOPadOut4mA leaves a gap to {cell} by 5 nm"),
+    (0, -5, "{cell} overlaps sg13g2_Filler200 by 5 nm"),
+    (0, 5, "{cell} leaves a gap to sg13g2_Filler200 by 5 nm"),
 ], ids=["into-left", "gap-left", "into-right", "gap-right"])
-def test_cell_one_grid_step_off_its_place_fails(left, right, expect, flow, cell_gds, kit, rules):
+def test_cell_one_grid_step_off_its_place_fails(left, right, expect, flow, cell, cell_gds, kit, rules):
     assert max(abs(left), abs(right)) == rules.grid
-    res = abutment.gate(kit, cell_gds, CELL, flow.dir(CELL, f"abut_{left}_{right}"), left, right)
-    assert not res.ok and expect in res.problems
+    res = abutment.gate(kit, cell_gds, cell.name, flow.dir(cell.name, f"abut_{left}_{right}"), left, right)
+    assert not res.ok and expect.format(cell=cell.name) in res.problems

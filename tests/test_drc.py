@@ -8,12 +8,13 @@ import pytest
 from ambiedgeio.signoff.drc import DrcError, read_verdict, run_drc
 
 from . import drc_probes
-from .conftest import CELL
+from .conftest import LAYOUT, over
 
 
 @pytest.mark.xdist_group("drc")
-def test_cell_is_drc_clean(flow, cell_gds):
-    res = flow.drc(CELL, cell_gds)
+@over(LAYOUT)
+def test_cell_is_drc_clean(flow, cell, cell_gds):
+    res = flow.drc(cell.name, cell_gds)
     assert res.categories > 800          # main + extra + antenna decks all reported
     assert res.clean, res.summary()
 
@@ -49,9 +50,9 @@ def test_under_rule_probes_fail_only_their_own_rules(probes):
 
 
 def test_a_run_without_a_result_database_is_no_verdict(tmp_path):
-    (tmp_path / f"x_{CELL}_main.log").write_text("KLayout DRC run for tables 'main' completed\n")
+    (tmp_path / "x_probe_main.log").write_text("KLayout DRC run for tables 'main' completed\n")
     with pytest.raises(DrcError):
-        read_verdict(tmp_path, CELL)
+        read_verdict(tmp_path, "probe")
 
 
 @pytest.mark.xdist_group("drc")
@@ -83,9 +84,9 @@ def test_a_run_without_verdict_is_run_again_then_refused(monkeypatch, tmp_path):
 
     ok = drcmod.DrcResult({"M1.a": 0}, tmp_path / "x.lyrdb", 1.0, 1)
     monkeypatch.setattr(drcmod, "_run_once", crash_then(ok))
-    assert drcmod.run_drc(None, tmp_path / "x.gds", CELL, tmp_path) is ok and len(calls) == 2
+    assert drcmod.run_drc(None, tmp_path / "x.gds", "x", tmp_path) is ok and len(calls) == 2
     calls.clear()
     monkeypatch.setattr(drcmod, "_run_once", crash_then(None))
     with pytest.raises(DrcError):
-        drcmod.run_drc(None, tmp_path / "x.gds", CELL, tmp_path)
+        drcmod.run_drc(None, tmp_path / "x.gds", "x", tmp_path)
     assert len(calls) == 2

@@ -17,15 +17,15 @@ import pytest
 
 from ambiedgeio.spec import Spec
 
+from .conftest import SHIFTERS, over
 from .independent import bench, check, liberty
 
-CELL = "aeio_lsup_x1"
 SPEC = Spec()
 CORNERS = list(SPEC.corners)
 MID = (SPEC.reference["input_slew_ns"], SPEC.reference["load_pf"])
 POINTS = (MID, (SPEC.input_slews[-1], SPEC.loads[-1]), (SPEC.input_slews[-1], SPEC.loads[0]))
 
-pytestmark = pytest.mark.xdist_group("char")
+pytestmark = [pytest.mark.xdist_group("char"), over(SHIFTERS)]
 
 
 @pytest.fixture(scope="module")
@@ -34,14 +34,14 @@ def dut(spec, extracted) -> bench.Dut:
 
 
 @pytest.fixture(scope="module")
-def simulated(spec, kit, dut, work):
+def simulated(cell, spec, kit, dut, work):
     """corner -> check.SimCorner, simulated once per worker on first use."""
     cache: dict[str, check.SimCorner] = {}
 
     def get(corner: str) -> check.SimCorner:
         if corner not in cache:
             cache[corner] = check.simulate(kit, spec, corner, dut, POINTS,
-                                           work / "independent" / corner)
+                                           work / "independent" / cell.name / corner)
         return cache[corner]
     return get
 
@@ -88,10 +88,10 @@ def test_bench_states(spec, simulated, corner):
 
 # --- the committed views against the bench ------------------------------------------------------
 @pytest.mark.parametrize("corner", CORNERS)
-def test_views_match_independent_bench(committed_liberty, simulated, work, corner):
-    view = liberty.read_cell(liberty_text(committed_liberty, corner), CELL)
+def test_views_match_independent_bench(cell, committed_liberty, simulated, work, corner):
+    view = liberty.read_cell(liberty_text(committed_liberty, corner), cell.name)
     findings = check.compare(view, simulated(corner))
-    report = work / "independent" / corner / "agreement.txt"
+    report = work / "independent" / cell.name / corner / "agreement.txt"
     report.write_text(agreement(findings))
     assert {f.kind for f in findings} == check.ENTRY_TYPES, "an entry type went unchecked"
     bad = [f for f in findings if not f.ok]
@@ -152,9 +152,9 @@ for _s in check.STATES:
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("case", CASES, ids=[c[0] for c in CASES])
-def test_corrupted_view_is_caught(committed_liberty, simulated, corner, case):
+def test_corrupted_view_is_caught(cell, committed_liberty, simulated, corner, case):
     _, corrupt, kinds = case
-    view = liberty.read_cell(liberty_text(committed_liberty, corner), CELL)   # a fresh copy
+    view = liberty.read_cell(liberty_text(committed_liberty, corner), cell.name)   # a fresh copy
     corrupt(view)
     found = {f.kind for f in check.mismatches(view, simulated(corner))}
     assert found == kinds, f"expected a mismatch in exactly {kinds}, got {found or 'none'}"
@@ -182,10 +182,10 @@ TEXT_CASES = [
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("case", TEXT_CASES, ids=[c[0] for c in TEXT_CASES])
-def test_edited_text_is_caught(committed_liberty, simulated, corner, case):
+def test_edited_text_is_caught(cell, committed_liberty, simulated, corner, case):
     _, pattern, repl, kinds = case
     text = _sub_once(pattern, repl, liberty_text(committed_liberty, corner))
-    found = {f.kind for f in check.mismatches(liberty.read_cell(text, CELL), simulated(corner))}
+    found = {f.kind for f in check.mismatches(liberty.read_cell(text, cell.name), simulated(corner))}
     assert found == kinds, f"expected a mismatch in exactly {kinds}, got {found or 'none'}"
 
 
@@ -194,29 +194,29 @@ def _leak_sums(view: liberty.CellView) -> dict[str, float]:
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_min_for_max_leakage_is_caught(committed_liberty, simulated, corner):
+def test_min_for_max_leakage_is_caught(cell, committed_liberty, simulated, corner):
     text = liberty_text(committed_liberty, corner)
-    sums = _leak_sums(liberty.read_cell(text, CELL))
+    sums = _leak_sums(liberty.read_cell(text, cell.name))
     lo, hi = min(sums.values()), max(sums.values())
     # the case means something only if the states differ by more than the band
     assert (hi - lo) / hi > check.TOLERANCE["cell_leakage_power"]
     text = _sub_once(r"(?<![\w])cell_leakage_power\s*:\s*[^;]+;",
                      f"cell_leakage_power : {lo:.5g};", text)
-    found = {f.kind for f in check.mismatches(liberty.read_cell(text, CELL), simulated(corner))}
+    found = {f.kind for f in check.mismatches(liberty.read_cell(text, cell.name), simulated(corner))}
     assert found == {"cell_leakage_power"}
 
 
 # At tt rise_ and fall_capacitance are 0.3 % apart, inside the 1 % band, so min-for-max cannot be
 # seen there; at ss they are 2 % apart.  The gap is asserted, so the case cannot go vacuous.
 @pytest.mark.parametrize("corner", ["ss"])
-def test_min_for_max_capacitance_is_caught(committed_liberty, simulated, corner):
+def test_min_for_max_capacitance_is_caught(cell, committed_liberty, simulated, corner):
     text = liberty_text(committed_liberty, corner)
-    view = liberty.read_cell(text, CELL)
+    view = liberty.read_cell(text, cell.name)
     rise, fall = view.scalars["rise_capacitance"], view.scalars["fall_capacitance"]
     assert abs(rise - fall) / max(rise, fall) > check.TOLERANCE["capacitance"]
     text = _sub_once(r"(?<![\w])capacitance\s*:\s*[^;]+;",
                      f"capacitance : {min(rise, fall):.5g};", text)
-    found = {f.kind for f in check.mismatches(liberty.read_cell(text, CELL), simulated(corner))}
+    found = {f.kind for f in check.mismatches(liberty.read_cell(text, cell.name), simulated(corner))}
     assert found == {"capacitance"}
 
 
@@ -227,9 +227,9 @@ BAND = [(n, side, reach) for n in ENTRIES for side in (+1, -1) for reach in (0.5
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name,side,reach", BAND,
                          ids=[f"{n}{'+' if s > 0 else '-'}{r:g}tol" for n, s, r in BAND])
-def test_band_edge(committed_liberty, simulated, corner, name, side, reach):
+def test_band_edge(cell, committed_liberty, simulated, corner, name, side, reach):
     """A value moved by 1.5 x its band must fail, one moved by 0.5 x its band must pass."""
-    view = liberty.read_cell(liberty_text(committed_liberty, corner), CELL)
+    view = liberty.read_cell(liberty_text(committed_liberty, corner), cell.name)
     _move_one(name, 1 + side * reach * check.TOLERANCE[_kind(name)])(view)
     found = {f.kind for f in check.mismatches(view, simulated(corner))}
     assert found == ({_kind(name)} if reach > 1 else set())

@@ -7,10 +7,14 @@ Magic-extracted cell, the kit's sg13g2_LevelUp extracted from the kit GDS by Mag
 is the extraction only, not the characteriser) and the kit's LevelUp from its SPICE netlist.
 Areas come from our own klayout.db code on the GDS files and our own reading of the CDL and the
 kit netlist.  Nothing from the characteriser or the report writer is imported.  The Markdown is
-parsed here, and the same comparison must catch each figure scaled by 2 and by 0.5, rise and fall
-swapped, ours and the kit's swapped, an energy defined otherwise (load charge left out, one edge
-counted twice), a row dropped from UNMET.md, and a value just outside its band (and pass one just
-inside)."""
+parsed here.  Which cells, which kit cell and which targets come from the cells' manifests (each
+level shifter with a layout in turn).
+
+The comparison itself is tested alone, on synthetic documents and figures (made here, in the
+report's shape, every number the expected one), so that a real discrepancy shows in the real
+comparison only: it must catch each figure scaled by 2 and by 0.5, rise and fall swapped, ours and
+the kit's swapped, an energy defined otherwise (load charge left out, one edge counted twice), a
+row dropped from UNMET.md, and a value just outside its band (and pass one just inside)."""
 from __future__ import annotations
 
 import math
@@ -24,14 +28,11 @@ import pytest
 from ambiedgeio.characterise import kitref
 from ambiedgeio.spec import Spec
 
+from .conftest import SHIFTERS, over
 from .independent import bench, check
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "aeio_lsup_x1"
-KIT_CELL = "sg13g2_LevelUp"
-REPORT = ROOT / "ambiedgeio" / "cells" / CELL / "report.md"
 UNMET = ROOT / "UNMET.md"
-CDL = ROOT / "ambiedgeio" / "cells" / CELL / f"{CELL}.cdl"
 SPEC = Spec()
 CORNERS = list(SPEC.corners)
 REF = (SPEC.reference["input_slew_ns"], SPEC.reference["load_pf"])
@@ -39,8 +40,26 @@ FIGURES = ("rise delay", "fall delay", "energy per cycle")
 SOURCES = ("ours (layout)", "kit (layout)", "kit (schematic)")   # the report's column names
 RATIO = "ours / kit layout"
 FRONT_END = ("Activ", "GatPoly", "Cont", "pSD", "NWell", "ThickGateOx")
-TARGET = {"rise delay": "delay_ratio_max", "fall delay": "delay_ratio_max",
-          "energy per cycle": "energy_ratio_max", "device region": "device_area_ratio_max"}
+AREA = "device region"
+
+
+@dataclass(frozen=True)
+class Names:
+    """Whose documents: our cell, the kit cell it is compared with, and its targets (figure ->
+    ratio_max against the kit cell), as its manifest says."""
+    cell: str
+    kit_cell: str
+    targets: dict
+
+
+def names_of(cell) -> Names:
+    targets = {}
+    for t in cell.targets:
+        assert t.ratio_max is not None and t.ratio_min is None, \
+            f"{cell.name}: this check reads ratio_max targets only ({t.figure})"
+        targets[t.figure] = t.ratio_max
+    assert set(targets) == set(FIGURES) | {AREA}, f"{cell.name}: targets {sorted(targets)}"
+    return Names(cell.name, cell.compare_with.kit_cell, targets)
 
 pytestmark = pytest.mark.xdist_group("char")
 
@@ -130,8 +149,9 @@ def _cells(line: str, offset: int) -> list[tuple[str, int, int]]:
     return [(line[a + 1:b].strip(), offset + a + 1, offset + b) for a, b in zip(bars, bars[1:])]
 
 
-def read_docs(docs: dict[str, str]):
-    """numbers {Where: Reading}, texts {Where: (text, span)}, problems [str]."""
+def read_docs(docs: dict[str, str], cell: str | None = None):
+    """numbers {Where: Reading}, texts {Where: (text, span)}, problems [str]; of UNMET.md only
+    the rows of `cell` (None: all)."""
     numbers: dict[Where, Reading] = {}
     texts: dict[Where, tuple[str, tuple[int, int]]] = {}
     problems: list[str] = []
@@ -162,6 +182,9 @@ def read_docs(docs: dict[str, str]):
                 if name is not None:
                     cells = _cells(lines[k].rstrip("\n"), offsets[k])
                     key = ROW_KEY[name]([c[0] for c in cells])
+                    if name == "unmet" and cell is not None and key[0] != cell:
+                        k += 1
+                        continue
                     if any(w.table == name and w.row == key for w in texts):
                         problems.append(f"{doc}: row {key} twice")
                     for col, (ctext, a, b) in zip(header, cells):
@@ -225,9 +248,10 @@ class Finding:
                 f"({100 * rel:+.3f} %, band +-{e.band:.3g}) {self.note}".rstrip())
 
 
-def compare(docs: dict[str, str], expect: dict[Where, Expect]) -> list[Finding]:
-    """One finding per expected figure, plus one per number or problem nobody checks."""
-    numbers, texts, problems = read_docs(docs)
+def compare(docs: dict[str, str], expect: dict[Where, Expect], cell: str | None = None) -> list[Finding]:
+    """One finding per expected figure, plus one per number or problem nobody checks (of
+    UNMET.md, the rows of `cell`)."""
+    numbers, texts, problems = read_docs(docs, cell)
     out = [Finding(Where("-", "-", (p,), "-", -1), None, None, "unreadable") for p in problems]
     for w, e in expect.items():
         if w.index < 0:
@@ -251,6 +275,10 @@ def compare(docs: dict[str, str], expect: dict[Where, Expect]) -> list[Finding]:
 
 def failures(docs: dict[str, str], expect: dict[Where, Expect]) -> set[Where]:
     return {f.where for f in compare(docs, expect) if not f.ok}
+
+
+def _meets(ratio: float, target: float) -> bool:
+    return ratio <= target
 
 
 def edit(docs: dict[str, str], new: dict[Where, float | str]) -> dict[str, str]:
@@ -395,17 +423,17 @@ class Independent:
         return (self.points[(corner, SOURCES[0])].figure(figure)
                 / self.points[(corner, SOURCES[1])].figure(figure))
 
-    def unmet(self, spec) -> list[tuple[str, str]]:
+    def unmet(self, spec, targets: dict) -> list[tuple[str, str]]:
         """(corner, figure) whose independent ratio is over its target."""
         out = [(c, f) for c in spec.corners for f in FIGURES
-               if self.ratio(c, f) > spec.targets[TARGET[f]]]
+               if not _meets(self.ratio(c, f), targets[f])]
         area = self.geometry["device region ours"] / self.geometry["device region kit"]
-        if area > spec.targets[TARGET["device region"]]:
-            out.append(("-", "device region"))
+        if not _meets(area, targets[AREA]):
+            out.append(("-", AREA))
         return out
 
 
-def expectations(ind: Independent, spec) -> dict[Where, Expect]:
+def expectations(ind: Independent, spec, names: Names) -> dict[Where, Expect]:
     ex: dict[Where, Expect] = {}
     ref = spec.reference
     # the point the table claims: 10 fF, 100 ps, 10-90 %
@@ -419,7 +447,7 @@ def expectations(ind: Independent, spec) -> dict[Where, Expect]:
     for c in spec.corners:
         for f in FIGURES:
             kind, dim = ("energy", "pJ") if f.startswith("energy") else ("delay", "ns")
-            row, target = (c, f), spec.targets[TARGET[f]]
+            row, target = (c, f), names.targets[f]
             for src in SOURCES:
                 ex[Where("report", "reference", row, src, 0)] = Expect(
                     ind.points[(c, src)].figure(f), dim, kind, 5e-4)
@@ -427,7 +455,7 @@ def expectations(ind: Independent, spec) -> dict[Where, Expect]:
             ex[Where("report", "reference", row, RATIO, 0)] = Expect(ratio, "", kind, 0.005)
             ex[Where("report", "reference", row, "target", 0)] = Expect(float(target))
             ex[Where("report", "reference", row, "met", -1)] = Expect(
-                "yes" if ratio <= target else "no")
+                "yes" if _meets(ratio, target) else "no")
     # the delay-against-load table (the points of delay.png): whole ps; the load echoes the spec
     for (c, src, load), (rise, fall) in ind.loads.items():
         row = (c, f"{load * 1e3:g} fF")
@@ -436,24 +464,24 @@ def expectations(ind: Independent, spec) -> dict[Where, Expect]:
             ex[Where("report", "load", row, col, 0)] = Expect(v, "ns", "delay", 5e-4)
     # the area table: device region to 0.1 um2, gate area to 0.01 um2, footprint as '%g'
     g = ind.geometry
-    cols = {"ours": CELL, "kit": f"{KIT_CELL} (kit)"}
+    cols = {"ours": names.cell, "kit": f"{names.kit_cell} (kit)"}
     for who, col in cols.items():
         ex[Where("report", "area", ("device region",), col, 0)] = Expect(
             g[f"device region {who}"], "um2", "geometry", 0.05)
         ex[Where("report", "area", ("gate area",), col, 0)] = Expect(
             g[f"gate area {who}"], "um2", "geometry", 0.005)
     for i, (name, dim) in enumerate((("width", ""), ("depth", "um"), ("footprint", "um2"))):
-        ex[Where("report", "area", ("ring footprint",), CELL, i)] = Expect(
+        ex[Where("report", "area", ("ring footprint",), names.cell, i)] = Expect(
             g[name], dim, "geometry", _sig(6)(g[name]))
     # UNMET.md: one row per figure not met; today's value to 4 digits, ratio to 2 decimals
-    for c, f in ind.unmet(spec):
+    for c, f in ind.unmet(spec, names.targets):
         if f == "device region":
             ours, kit, kind, dim = g["device region ours"], g["device region kit"], "geometry", "um2"
         else:
             ours = ind.points[(c, SOURCES[0])].figure(f)
             kit = ind.points[(c, SOURCES[1])].figure(f)
             kind, dim = ("energy", "pJ") if f.startswith("energy") else ("delay", "ns")
-        row, target = (CELL, c, f), float(spec.targets[TARGET[f]])
+        row, target = (names.cell, c, f), float(names.targets[f])
         ex[Where("unmet", "unmet", row, "today", 0)] = Expect(ours, dim, kind, _sig(4)(ours))
         ex[Where("unmet", "unmet", row, "today", 1)] = Expect(ours / kit, "", kind, 0.005)
         ex[Where("unmet", "unmet", row, "target", 0)] = Expect(target)
@@ -464,16 +492,29 @@ def expectations(ind: Independent, spec) -> dict[Where, Expect]:
 
 # --- fixtures ----------------------------------------------------------------------------------
 @pytest.fixture(scope="module")
-def duts(spec, kit, extracted, work) -> dict[str, bench.Dut]:
-    kit_ext = kitref.extract(kit, work / "kitref_independent")     # Magic only
-    return {SOURCES[0]: bench.load_dut(extracted.netlist, extracted.subckt, spec.pre_layout),
-            SOURCES[1]: bench.load_dut(kit_ext.netlist, kit_ext.subckt, spec.pre_layout),
-            SOURCES[2]: bench.load_dut(kit.io_spice, KIT_CELL, spec.pre_layout)}
+def names(cell) -> Names:
+    return names_of(cell)
 
 
 @pytest.fixture(scope="module")
-def independent(spec, kit, layers, duts, cell_gds, work) -> Independent:
-    folder = work / "independent_report"
+def kit_files(cell, kit) -> tuple[Path, Path]:
+    """GDS and SPICE netlist of the kit library the manifest names."""
+    return {"sg13g2_io": (kit.io_gds, kit.io_spice),
+            "sg13g2_stdcell": (kit.stdcell_gds, kit.stdcell_spice)}[cell.compare_with.library]
+
+
+@pytest.fixture(scope="module")
+def duts(cell, names, spec, kit, kit_files, extracted, work) -> dict[str, bench.Dut]:
+    lib = cell.compare_with.library.removeprefix("sg13g2_")
+    kit_ext = kitref.extract(kit, work / "kitref_independent" / cell.name, names.kit_cell, lib)  # Magic only
+    return {SOURCES[0]: bench.load_dut(extracted.netlist, extracted.subckt, spec.pre_layout),
+            SOURCES[1]: bench.load_dut(kit_ext.netlist, kit_ext.subckt, spec.pre_layout),
+            SOURCES[2]: bench.load_dut(kit_files[1], names.kit_cell, spec.pre_layout)}
+
+
+@pytest.fixture(scope="module")
+def independent(cell, names, spec, kit, kit_files, layers, duts, cell_gds, work) -> Independent:
+    folder = work / "independent_report" / cell.name
     points, loads = {}, {}
     for c in spec.corners:
         for src, dut in duts.items():
@@ -481,23 +522,23 @@ def independent(spec, kit, layers, duts, cell_gds, work) -> Independent:
             swept = spec.loads if src in LOAD_COLUMNS else []
             points[(c, src)], by_load = simulate(kit, spec, c, dut, folder / c / slug, swept)
             loads.update({(c, src, load): v for load, v in by_load.items() if load in swept})
-    ours, theirs = front_end_box(cell_gds, CELL, layers), front_end_box(kit.io_gds, KIT_CELL, layers)
-    fp = footprint(cell_gds, CELL, layers)
+    ours, theirs = front_end_box(cell_gds, cell.name, layers), front_end_box(kit_files[0], names.kit_cell, layers)
+    fp = footprint(cell_gds, cell.name, layers)
     geometry = {"device region ours": ours.width() * ours.height(),
                 "device region kit": theirs.width() * theirs.height(),
-                "gate area ours": gate_area_netlist(CDL, CELL)[0],
-                "gate area kit": gate_area_netlist(kit.io_spice, KIT_CELL)[0],
+                "gate area ours": gate_area_netlist(cell.schematic, cell.name)[0],
+                "gate area kit": gate_area_netlist(kit_files[1], names.kit_cell)[0],
                 "width": fp.width(), "depth": fp.height(), "footprint": fp.width() * fp.height()}
     return Independent(points, geometry, loads)
 
 
 @pytest.fixture(scope="module")
-def expected(independent, spec) -> dict[Where, Expect]:
-    return expectations(independent, spec)
+def expected(independent, spec, names) -> dict[Where, Expect]:
+    return expectations(independent, spec, names)
 
 
-def committed() -> dict[str, str]:
-    return {"report": REPORT.read_text(), "unmet": UNMET.read_text()}
+def committed(cell) -> dict[str, str]:
+    return {"report": (cell.folder / "report.md").read_text(), "unmet": UNMET.read_text()}
 
 
 def agreement(findings: list[Finding]) -> str:
@@ -505,6 +546,7 @@ def agreement(findings: list[Finding]) -> str:
 
 
 # --- the bench and the geometry themselves -----------------------------------------------------
+@over(SHIFTERS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_the_three_netlists_shift_rail_to_rail(independent, extracted, corner):
     """Each netlist simulated is a working non-inverting up-shifter (o follows i, full swing),
@@ -517,14 +559,16 @@ def test_the_three_netlists_shift_rail_to_rail(independent, extracted, corner):
     assert [independent.points[(corner, s)].mos for s in SOURCES] == [extracted.devices, 8, 8]
 
 
-def test_gate_area_is_what_is_drawn(independent, cell_gds, kit, layers):
+@over(SHIFTERS)
+def test_gate_area_is_what_is_drawn(cell, names, independent, cell_gds, kit_files, layers):
     """sum W x L read from the netlists is the drawn channel area (Activ under GatPoly), so W is
     the total width over fingers and no device is missed; 8 devices in each netlist."""
     g = independent.geometry
-    assert gate_area_drawn(cell_gds, CELL, layers) == pytest.approx(g["gate area ours"], rel=1e-9)
-    assert gate_area_drawn(kit.io_gds, KIT_CELL, layers) == pytest.approx(g["gate area kit"],
-                                                                          rel=1e-9)
-    assert gate_area_netlist(CDL, CELL)[1] == gate_area_netlist(kit.io_spice, KIT_CELL)[1] == 8
+    assert gate_area_drawn(cell_gds, cell.name, layers) == pytest.approx(g["gate area ours"], rel=1e-9)
+    assert gate_area_drawn(kit_files[0], names.kit_cell, layers) == pytest.approx(g["gate area kit"],
+                                                                                rel=1e-9)
+    assert gate_area_netlist(cell.schematic, cell.name)[1] == \
+        gate_area_netlist(kit_files[1], names.kit_cell)[1] == 8
 
 
 def test_spice_numbers():
@@ -536,32 +580,125 @@ def test_spice_numbers():
 
 
 # --- the committed documents against the independent figures -----------------------------------
-def test_report_and_unmet_match_independent_figures(expected, work):
-    findings = compare(committed(), expected)
-    (work / "independent_report").mkdir(parents=True, exist_ok=True)
-    (work / "independent_report" / "agreement.txt").write_text(agreement(findings))
-    # heading 4, reference table 5 per row, load table 5 per row, area 7, UNMET 4 per row:
-    # nothing left out
+def expected_count(expected) -> int:
+    """heading 4, reference table 5 per row, load table 5 per row, area 7, UNMET 4 per row"""
     n_unmet = sum(1 for w in expected if w.table == "unmet" and w.column == "today" and w.index == 0)
-    assert sum(1 for w, e in expected.items() if w.index >= 0) == \
-        4 + 5 * len(CORNERS) * len(FIGURES) + 5 * len(CORNERS) * len(SPEC.loads) + 7 + 4 * n_unmet
+    return 4 + 5 * len(CORNERS) * len(FIGURES) + 5 * len(CORNERS) * len(SPEC.loads) + 7 + 4 * n_unmet
+
+
+@over(SHIFTERS)
+def test_report_and_unmet_match_independent_figures(cell, expected, work):
+    findings = compare(committed(cell), expected, cell.name)
+    (work / "independent_report" / cell.name).mkdir(parents=True, exist_ok=True)
+    (work / "independent_report" / cell.name / "agreement.txt").write_text(agreement(findings))
+    # nothing left out
+    assert sum(1 for w in expected if w.index >= 0) == expected_count(expected)
     bad = [f for f in findings if not f.ok]
     assert not bad, "report.md / UNMET.md disagree with the independent figures:\n" + \
         "\n".join(map(str, bad))
 
 
-def test_targets_are_not_borderline(independent, spec):
+@over(SHIFTERS)
+def test_targets_are_not_borderline(independent, names, spec):
     """Met / not met is decided outside the band: no ratio within its band of its target."""
     for c in spec.corners:
         for f in FIGURES:
-            r, t = independent.ratio(c, f), spec.targets[TARGET[f]]
+            r, t = independent.ratio(c, f), names.targets[f]
             kind = "energy" if f.startswith("energy") else "delay"
             assert abs(r - t) > REL[kind] * r + 0.005, f"{c} {f}: ratio {r:.3f}, target {t}"
 
 
-# --- corruptions the same comparison must catch ------------------------------------------------
+# --- the comparison alone, on synthetic documents ----------------------------------------------
+# Figures chosen like a level shifter's (ps-scale delays, fJ-scale energies), with every pair a
+# case swaps apart by more than its bands, some targets met and some not.
+SYN = Names("aeio_syn_x1", "syn_kit", {"rise delay": 0.5, "fall delay": 0.5, "energy per cycle": 0.35,
+                                        AREA: 1.0})
+SYN_DELAYS = {  # corner -> source -> (rise, fall) at the reference point, ns
+    "tt": {SOURCES[0]: (0.43, 0.56), SOURCES[1]: (0.68, 0.79), SOURCES[2]: (0.56, 0.64)},
+    "ss": {SOURCES[0]: (1.07, 0.75), SOURCES[1]: (1.70, 1.62), SOURCES[2]: (1.34, 1.26)}}
+SYN_ENERGY = {  # corner -> source -> (rising edge with the load's charge, falling edge), pJ
+    "tt": {SOURCES[0]: (0.40, 0.24), SOURCES[1]: (0.60, 0.39), SOURCES[2]: (0.48, 0.31)},
+    "ss": {SOURCES[0]: (0.38, 0.22), SOURCES[1]: (0.57, 0.37), SOURCES[2]: (0.45, 0.28)}}
+
+
+def synthetic_independent(spec) -> Independent:
+    points, loads = {}, {}
+    for k, c in enumerate(spec.corners):
+        name = list(SYN_DELAYS)[k % len(SYN_DELAYS)]
+        lc = REF[1] * spec.corners[c].iovdd ** 2
+        for src in SOURCES:
+            (r, f), (er, ef) = SYN_DELAYS[name][src], SYN_ENERGY[name][src]
+            points[(c, src)] = Point(r, f, er, ef, lc, "positive_unate", 8)
+            if src in LOAD_COLUMNS:
+                for load in spec.loads:
+                    grow = 1 + 10 * (load - REF[1])
+                    loads[(c, src, load)] = (r * grow, f * grow)
+    geometry = {"device region ours": 203.3, "device region kit": 95.19, "gate area ours": 4.5415,
+                "gate area kit": 5.565, "width": 11.0, "depth": 180.0, "footprint": 1980.0}
+    return Independent(points, geometry, loads)
+
+
+def _txt(v: float) -> str:
+    return f"{v:.9f}".rstrip("0").rstrip(".")
+
+
+def synthetic_docs(ex: dict[Where, Expect], names: Names, spec) -> dict[str, str]:
+    """report.md and UNMET.md in the shape the flow writes, every number the expected value."""
+    def v(w: Where) -> str:
+        e = ex[w]
+        return f"{_txt(e.value)} {e.dim}".rstrip()
+
+    ref, th = spec.reference, spec.thresholds
+    R = [f"# {names.cell}", "", "## Area", "", f"| | {names.cell} | {names.kit_cell} (kit) |", "|---|---|---|"]
+    fp = [v(Where("report", "area", ("ring footprint",), names.cell, i)) for i in range(3)]
+    R.append(f"| ring footprint (boundary) | {fp[0]} x {fp[1]} = {fp[2]} | inside each kit pad |")
+    for row in ("device region", "gate area"):
+        R.append(f"| {row} (synthetic) | " + " | ".join(
+            v(Where("report", "area", (row,), col, 0)) for col in (names.cell, f"{names.kit_cell} (kit)")) + " |")
+    R += ["", f"## At {ref['load_pf'] * 1e3:g} fF load, {ref['input_slew_ns'] * 1e3:g} ps input slew "
+              f"({th['slew_lower_pct']:g}-{th['slew_upper_pct']:g} %)", "",
+          "| corner | figure | " + " | ".join(SOURCES) + f" | {RATIO} | target | met |",
+          "|---|---|---|---|---|---|---|---|"]
+    for c in spec.corners:
+        for f in FIGURES:
+            cols = [v(Where("report", "reference", (c, f), col, 0)) for col in (*SOURCES, RATIO, "target")]
+            R.append(f"| {c} | {f} | " + " | ".join(cols) + f" | {ex[Where('report', 'reference', (c, f), 'met', -1)].value} |")
+    R += ["", "## Delay against load at the reference slew", "",
+          "| corner | load | " + " | ".join(c for cols in LOAD_COLUMNS.values() for c in cols) + " |",
+          "|---|---|---|---|---|---|"]
+    for c in spec.corners:
+        for load in spec.loads:
+            row = (c, f"{load * 1e3:g} fF")
+            R.append(f"| {c} | {row[1]} | " + " | ".join(
+                v(Where("report", "load", row, col, 0)) for cols in LOAD_COLUMNS.values() for col in cols) + " |")
+    U = ["# Figures not yet met", "", "| cell | corner | figure | target | today | issue |", "|---|---|---|---|---|---|"]
+    for w in sorted((w for w in ex if w.table == "unmet" and w.column == "today" and w.index == 0), key=str):
+        t = [v(Where("unmet", "unmet", w.row, "target", i)) for i in (0, 1)]
+        d = [v(Where("unmet", "unmet", w.row, "today", i)) for i in (0, 1)]
+        U.append(f"| {' | '.join(w.row)} | <= {t[0]} x kit ({t[1]}) | {d[0]} ({d[1]} x) | #0 |")
+    return {"report": "\n".join(R) + "\n", "unmet": "\n".join(U) + "\n"}
+
+
+SYN_IND = synthetic_independent(SPEC)
+SYN_EXPECTED = expectations(SYN_IND, SPEC, SYN)
+SYN_DOCS = synthetic_docs(SYN_EXPECTED, SYN, SPEC)
+
+
+def synthetic() -> dict[str, str]:
+    return dict(SYN_DOCS)
+
+
+def test_the_synthetic_documents_agree():
+    """The ground the comparison is tested on: every expected figure there, and all agreeing."""
+    findings = compare(synthetic(), SYN_EXPECTED)
+    assert sum(1 for w in SYN_EXPECTED if w.index >= 0) == expected_count(SYN_EXPECTED)
+    assert [str(f) for f in findings if not f.ok] == []
+    unmet = {w.row for w in SYN_EXPECTED if w.table == "unmet"}
+    assert unmet and len(unmet) < len(CORNERS) * len(FIGURES) + 1     # some targets met, some not
+
+
 def _numeric_wheres() -> list[Where]:
-    numbers, _, _ = read_docs(committed())
+    numbers, _, _ = read_docs(synthetic())
     return sorted(numbers, key=str)
 
 
@@ -571,39 +708,36 @@ UNMET_ROWS = sorted({w.row for w in NUMERIC if w.table == "unmet"})
 
 @pytest.mark.parametrize("k", [2.0, 0.5])
 @pytest.mark.parametrize("where", NUMERIC, ids=[str(w) for w in NUMERIC])
-def test_scaled_figure_is_caught(expected, where, k):
-    docs = committed()
+def test_scaled_figure_is_caught(where, k):
+    docs = synthetic()
     numbers, _, _ = read_docs(docs)
-    found = failures(edit(docs, {where: numbers[where].value * k}), expected)
+    found = failures(edit(docs, {where: numbers[where].value * k}), SYN_EXPECTED)
     if (where.table, where.column) == ("load", "load"):
         # the load names its row: a wrong load leaves the spec's row missing, all of it
-        assert where in found and all(w in found for w in expected if w.row == where.row)
+        assert where in found and all(w in found for w in SYN_EXPECTED if w.row == where.row)
     else:
         assert found == {where}
 
 
-def _pair_swap(expected, a: Where, b: Where) -> None:
-    """Swap two cells' numbers; both must be reported.  Asserted first: the two independent
-    values differ by more than either band, so the case cannot pass by accident."""
-    ea, eb = expected[a], expected[b]
+def _pair_swap(a: Where, b: Where) -> None:
+    """Swap two cells' numbers; both must be reported.  Asserted first: the two expected values
+    differ by more than either band, so the case cannot pass by accident."""
+    ea, eb = SYN_EXPECTED[a], SYN_EXPECTED[b]
     gap = abs(ea.value - eb.value)
     assert gap > ea.band and gap > eb.band, f"{a} / {b}: {ea.value:.4g} vs {eb.value:.4g} " \
         f"are within a band of each other, a swap cannot be seen"
-    docs = committed()
+    docs = synthetic()
     numbers, _, _ = read_docs(docs)
     swapped = edit(docs, {a: numbers[b].value, b: numbers[a].value})
-    assert failures(swapped, expected) == {a, b}
+    assert failures(swapped, SYN_EXPECTED) == {a, b}
 
 
-RISE_FALL = [(c, col) for c in CORNERS for col in SOURCES]
-# The ratio column swaps visibly only where the rise and fall ratios differ by more than a band:
-# at tt (0.63 / 0.71), not at ss (0.63 / 0.62), so the ss ratio swap is left out.
-RISE_FALL += [("tt", RATIO)]
+RISE_FALL = [(c, col) for c in CORNERS for col in (*SOURCES, RATIO)]
 
 
 @pytest.mark.parametrize("corner,column", RISE_FALL, ids=[f"{c}-{k}" for c, k in RISE_FALL])
-def test_rise_fall_swap_is_caught(expected, corner, column):
-    _pair_swap(expected, Where("report", "reference", (corner, "rise delay"), column, 0),
+def test_rise_fall_swap_is_caught(corner, column):
+    _pair_swap(Where("report", "reference", (corner, "rise delay"), column, 0),
                Where("report", "reference", (corner, "fall delay"), column, 0))
 
 
@@ -613,26 +747,28 @@ LOAD_SWAPS = [(c, f"{load * 1e3:g} fF", cols) for c in CORNERS for load in SPEC.
 
 @pytest.mark.parametrize("corner,row,columns", LOAD_SWAPS,
                          ids=[f"{c}-{r}-{k[0].rsplit(' ', 1)[0]}" for c, r, k in LOAD_SWAPS])
-def test_rise_fall_swap_in_load_table_is_caught(expected, corner, row, columns):
-    _pair_swap(expected, Where("report", "load", (corner, row), columns[0], 0),
+def test_rise_fall_swap_in_load_table_is_caught(corner, row, columns):
+    _pair_swap(Where("report", "load", (corner, row), columns[0], 0),
                Where("report", "load", (corner, row), columns[1], 0))
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_rise_fall_swap_in_unmet_is_caught(expected, corner):
-    _pair_swap(expected, Where("unmet", "unmet", (CELL, corner, "rise delay"), "today", 0),
-               Where("unmet", "unmet", (CELL, corner, "fall delay"), "today", 0))
+UNMET_PAIRS = [c for c in CORNERS if {(SYN.cell, c, "rise delay"), (SYN.cell, c, "fall delay")} <= set(UNMET_ROWS)]
+
+
+@pytest.mark.parametrize("corner", UNMET_PAIRS)
+def test_rise_fall_swap_in_unmet_is_caught(corner):
+    _pair_swap(Where("unmet", "unmet", (SYN.cell, corner, "rise delay"), "today", 0),
+               Where("unmet", "unmet", (SYN.cell, corner, "fall delay"), "today", 0))
 
 
 OURS_KIT = [("reference", (c, f), SOURCES[0], SOURCES[1]) for c in CORNERS for f in FIGURES] + \
-           [("area", (n,), CELL, f"{KIT_CELL} (kit)") for n in ("device region", "gate area")]
+           [("area", (n,), SYN.cell, f"{SYN.kit_cell} (kit)") for n in ("device region", "gate area")]
 
 
 @pytest.mark.parametrize("table,row,ours_column,kit_column", OURS_KIT,
                          ids=[f"{'/'.join(r)}" for _, r, _, _ in OURS_KIT])
-def test_ours_kit_swap_is_caught(expected, table, row, ours_column, kit_column):
-    _pair_swap(expected, Where("report", table, row, ours_column, 0),
-               Where("report", table, row, kit_column, 0))
+def test_ours_kit_swap_is_caught(table, row, ours_column, kit_column):
+    _pair_swap(Where("report", table, row, ours_column, 0), Where("report", table, row, kit_column, 0))
 
 
 ENERGY_DEFINITIONS = ("without load charge", "rise edge twice", "fall edge twice")
@@ -641,36 +777,44 @@ ENERGY_CASES = [(c, s, d) for c in CORNERS for s in SOURCES for d in ENERGY_DEFI
 
 @pytest.mark.parametrize("corner,source,definition", ENERGY_CASES,
                          ids=[f"{c}-{s}-{d}" for c, s, d in ENERGY_CASES])
-def test_energy_defined_otherwise_is_caught(expected, independent, corner, source, definition):
-    p = independent.points[(corner, source)]
+def test_energy_defined_otherwise_is_caught(corner, source, definition):
+    p = SYN_IND.points[(corner, source)]
     wrong = {"without load charge": p.energy - p.load_charge, "rise edge twice": 2 * p.e_rise,
              "fall edge twice": 2 * p.e_fall}[definition]
     where = Where("report", "reference", (corner, "energy per cycle"), source, 0)
-    assert abs(wrong - p.energy) > expected[where].band, "this definition cannot be told apart"
-    assert failures(edit(committed(), {where: wrong}), expected) == {where}
+    assert abs(wrong - p.energy) > SYN_EXPECTED[where].band, "this definition cannot be told apart"
+    assert failures(edit(synthetic(), {where: wrong}), SYN_EXPECTED) == {where}
 
 
 MET = [Where("report", "reference", (c, f), "met", -1) for c in CORNERS for f in FIGURES]
 
 
 @pytest.mark.parametrize("where", MET, ids=[str(w) for w in MET])
-def test_flipped_met_is_caught(expected, where):
-    docs = committed()
+def test_flipped_met_is_caught(where):
+    docs = synthetic()
     _, texts, _ = read_docs(docs)
     flipped = {"yes": "no", "no": "yes"}[texts[where][0]]
-    assert failures(edit(docs, {where: flipped}), expected) == {where}
+    assert failures(edit(docs, {where: flipped}), SYN_EXPECTED) == {where}
 
 
 @pytest.mark.parametrize("row", UNMET_ROWS, ids=["/".join(r) for r in UNMET_ROWS])
-def test_dropped_unmet_row_is_caught(expected, row):
-    docs = committed()
+def test_dropped_unmet_row_is_caught(row):
+    docs = synthetic()
     lines = [l for l in docs["unmet"].splitlines(keepends=True)
              if not l.startswith(f"| {' | '.join(row)} |")]
     assert len(lines) == len(docs["unmet"].splitlines()) - 1
     docs["unmet"] = "".join(lines)
-    found = failures(docs, expected)
+    found = failures(docs, SYN_EXPECTED)
     rows = Where("unmet", "unmet", ("rows",), "cell/corner/figure", -1)
-    assert found == {rows} | {w for w in expected if w.row == row}
+    assert found == {rows} | {w for w in SYN_EXPECTED if w.row == row}
+
+
+def test_another_cell_s_rows_are_left_to_it():
+    """UNMET.md holds every cell's rows: the comparison of one cell reads its own rows only."""
+    docs = synthetic()
+    docs["unmet"] += "| aeio_other_x1 | tt | rise delay | <= 0.5 x kit | not measured | #5 |\n"
+    assert [str(f) for f in compare(docs, SYN_EXPECTED, SYN.cell) if not f.ok] == []
+    assert failures(docs, SYN_EXPECTED)          # read as all rows, it is one nobody expects
 
 
 # --- the edge of each band ---------------------------------------------------------------------
@@ -682,12 +826,12 @@ EDGES = [(w, side, reach) for w in BANDED for side in (+1, -1) for reach in (0.9
 
 @pytest.mark.parametrize("where,side,reach", EDGES,
                          ids=[f"{w}{'+' if s > 0 else '-'}{r:g}band" for w, s, r in EDGES])
-def test_band_edge(expected, where, side, reach):
-    """A value 1.1 bands from the independent one fails, one 0.9 bands away passes."""
-    e = expected[where]
+def test_band_edge(where, side, reach):
+    """A value 1.1 bands from the expected one fails, one 0.9 bands away passes."""
+    e = SYN_EXPECTED[where]
     assert e.band > 0
-    moved = edit(committed(), {where: e.value + side * reach * e.band})
-    assert failures(moved, expected) == ({where} if reach > 1 else set())
+    moved = edit(synthetic(), {where: e.value + side * reach * e.band})
+    assert failures(moved, SYN_EXPECTED) == ({where} if reach > 1 else set())
 
 
 # --- edits of the text itself ------------------------------------------------------------------
@@ -701,7 +845,7 @@ TT_RISE = Where("report", "reference", ("tt", "rise delay"), SOURCES[0], 0)
 # (id, doc, pattern, replacement, what must be reported: Wheres, or problems counted)
 TEXT_CASES = [
     # a delay printed as an energy: same number, wrong unit
-    ("delay-labelled-fJ", "report", r"^(\| tt \| rise delay \| \d+) ps", r"\1 fJ", {TT_RISE}),
+    ("delay-labelled-pJ", "report", r"^(\| tt \| rise delay \| [\d.]+) ns", r"\1 pJ", {TT_RISE}),
     # a row written twice (a second tt rise delay row instead of the fall one)
     ("row-twice", "report", r"^\| tt \| fall delay \|", "| tt | rise delay |", None),
     # the table's heading names another point: every heading figure is checked, not assumed
@@ -711,14 +855,14 @@ TEXT_CASES = [
 
 
 @pytest.mark.parametrize("case", TEXT_CASES, ids=[c[0] for c in TEXT_CASES])
-def test_edited_text_is_caught(expected, case):
+def test_edited_text_is_caught(case):
     _, doc, pattern, repl, want = case
-    docs = committed()
+    docs = synthetic()
     docs[doc] = _sub_once(docs[doc], pattern, repl)
-    findings = [f for f in compare(docs, expected) if not f.ok]
+    findings = [f for f in compare(docs, SYN_EXPECTED) if not f.ok]
     if want is None:    # a reading problem, and the fall row's figures missing
         assert any(f.note == "unreadable" for f in findings)
         assert {f.where for f in findings if f.note != "unreadable"} >= \
-            {w for w in expected if w.row == ("tt", "fall delay")}
+            {w for w in SYN_EXPECTED if w.row == ("tt", "fall delay")}
     else:
         assert {f.where for f in findings} == want

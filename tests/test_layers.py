@@ -8,7 +8,7 @@ import klayout.db as db
 
 from ambiedgeio.layers import DRAWN
 
-from .conftest import CELL
+from .conftest import LAYOUT, over
 
 
 def deck_layers(kit) -> dict[str, tuple[int, int]]:
@@ -25,11 +25,13 @@ def test_our_layer_names_are_the_kit_s(layers, kit):
     assert mismatches(layers, deck_layers(kit), DRAWN) == []
 
 
-def test_the_cell_uses_only_those_layers(cell_gds, layers):
+@over(LAYOUT)
+def test_the_cell_uses_only_those_layers(cell, cell_gds, layers):
+    name = cell.name
     ly = db.Layout()
     ly.read(str(cell_gds))
     used = {(ly.get_info(li).layer, ly.get_info(li).datatype) for li in ly.layer_indexes()
-            if not ly.cell(CELL).bbox_per_layer(li).empty() or ly.cell(CELL).shapes(li).size()}
+            if not ly.cell(name).bbox_per_layer(li).empty() or ly.cell(name).shapes(li).size()}
     allowed = {layers[n] for n in DRAWN} | {layers["prBoundary.boundary"]}
     assert used and used <= allowed, used - allowed
 
@@ -39,9 +41,10 @@ def test_a_wrong_number_is_caught(layers, kit):
     assert sorted(mismatches(layers, deck_layers(kit), wrong)) == ["Metal2.pin", "ThickGateOx.drawing"]
 
 
-def test_the_cell_holds_no_kit_cell(cell_gds):
+@over(LAYOUT)
+def test_the_cell_holds_no_kit_cell(cell, cell_gds):
     """Our layout is all ours: one cell, no kit cell copied, renamed or instanced in it."""
     ly = db.Layout()
     ly.read(str(cell_gds))
-    assert [c.name for c in ly.each_cell()] == [CELL]
-    assert ly.cell(CELL).child_instances() == 0
+    assert [c.name for c in ly.each_cell()] == [cell.name]
+    assert ly.cell(cell.name).child_instances() == 0

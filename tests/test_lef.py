@@ -9,18 +9,19 @@ import subprocess
 import klayout.db as db
 import pytest
 
+from ambiedgeio.cells import GROUNDS
 from ambiedgeio.template.lef_read import rail_segments, read_lef
 from ambiedgeio.views.lef import cell_pins
 
-from .conftest import CELL, VIEWS
+from .conftest import LAYOUT, VIEWS, over
 
-LEF = VIEWS / f"{CELL}.lef"
+pytestmark = over(LAYOUT)
 
 
-def openroad(tmp_path, kit, order: list[str]) -> str:
-    files = {"tech": kit.tech_lef, "io": kit.io_lef, "ours": LEF}
+def openroad(tmp_path, kit, order: list[str], cell: str) -> str:
+    files = {"tech": kit.tech_lef, "io": kit.io_lef, "ours": VIEWS / f"{cell}.lef"}
     tcl = [f"read_lef {files[k]}" for k in order] + [
-        "set m [[ord::get_db] findMaster " + CELL + "]",
+        "set m [[ord::get_db] findMaster " + cell + "]",
         'puts "MASTER [$m getWidth] [$m getHeight] [[$m getSite] getName] [$m getType]"',
         'foreach t [$m getMTerms] { puts "MTERM [$t getName] [$t getSigType] [$t getIoType]" }',
         "exit"]
@@ -32,8 +33,8 @@ def openroad(tmp_path, kit, order: list[str]) -> str:
 
 
 @pytest.mark.parametrize("order", [["tech", "ours", "io"], ["tech", "io", "ours"]], ids=["orfs", "after-io"])
-def test_openroad_reads_the_lef(order, tmp_path, kit, rules):
-    out = openroad(tmp_path, kit, order)
+def test_openroad_reads_the_lef(order, cell, tmp_path, kit, rules):
+    out = openroad(tmp_path, kit, order, cell.name)
     assert "[ERROR" not in out and "[WARNING" not in out, out
     m = re.search(r"^MASTER (\d+) (\d+) (\S+) (\S+)", out, re.M)
     assert m, out
@@ -41,20 +42,22 @@ def test_openroad_reads_the_lef(order, tmp_path, kit, rules):
     assert (h, site, kind) == (rules.nm("ring_depth"), "sg13g2_ioSite", "PAD")
     assert w % rules.nm("io_site_width") == 0
     terms = dict((n, (s, d)) for n, s, d in re.findall(r"^MTERM (\S+) (\S+) (\S+)", out, re.M))
-    assert terms == {"i": ("SIGNAL", "INPUT"), "o": ("SIGNAL", "OUTPUT"), "vdd": ("POWER", "INOUT"),
-                     "iovdd": ("POWER", "INOUT"), "vss": ("GROUND", "INOUT"), "iovss": ("GROUND", "INOUT")}
+    want = {p.name: ("SIGNAL", p.direction.upper()) for p in cell.pins.values()}
+    want.update({s: ("GROUND" if s in GROUNDS else "POWER", "INOUT") for s in cell.supplies})
+    assert terms == want
 
 
-def test_lef_pins_are_the_gds_pins(cell_gds, layers, rules, kit):
-    lef = read_lef(LEF).macros[CELL]
+def test_lef_pins_are_the_gds_pins(cell, cell_gds, layers, rules, kit):
+    lef = read_lef(VIEWS / f"{cell.name}.lef").macros[cell.name]
     ly = db.Layout()
     ly.read(str(cell_gds))
-    c = ly.cell(CELL)
+    c = ly.cell(cell.name)
     bnd = c.bbox_per_layer(layers.li(ly, "prBoundary.boundary")).to_dtype(ly.dbu)
     assert lef.size == (bnd.width(), bnd.height())
     assert (lef.cls, lef.site) == ("PAD", "sg13g2_ioSite")
     gds_pins = cell_pins(ly, c, layers, "Metal2")
-    for name in ("i", "o"):
+    assert set(gds_pins) == set(cell.pins)
+    for name in cell.pins:
         ports = lef.pins[name].ports
         assert [(p.layer, p.rect) for p in ports] == [
             ("Metal2", tuple(round(v, 3) for v in (b.left / 1e3, b.bottom / 1e3, b.right / 1e3, b.top / 1e3)))
@@ -63,5 +66,5 @@ def test_lef_pins_are_the_gds_pins(cell_gds, layers, rules, kit):
     kit_rails = rail_segments(read_lef(kit.io_lef).macros["sg13g2_Filler200"])
     assert rail_segments(lef) == kit_rails
     for net, pin in lef.pins.items():
-        if net in ("vdd", "vss", "iovdd", "iovss"):
+        if net in cell.supplies:
             assert all(p.rect[0] == 0 and p.rect[2] == lef.size[0] for p in pin.ports)

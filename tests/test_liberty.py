@@ -1,19 +1,36 @@
-"""The Liberty views against the spec: one library per spec corner, its operating conditions,
-voltage_map, thresholds, grid and limits equal to the spec's; every pin's related power and ground
-pin and every power group's related_pg_pin name a pg_pin of the cell; the level-shifter attributes
-say what the cell is.  A spec value moved just past the Liberty's, either way, must fail."""
+"""The Liberty views against the spec and the cells: one library per spec corner, its operating
+conditions, voltage_map, thresholds, grid and limits equal to the spec's; it holds exactly the
+library's cells with a layout; every power group's related_pg_pin names a pg_pin of the cell, and
+every pin's related power and ground pin is that pin's own supply and ground, as its cell's CDL
+wires it (the sources of the transistors it drives or is driven by); the level-shifter attributes
+say what the cell is.  A spec value moved just past the Liberty's, either way, must fail, and so
+must a related pin that names no pg_pin or another pin's supply."""
 from __future__ import annotations
 
 import copy
 
 import pytest
 
-from .conftest import CELL
+from ambiedgeio import cells
+from ambiedgeio.devices.schematic import read_cdl
+
+from .conftest import LAYOUT
 from .liberty_read import Group, parse
 
 
 def _f(v) -> float:
     return float(v)
+
+
+def own_supplies(cell: cells.Cell) -> dict[str, tuple[set, set]]:
+    """pin -> (powers, grounds) of the transistors whose gate (an input) or drain (an output) is
+    the pin, read from the cell's schematic: the sources of its pmos and its nmos."""
+    devices = read_cdl(cell.schematic).devices
+    out = {}
+    for p in cell.pins.values():
+        touch = [m for m in devices if (m.g if p.direction == "input" else m.d) == p.name]
+        out[p.name] = ({m.s for m in touch if m.pol == "p"}, {m.s for m in touch if m.pol == "n"})
+    return out
 
 
 def check_library(lib: Group, spec, corner: str) -> list[str]:
@@ -48,14 +65,20 @@ def check_library(lib: Group, spec, corner: str) -> list[str]:
         i2 = [float(v) for v in tmpl.complex["index_2"][0][0].split(",")]
         if i1 != spec.input_slews or i2 != spec.loads:
             bad.append(f"{tmpl.kind} {tmpl.args}: grid {i1} x {i2} is not the spec's")
-    for cell in lib.find("cell"):
-        bad += check_cell(cell, spec, lim)
+    names = [g.args[0] for g in lib.find("cell")]
+    if names != LAYOUT:
+        bad.append(f"cells {names} are not the library's cells with a layout {LAYOUT}")
+    for g in lib.find("cell"):
+        if g.args[0] in LAYOUT:
+            bad += check_cell(g, cells.get(g.args[0]), spec, lim)
     return bad
 
 
-def check_cell(cell: Group, spec, lim) -> list[str]:
+def check_cell(cell: Group, man: cells.Cell, spec, lim) -> list[str]:
     bad = []
     pg = {g.args[0]: g.attrs for g in cell.find("pg_pin")}
+    if list(pg) != list(man.supplies):
+        bad.append(f"pg_pins {list(pg)} are not the cell's supplies {list(man.supplies)}")
     for name, a in pg.items():
         if a.get("pg_type") not in ("primary_power", "primary_ground"):
             bad.append(f"pg_pin {name}: pg_type {a.get('pg_type')}")
@@ -63,27 +86,42 @@ def check_cell(cell: Group, spec, lim) -> list[str]:
         for attr in ("related_power_pin", "related_ground_pin", "related_pg_pin", "input_signal_level"):
             if attr in g.attrs and g.attrs[attr] not in pg:
                 bad.append(f"{g.kind}({','.join(g.args)}): {attr} {g.attrs[attr]} is no pg_pin")
+    own = own_supplies(man)
     for pin in cell.find("pin"):
-        for attr in ("related_power_pin", "related_ground_pin"):
-            if attr not in pin.attrs:
-                bad.append(f"pin {pin.args[0]} has no {attr}")
+        name = pin.args[0]
+        powers, grounds = own.get(name, (set(), set()))
+        for attr, want, what in (("related_power_pin", powers, "supply"), ("related_ground_pin", grounds, "ground")):
+            got = pin.attrs.get(attr)
+            if got is None:
+                bad.append(f"pin {name} has no {attr}")
+            elif got in pg and {got} != want:        # (no pg_pin at all: reported above)
+                bad.append(f"pin {name}: {attr} {got} is not its own {what} {sorted(want)} (schematic)")
         if abs(_f(pin.attrs["max_transition"]) - lim["max_transition_ns"]) > 1e-9:
-            bad.append(f"pin {pin.args[0]} max_transition {pin.attrs['max_transition']}")
+            bad.append(f"pin {name} max_transition {pin.attrs['max_transition']}")
         if pin.attrs["direction"] == "output" and abs(_f(pin.attrs["max_capacitance"]) - lim["max_capacitance_pf"]) > 1e-12:
-            bad.append(f"pin {pin.args[0]} max_capacitance {pin.attrs['max_capacitance']}")
-    vdd = [c.vdd for c in spec.corners.values()]
-    vio = [c.iovdd for c in spec.corners.values()]
-    if cell.attrs.get("is_level_shifter") != "true" or cell.attrs.get("level_shifter_type") != "LH":
-        bad.append("not marked as a low-to-high level shifter")
-    for attr, want in (("input_voltage_range", (min(vdd), max(vdd))), ("output_voltage_range", (min(vio), max(vio)))):
+            bad.append(f"pin {name} max_capacitance {pin.attrs['max_capacitance']}")
+    if man.kind == "levelshifter":
+        bad += check_level_shifter(cell, man, spec)
+    return bad
+
+
+def check_level_shifter(cell: Group, man: cells.Cell, spec) -> list[str]:
+    bad = []
+    data = [p for p in man.inputs if p.role == "data"]
+    out = man.outputs[0].domain
+    span = {s: (min(getattr(c, s) for c in spec.corners.values()), max(getattr(c, s) for c in spec.corners.values()))
+            for s in ("vdd", "iovdd")}
+    up = all(getattr(c, data[0].domain) < getattr(c, out) for c in spec.corners.values())
+    if cell.attrs.get("is_level_shifter") != "true" or cell.attrs.get("level_shifter_type") != ("LH" if up else "HL"):
+        bad.append(f"not marked as a {'low-to-high' if up else 'high-to-low'} level shifter")
+    for attr, want in (("input_voltage_range", span[data[0].domain]), ("output_voltage_range", span[out])):
         got = tuple(float(v) for v in cell.complex[attr][0])
         if got != want:
             bad.append(f"{attr} {got}, spec corners span {want}")
-    i, o = cell.one("pin", "i"), cell.one("pin", "o")
-    if (i.attrs.get("related_power_pin"), o.attrs.get("related_power_pin")) != ("vdd", "iovdd"):
-        bad.append("input must refer to vdd and output to iovdd")
-    if i.attrs.get("input_signal_level") != "vdd" or i.attrs.get("level_shifter_data_pin") != "true":
-        bad.append("input pin lacks its level-shifter attributes")
+    for p in data:
+        i = cell.one("pin", p.name)
+        if i.attrs.get("input_signal_level") != p.domain or i.attrs.get("level_shifter_data_pin") != "true":
+            bad.append(f"input pin {p.name} lacks its level-shifter attributes")
     return bad
 
 
@@ -95,7 +133,7 @@ def libs(committed_liberty):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_liberty_equals_the_spec(libs, spec, corner):
     assert set(libs) == set(spec.corners)
-    assert libs[corner].find("cell", CELL)
+    assert [g.args[0] for g in libs[corner].find("cell")] == LAYOUT
     assert check_library(libs[corner], spec, corner) == []
 
 
@@ -130,11 +168,49 @@ def test_spec_threshold_moved_fails(libs, spec, corner):
     assert any("slew_lower" in b for b in check_library(libs[corner], moved, corner))
 
 
-@pytest.mark.parametrize("attr,to", [("related_power_pin : iovdd;", "related_power_pin : vddio;"),
-                                     ("related_ground_pin : vss;", "related_ground_pin : gnd;"),
-                                     ("related_pg_pin : vdd;", "related_pg_pin : vcc;")])
-def test_related_pin_naming_no_pg_pin_fails(committed_liberty, spec, attr, to):
-    text = committed_liberty["tt"].read_text()
-    assert attr in text
-    bad = check_library(parse(text.replace(attr, to, 1)), spec, "tt")
-    assert any("is no pg_pin" in b for b in bad), bad
+# Edits of the parsed view (not of its text, so that no edit can miss): (what, where, attribute,
+# new value, the reason the check must give).  Each cell of the library with a layout, each
+# output pin, each input pin, and each internal_power group in turn.
+def _outputs(g: Group) -> list[Group]:
+    return [p for p in g.find("pin") if p.attrs["direction"] == "output"]
+
+
+def _inputs(g: Group) -> list[Group]:
+    return [p for p in g.find("pin") if p.attrs["direction"] == "input"]
+
+
+def _powers(g: Group) -> list[Group]:
+    return [ip for p in _outputs(g) for ip in p.find("internal_power")]
+
+
+EDITS = [
+    ("output power names no pg_pin", _outputs, "related_power_pin", "vddio", "is no pg_pin"),
+    ("output ground names no pg_pin", _outputs, "related_ground_pin", "gnd", "is no pg_pin"),
+    ("internal power names no pg_pin", _powers, "related_pg_pin", "vcc", "is no pg_pin"),
+    ("output ground is another pin's", _outputs, "related_ground_pin", "iovss", "is not its own ground"),
+    ("input ground is another pin's", _inputs, "related_ground_pin", "iovss", "is not its own ground"),
+    ("input power is another pin's", _inputs, "related_power_pin", "iovdd", "is not its own supply"),
+    ("output power is another pin's", _outputs, "related_power_pin", "vdd", "is not its own supply"),
+]
+
+
+@pytest.mark.parametrize("edit", EDITS, ids=[e[0] for e in EDITS])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_related_pin_edited_fails_for_its_reason(libs, spec, corner, edit):
+    _, where, attr, to, reason = edit
+    for name in LAYOUT:
+        for k in range(len(where(libs[corner].one("cell", name)))):
+            lib = copy.deepcopy(libs[corner])
+            group = where(lib.one("cell", name))[k]
+            assert group.attrs[attr] != to
+            group.attrs[attr] = to
+            bad = check_library(lib, spec, corner)
+            assert len(bad) == 1 and reason in bad[0], bad
+
+
+def test_own_supplies_come_from_the_schematic():
+    """The reference itself: the up-shifter's i sits on vdd/vss, its o on iovdd/vss."""
+    for c in cells.select(stage="layout", kind="levelshifter"):
+        own = own_supplies(c)
+        for p in c.pins.values():
+            assert own[p.name] == ({p.domain}, {p.ground}), (c.name, p.name)

@@ -7,11 +7,13 @@ import pytest
 
 from ambiedgeio.signoff.rings import check
 
-from .conftest import CELL
+from .conftest import LAYOUT, over
+
+pytestmark = over(LAYOUT)
 
 
-def test_every_domain_is_ringed(cell_gds, layers):
-    assert check(cell_gds, CELL, layers) == []
+def test_every_domain_is_ringed(cell, cell_gds, layers):
+    assert check(cell_gds, cell.name, layers) == []
 
 
 @pytest.mark.parametrize("fault,expect", [
@@ -19,7 +21,7 @@ def test_every_domain_is_ringed(cell_gds, layers):
     ("ptap_without_psd", "neither ptap"),
     ("ntap_outside_nwell", "not inside a closed ntap ring"),
 ])
-def test_broken_ring_is_caught(fault, expect, flow, layers):
-    gds = flow.gds(CELL, faults={fault}, name=f"{CELL}_{fault}")
-    problems = check(gds, CELL, layers)
+def test_broken_ring_is_caught(fault, expect, cell, flow, layers):
+    gds = flow.gds(cell.name, faults={fault}, name=f"{cell.name}_{fault}")
+    problems = check(gds, cell.name, layers)
     assert any(expect in p for p in problems), problems

@@ -1,6 +1,8 @@
 """The rule table against the kit: every drc row equals the kit DRC's own value, every lef row the
-kit's sg13g2_io.lef, every gds row a fresh measurement of the kit's I/O GDS.  A copy of the table
-with any one value moved one grid step up or down must fail its check."""
+kit's sg13g2_io.lef, every gds row a fresh measurement of the kit's I/O GDS.  Any one value moved
+one grid step up or down must fail its check, and only that row: tested on a copy of the table
+whose every value is the kit's own (the checks alone, so that a real discrepancy in the committed
+table shows in the committed table's tests only)."""
 from __future__ import annotations
 
 import csv
@@ -33,12 +35,16 @@ def kit_drc_values(kit) -> dict[str, float]:
     return out
 
 
+def kit_drc_value(rules: Rules, key: str, vals: dict) -> float | None:
+    r = rules.rows[key]
+    return vals.get(json_key(r.kit_rule), vals.get("maximal:" + r.kit_rule))
+
+
 def check_drc_rows(rules: Rules, kit) -> list[str]:
     vals = kit_drc_values(kit)
     bad = []
     for r in rules.by_kind("drc"):
-        key = json_key(r.kit_rule)
-        kit_v = vals.get(key, vals.get("maximal:" + r.kit_rule))
+        kit_v = kit_drc_value(rules, r.key, vals)
         if kit_v is None:
             bad.append(f"{r.key}: kit has no rule {r.kit_rule}")
         elif abs(kit_v - r.value) > 1e-9:
@@ -46,7 +52,8 @@ def check_drc_rows(rules: Rules, kit) -> list[str]:
     return bad
 
 
-def check_lef_rows(rules: Rules, kit) -> list[str]:
+def lef_values(kit) -> dict[str, float]:
+    """What every lef row must be, read from the kit's sg13g2_io.lef."""
     lef = read_lef(kit.io_lef)
     site = lef.sites[SITE_CELLS]
     expect = {"io_site_width": site[0], "ring_depth": site[1],
@@ -56,6 +63,11 @@ def check_lef_rows(rules: Rules, kit) -> list[str]:
         for i, (y0, y1) in enumerate(segs):
             expect[f"rail.{net}.{layer}.{i}.y0"] = y0
             expect[f"rail.{net}.{layer}.{i}.y1"] = y1
+    return expect
+
+
+def check_lef_rows(rules: Rules, kit) -> list[str]:
+    expect = lef_values(kit)
     got = {r.key: r.value for r in rules.by_kind("lef")}
     bad = [f"{k}: table {got.get(k)}, LEF {v}" for k, v in expect.items() if got.get(k) is None
            or abs(got[k] - v) > 1e-9]
@@ -91,21 +103,25 @@ def check_gds_rows(rules: Rules, kit, layers) -> list[str]:
             if got.get(k) is None or abs(got[k] - v) > 1e-9]
 
 
-def moved_table(tmp: Path, key: str, steps: int, grid: float) -> Rules:
-    lines = TABLE.read_text().splitlines()
+def table_with(tmp: Path, values: dict[str, float], source: Path = TABLE, name: str = "table") -> Rules:
+    """A copy of the rule table `source` with the rows `values` names set to those values."""
     out = []
-    for ln in lines:
-        if ln.startswith(f"{key},"):
+    for ln in source.read_text().splitlines():
+        key = ln.split(",", 1)[0]
+        if key in values:
             rec = next(csv.reader([ln]))
-            rec[3] = f"{float(rec[3]) + steps * grid:.4f}"
+            rec[3] = repr(round(values[key], 6))
             buf = []
-            w = csv.writer(_Lines(buf), lineterminator="")
-            w.writerow(rec)
+            csv.writer(_Lines(buf), lineterminator="").writerow(rec)
             ln = buf[0]
         out.append(ln)
-    p = tmp / f"moved_{key}_{steps}.csv"
+    p = tmp / f"{name}.csv"
     p.write_text("\n".join(out) + "\n")
     return Rules(p)
+
+
+def moved_table(tmp: Path, key: str, steps: int, grid: float, source: Path = TABLE) -> Rules:
+    return table_with(tmp, {key: Rules(source)[key] + steps * grid}, source, f"moved_{key}_{steps}")
 
 
 class _Lines:
@@ -149,11 +165,29 @@ def test_every_kit_signal_cell_carries_the_same_rails(kit):
 ALL_ROWS = [r.key for r in Rules().rows.values()]
 
 
+@pytest.fixture(scope="module")
+def kit_table(tmp_path_factory, kit, layers) -> Path:
+    """The rule table with every value the kit's own, as the checks read the kit."""
+    rules = Rules()
+    vals = kit_drc_values(kit)
+    own = {k: kit_drc_value(rules, k, vals) for k in (r.key for r in rules.by_kind("drc"))}
+    own.update(lef_values(kit))
+    own.update(measure_reach(kit, layers))
+    own = {k: v for k, v in own.items() if v is not None and k in rules.rows}
+    return table_with(tmp_path_factory.mktemp("kit_table"), own, name="kit").path
+
+
+def test_the_kit_s_own_table_passes_every_check(kit_table, kit, layers):
+    ours = Rules(kit_table)
+    assert len(ours.rows) == len(Rules().rows)
+    assert check_drc_rows(ours, kit) == check_lef_rows(ours, kit) == check_gds_rows(ours, kit, layers) == []
+
+
 @pytest.mark.parametrize("steps", [+1, -1], ids=["up", "down"])
 @pytest.mark.parametrize("key", ALL_ROWS)
-def test_row_moved_one_grid_step_fails(key, steps, tmp_path, kit, layers, rules):
-    moved = moved_table(tmp_path, key, steps, rules["grid"])
-    assert moved[key] != rules[key]
+def test_row_moved_one_grid_step_fails(key, steps, kit_table, tmp_path, kit, layers, rules):
+    moved = moved_table(tmp_path, key, steps, rules["grid"], kit_table)
+    assert moved[key] != Rules(kit_table)[key]
     kind = moved.rows[key].kind
     if key == "grid":
         bad = check_drc_rows(moved, kit)

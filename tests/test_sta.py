@@ -7,19 +7,22 @@ import subprocess
 
 import pytest
 
-from .conftest import CELL
+from .conftest import SHIFTERS, over
 from .liberty_read import parse, table
 
-NETLIST = f"""module top (a, y);
+
+def netlist(cell: str, arc) -> str:
+    """A top holding one instance, the arc's input on port a, its output on port y."""
+    return f"""module top (a, y);
   input a;
   output y;
-  {CELL} u1 (.i(a), .o(y));
+  {cell} u1 (.{arc.source}(a), .{arc.sink}(y));
 endmodule
 """
 
 
-def sta(tmp_path, libs, slew, load) -> str:
-    (tmp_path / "top.v").write_text(NETLIST)
+def sta(tmp_path, libs, slew, load, verilog: str) -> str:
+    (tmp_path / "top.v").write_text(verilog)
     tcl = [f"read_liberty {p}" for p in libs] + [
         "read_verilog top.v", "link_design top",
         f"set_input_transition {slew} [get_ports a]", f"set_load {load} [get_ports y]",
@@ -32,22 +35,26 @@ def sta(tmp_path, libs, slew, load) -> str:
     return proc.stdout + proc.stderr
 
 
+@over(SHIFTERS)
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_sta_times_both_edges_through_the_cell(corner, tmp_path, spec, kit, committed_liberty):
+def test_sta_times_both_edges_through_the_cell(cell, corner, tmp_path, spec, kit, committed_liberty):
     c = spec.corners[corner]
     # ours first: the first library read sets the thresholds that set_input_transition speaks in
     libs = [committed_liberty[corner], kit.stdcell_liberty(c.kit_stdcell), kit.io_liberty(c.kit_io)]
     for p in libs:
         assert p.is_file(), p
     slew, load = spec.reference["input_slew_ns"], spec.reference["load_pf"]
-    out = sta(tmp_path, libs, slew, load)
-    assert "Error" not in out and "Warning: " not in out, out
-    arrivals = [float(v) for v in re.findall(r"^\s*([0-9.]+)\s+data arrival time", out, re.M)]
-    assert len(arrivals) == 2, out
-    assert re.search(rf"\^ u1/o \({CELL}\)", out) and re.search(rf"v u1/o \({CELL}\)", out)
-    cell = parse(committed_liberty[corner].read_text()).one("cell", CELL)
-    arc = cell.one("pin", "o").one("timing")
-    i, j = spec.input_slews.index(slew), spec.loads.index(load)
-    rise, fall = table(arc.one("cell_rise"))[i][j], table(arc.one("cell_fall"))[i][j]
-    assert arrivals == pytest.approx([rise, fall], abs=1e-4)
-    assert rise != pytest.approx(fall, rel=0.05)   # the edges are told apart
+    for arc in cell.arcs:
+        out = sta(tmp_path, libs, slew, load, netlist(cell.name, arc))
+        assert "Error" not in out and "Warning: " not in out, out
+        arrivals = [float(v) for v in re.findall(r"^\s*([0-9.]+)\s+data arrival time", out, re.M)]
+        assert len(arrivals) == 2, out
+        o = rf"u1/{arc.sink} \({cell.name}\)"
+        assert re.search(rf"\^ {o}", out) and re.search(rf"v {o}", out)
+        lib = parse(committed_liberty[corner].read_text()).one("cell", cell.name)
+        timing = [t for t in lib.one("pin", arc.sink).find("timing") if t.attrs["related_pin"] == arc.source]
+        assert len(timing) == 1
+        i, j = spec.input_slews.index(slew), spec.loads.index(load)
+        rise, fall = table(timing[0].one("cell_rise"))[i][j], table(timing[0].one("cell_fall"))[i][j]
+        assert arrivals == pytest.approx([rise, fall], abs=1e-4)
+        assert rise != pytest.approx(fall, rel=0.05)   # the edges are told apart

@@ -4,35 +4,35 @@ from __future__ import annotations
 
 import pytest
 
-from ambiedgeio.cells import aeio_lsup_x1 as cellmod
-from ambiedgeio.rules import Rules
 from ambiedgeio.template.ring import LOW_VOLTAGE, Frame, check_cell, keepout
 
-from .test_rules import moved_table
-
-CELL = cellmod.CELL
-
-
-def test_cell_keeps_the_template(cell_gds, kit, layers, rules):
-    assert check_cell(cell_gds, CELL, kit, layers, rules) == []
+from .conftest import LAYOUT, over
+from .test_rules import moved_table, table_with
 
 
+@over(LAYOUT)
+def test_cell_keeps_the_template(cell, cell_gds, kit, layers, rules):
+    assert check_cell(cell_gds, cell.name, kit, layers, rules) == []
+
+
+@over(LAYOUT)
 @pytest.mark.parametrize("fault", ["rails_up", "rails_down"])
-def test_rails_one_grid_step_off_fail(fault, flow, kit, layers, rules):
-    gds = flow.gds(CELL, faults={fault}, name=f"{CELL}_{fault}")
-    problems = check_cell(gds, CELL, kit, layers, rules)
+def test_rails_one_grid_step_off_fail(fault, cell, flow, kit, layers, rules):
+    gds = flow.gds(cell.name, faults={fault}, name=f"{cell.name}_{fault}")
+    problems = check_cell(gds, cell.name, kit, layers, rules)
     assert problems and all("rails differ from the kit LEF" in p for p in problems)
     assert len(problems) == 5  # Metal3, Metal4, Metal5, TopMetal1, TopMetal2
 
 
+@over(LAYOUT)
 @pytest.mark.parametrize("steps", [+1, -1], ids=["up", "down"])
 @pytest.mark.parametrize("key", ["rail.iovdd.Metal3.1.y1", "rail.vss.TopMetal1.0.y0", "rail.iovss.TopMetal2.2.y0"])
-def test_cell_drawn_from_a_moved_table_fails(key, steps, tmp_path, kit, layers, rules):
+def test_cell_drawn_from_a_moved_table_fails(key, steps, cell, tmp_path, kit, layers, rules):
     moved = moved_table(tmp_path, key, steps, rules["grid"])
-    layout = cellmod.build(kit, moved)
-    gds = tmp_path / f"{CELL}.gds"
+    layout = cell.generator.build(kit, moved)
+    gds = tmp_path / f"{cell.name}.gds"
     layout.write(str(gds))
-    problems = check_cell(gds, CELL, kit, layers, rules)
+    problems = check_cell(gds, cell.name, kit, layers, rules)
     layer = key.split(".")[2]
     assert problems == [p for p in problems if p.startswith(layer)] and len(problems) == 1
 
@@ -45,14 +45,17 @@ def test_iovdd_has_its_own_tracks(rules):
                 assert all(a1 <= b0 or b1 <= a0 for b0, b1 in frame.rail(lv, layer)), (layer, lv)
 
 
-def test_iovdd_on_a_low_voltage_track_is_refused(tmp_path, rules):
-    moved = tmp_path / "iovdd_on_vdd.csv"
-    text = Rules().path.read_text()
-    text = text.replace("rail.iovdd.Metal4.1.y1,lef,MACRO sg13g2_Filler200 PIN iovdd LAYER Metal4 RECT 1 y1,119,",
-                        "rail.iovdd.Metal4.1.y1,lef,MACRO sg13g2_Filler200 PIN iovdd LAYER Metal4 RECT 1 y1,140.005,")
-    moved.write_text(text)
-    with pytest.raises(ValueError, match="iovdd rail on Metal4 overlaps vdd"):
-        Frame(Rules(moved), 1)
+@pytest.mark.parametrize("overlap,refused", [(1, True), (0, False)], ids=["one-grid-step", "touching"])
+def test_iovdd_on_a_low_voltage_track_is_refused(tmp_path, rules, overlap, refused):
+    """iovdd's upper Metal4 segment stretched up to vdd's: one grid step into it is refused,
+    touching it is not (a table copy with that row set, not an edit of the table's text)."""
+    y1 = rules["rail.vdd.Metal4.0.y0"] + overlap * rules["grid"]
+    moved = table_with(tmp_path, {"rail.iovdd.Metal4.1.y1": y1})
+    if refused:
+        with pytest.raises(ValueError, match="iovdd rail on Metal4 overlaps vdd"):
+            Frame(moved, 1)
+    else:
+        Frame(moved, 1)
 
 
 def test_keepouts_follow_the_kit_neighbours(rules):
@@ -63,14 +66,15 @@ def test_keepouts_follow_the_kit_neighbours(rules):
     assert k.metal == rules.nm("metal1_space_vwide_min") == 600
 
 
-def test_a_device_inside_the_keepout_is_caught(tmp_path, kit, layers, rules, cell_gds):
+@over(LAYOUT)
+def test_a_device_inside_the_keepout_is_caught(tmp_path, cell, kit, layers, rules, cell_gds):
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(cell_gds))
-    c = ly.cell(CELL)
+    c = ly.cell(cell.name)
     k = keepout(rules)
     c.shapes(layers.li(ly, "NWell.drawing")).insert(db.Box(k.nwell - rules.grid, 150000, 5000, 151000))
     bad = tmp_path / "nwell_in_keepout.gds"
     ly.write(str(bad))
-    assert check_cell(bad, CELL, kit, layers, rules) == [
+    assert check_cell(bad, cell.name, kit, layers, rules) == [
         f"NWell comes within {k.nwell - rules.grid} nm of a side edge (keepout {k.nwell} nm)"]

@@ -1,6 +1,7 @@
-"""The committed views and report are what the flow writes today: a fresh extraction and
-characterisation of the generator's layout gives the same Liberty (every number within 0.1 %:
-ngspice repeats to far better than that), and the same LEF and Verilog."""
+"""The committed views are what the flow writes today: a fresh extraction and characterisation of
+every layout cell gives the same Liberty (every number within 0.1 %: ngspice repeats to far better
+than that), and the same LEF and Verilog.  The comparison that decides it (`stale`) is the one its
+failing cases run: a number 0.2 % off is seen, one 0.05 % off is not, a changed word is."""
 from __future__ import annotations
 
 import re
@@ -11,34 +12,54 @@ from .conftest import VIEWS
 
 pytestmark = pytest.mark.xdist_group("char")
 NUM = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
+REL = 1e-3
 
 
 def numbers_and_text(text: str):
     return NUM.sub("#", text), [float(v) for v in NUM.findall(text)]
 
 
+def stale(name: str, committed: str, fresh: str) -> list[str]:
+    """Why a committed view is not the fresh one: a Liberty's text apart from its numbers, or a
+    number more than REL off; any other view's text at all."""
+    if not name.endswith(".lib"):
+        return [] if committed == fresh else [f"{name}: text differs"]
+    ct, cv = numbers_and_text(committed)
+    ft, fv = numbers_and_text(fresh)
+    if ct != ft:
+        return [f"{name}: structure differs"]
+    return [f"{name}: {a} committed, {b} now" for a, b in zip(cv, fv)
+            if abs(a - b) > REL * max(abs(a), abs(b), 1e-9)]
+
+
 def test_views_are_the_flow_output(fresh_views):
     names = sorted(p.name for p in VIEWS.iterdir())
     assert sorted(fresh_views) == names
-    for name, fresh in fresh_views.items():
-        committed = (VIEWS / name).read_text()
-        if name.endswith(".lib"):
-            ct, cv = numbers_and_text(committed)
-            ft, fv = numbers_and_text(fresh.read_text())
-            assert ct == ft, f"{name}: structure differs"
-            off = [(a, b) for a, b in zip(cv, fv) if abs(a - b) > 1e-3 * max(abs(a), abs(b), 1e-9)]
-            assert off == [], f"{name}: {len(off)} numbers moved, e.g. {off[:3]}"
-        else:
-            assert committed == fresh.read_text(), name
+    bad = [b for name, fresh in fresh_views.items()
+           for b in stale(name, (VIEWS / name).read_text(), fresh.read_text())]
+    assert bad == [], f"{len(bad)} differences, e.g. {bad[:3]}"
 
 
-def test_a_stale_number_is_seen(fresh_views):
-    """The comparison itself must fail on a value 0.2 % off."""
+def _first_cell_rise(text: str) -> re.Match:
+    return re.search(r"cell_rise \(\w+\) \{\s*values \( \\\s*\"([0-9.]+)", text)
+
+
+@pytest.mark.parametrize("factor,seen", [(1.002, True), (0.998, True), (1.0005, False), (0.9995, False)],
+                         ids=["0.2%-up", "0.2%-down", "0.05%-up", "0.05%-down"])
+def test_a_stale_number_is_seen(fresh_views, factor, seen):
+    """The check itself, on the fresh Liberty with one number moved: 0.2 % off fails, 0.05 % passes."""
     name = next(n for n in fresh_views if n.endswith(".lib"))
-    text = (VIEWS / name).read_text()
-    m = re.search(r"cell_rise \(\w+\) \{\s*values \( \\\s*\"([0-9.]+)", text)
-    v = float(m.group(1))
-    stale = text.replace(m.group(1), f"{v * 1.002:.5g}", 1)
-    _, cv = numbers_and_text(stale)
-    _, fv = numbers_and_text(fresh_views[name].read_text())
-    assert any(abs(a - b) > 1e-3 * max(abs(a), abs(b)) for a, b in zip(cv, fv))
+    fresh = fresh_views[name].read_text()
+    m = _first_cell_rise(fresh)
+    moved = fresh[:m.start(1)] + f"{float(m.group(1)) * factor:.6g}" + fresh[m.end(1):]
+    assert moved != fresh
+    bad = stale(name, moved, fresh)
+    assert (len(bad) == 1) if seen else (bad == []), bad
+
+
+def test_a_changed_word_is_seen(fresh_views):
+    """A word added in front of each view (its numbers untouched) is seen."""
+    for name, path in fresh_views.items():
+        fresh = path.read_text()
+        want = f"{name}: structure differs" if name.endswith(".lib") else f"{name}: text differs"
+        assert stale(name, "x" + fresh, fresh) == [want]

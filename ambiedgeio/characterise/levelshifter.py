@@ -1,13 +1,14 @@
-"""Characterise a non-inverting level shifter (pins i -> o): one ngspice session per corner that
-sweeps the spec's input slews x loads with `alter`, measuring per point
+"""Characterise one arc of a non-inverting up-shifter (e.g. i -> o, from the cell's manifest): one
+ngspice session per corner and arc that sweeps the spec's input slews x loads with `alter`,
+measuring per point
 
-  cell_rise / cell_fall       i 50 % to o 50 % (of each side's own supply)
-  rise/fall_transition        o 10-90 % of iovdd (spec thresholds)
+  cell_rise / cell_fall       input 50 % to output 50 % (of each side's own supply)
+  rise/fall_transition        output 10-90 % of iovdd (spec thresholds)
   energy per supply per edge  integral of the supply currents over the edge's window
   input charge per edge       integral of the input source current over the input ramp: the
                               charge a driver must deliver during its own transition, Miller
                               charge included (rise/fall capacitance)
-  output levels               o settled high / low: the rail-to-rail swing check
+  output levels               output settled high / low: the rail-to-rail swing check
 
 and, by operating points, leakage per input state and supply.  Both edges are driven and
 reported separately; nothing is mirrored from one edge to the other.
@@ -18,6 +19,7 @@ import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from ..cells import Arc
 from ..kit import Kit
 from ..spec import Corner, Spec
 from . import ngspice
@@ -37,8 +39,8 @@ class Point:
     fall_transition: float
     energy: dict           # {'rise'|'fall': {'vdd': pJ, 'iovdd': pJ}} from the supplies, leakage removed
     input_charge: dict     # {'rise'|'fall': pC} delivered by the input source
-    v_high: float          # V, o settled after the rising edge
-    v_low: float           # V, o settled after the falling edge
+    v_high: float          # V, the output settled after the rising edge
+    v_low: float           # V, the output settled after the falling edge
 
 
 @dataclass
@@ -72,8 +74,10 @@ def _timing(spec: Spec) -> tuple[float, float, float]:
     return t1, t1 + settle, t1 + 2 * settle
 
 
-def deck(kit: Kit, spec: Spec, corner: Corner, dut: Dut) -> str:
-    """The whole sweep as one deck: the loop runs a fixed number of points, no time limits."""
+def deck(kit: Kit, spec: Spec, corner: Corner, dut: Dut, arc: Arc) -> str:
+    """The whole sweep of one arc as one deck: the loop runs a fixed number of points, no time
+    limits.  The arc's pins are the subcircuit's port names (ours and the kit cell's alike)."""
+    i, o = arc.source, arc.sink
     t1, t2, tstop = _timing(spec)
     lo, hi = spec.slew_fraction()
     vdd, vio = corner.vdd, corner.iovdd
@@ -83,8 +87,8 @@ def deck(kit: Kit, spec: Spec, corner: Corner, dut: Dut) -> str:
              ngspice.models(kit, corner).rstrip(), f".temp {corner.temperature}",
              dut.text.rstrip(),
              f"Vvdd vdd 0 {vdd}", f"Viovdd iovdd 0 {vio}", "Vvss vss 0 0", "Viovss iovss 0 0",
-             f"Vin i 0 DC 0 PWL(0 0 {t1}n 0 {t1 + 0.1}n {vdd} {t2}n {vdd} {t2 + 0.1}n 0)",
-             f"Cload o 0 {spec.loads[0]}p",
+             f"Vin {i} 0 DC 0 PWL(0 0 {t1}n 0 {t1 + 0.1}n {vdd} {t2}n {vdd} {t2 + 0.1}n 0)",
+             f"Cload {o} 0 {spec.loads[0]}p",
              f"X1 {ports} {dut.subckt}", ".control"]
     # leakage at each input state, by operating point
     for state, vin in (("0", 0.0), ("1", vdd)):
@@ -102,18 +106,18 @@ def deck(kit: Kit, spec: Spec, corner: Corner, dut: Dut) -> str:
             names = ["tdr", "tdf", "ttr", "ttf", "evr", "eir", "evf", "eif", "qr", "qf", "vh", "vl"]
             lines += [f"let {v} = {SENTINEL}" for v in names]
             lines += [
-                f"meas tran tdr trig v(i) val={vdd / 2} rise=1 targ v(o) val={vio / 2} rise=1",
-                f"meas tran tdf trig v(i) val={vdd / 2} fall=1 targ v(o) val={vio / 2} fall=1",
-                f"meas tran ttr trig v(o) val={lo * vio} rise=1 targ v(o) val={hi * vio} rise=1",
-                f"meas tran ttf trig v(o) val={hi * vio} fall=1 targ v(o) val={lo * vio} fall=1",
+                f"meas tran tdr trig v({i}) val={vdd / 2} rise=1 targ v({o}) val={vio / 2} rise=1",
+                f"meas tran tdf trig v({i}) val={vdd / 2} fall=1 targ v({o}) val={vio / 2} fall=1",
+                f"meas tran ttr trig v({o}) val={lo * vio} rise=1 targ v({o}) val={hi * vio} rise=1",
+                f"meas tran ttf trig v({o}) val={hi * vio} fall=1 targ v({o}) val={lo * vio} fall=1",
                 f"meas tran evr integ i(vvdd) from={w_r[0]}n to={w_r[1]}n",
                 f"meas tran eir integ i(viovdd) from={w_r[0]}n to={w_r[1]}n",
                 f"meas tran evf integ i(vvdd) from={w_f[0]}n to={w_f[1]}n",
                 f"meas tran eif integ i(viovdd) from={w_f[0]}n to={w_f[1]}n",
                 f"meas tran qr integ i(vin) from={t1}n to={t1 + ramp}n",
                 f"meas tran qf integ i(vin) from={t2}n to={t2 + ramp}n",
-                f"meas tran vh find v(o) at={t2 - 0.1}n",
-                f"meas tran vl find v(o) at={tstop - 0.1}n",
+                f"meas tran vh find v({o}) at={t2 - 0.1}n",
+                f"meas tran vl find v({o}) at={tstop - 0.1}n",
                 f"echo POINT {slew} {load} " + " ".join(f"$&{v}" for v in names),
                 "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -122,8 +126,8 @@ def deck(kit: Kit, spec: Spec, corner: Corner, dut: Dut) -> str:
     return "\n".join(lines) + "\n"
 
 
-def characterise(kit: Kit, spec: Spec, corner: Corner, dut: Dut, run_dir: Path) -> Result:
-    out = ngspice.run(deck(kit, spec, corner, dut), run_dir, kit, spec, name=f"char_{corner.name}")
+def characterise(kit: Kit, spec: Spec, corner: Corner, dut: Dut, run_dir: Path, arc: Arc) -> Result:
+    out = ngspice.run(deck(kit, spec, corner, dut, arc), run_dir, kit, spec, name=f"char_{corner.name}")
     return parse(out, spec, corner, dut)
 
 
@@ -163,9 +167,9 @@ def functional_failures(res: Result, spec: Spec) -> list[str]:
             if v <= 0:
                 bad.append(f"{name} not measured at {at}")
         if p.v_high < th["output_high_min_frac"] * res.iovdd:
-            bad.append(f"o high only {p.v_high:.3f} V at {at}")
+            bad.append(f"output high only {p.v_high:.3f} V at {at}")
         if p.v_low > th["output_low_max_frac"] * res.iovdd:
-            bad.append(f"o low still {p.v_low:.3f} V at {at}")
+            bad.append(f"output low still {p.v_low:.3f} V at {at}")
         if max(p.cell_rise, p.cell_fall) > float(spec.sim["settle_ns"]) / 2:
             bad.append(f"delay past half the settle window at {at}")
     return bad

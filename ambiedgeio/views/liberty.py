@@ -9,6 +9,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from ..cells import GROUNDS, Cell, Pin
 from ..characterise.levelshifter import Result
 from ..spec import Corner, Spec
 
@@ -63,8 +64,8 @@ def supply_ranges(spec: Spec) -> dict[str, tuple[float, float]]:
     return {"vdd": (min(vdd), max(vdd)), "iovdd": (min(vio), max(vio))}
 
 
-def write(path: Path, spec: Spec, corner: Corner, cells: list[tuple[object, Result, float]]) -> Path:
-    """cells: (cell module, its Result at this corner, its area in um2)."""
+def write(path: Path, spec: Spec, corner: Corner, cells: list[tuple[Cell, dict, float]]) -> Path:
+    """cells: (cell, its results at this corner by arc, its area in um2)."""
     th = spec.thresholds
     n, m = len(spec.input_slews), len(spec.loads)
     tmpl = TEMPLATE.format(n=n, m=m)
@@ -100,56 +101,91 @@ def write(path: Path, spec: Spec, corner: Corner, cells: list[tuple[object, Resu
           f"  power_lut_template ({tmpl}) {{",
           "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
           f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");', "  }"]
-    for mod, res, area in cells:
-        L += _cell(mod, res, area, spec, corner, tmpl, rng)
+    for cell, res, area in cells:
+        if cell.kind not in CELL_WRITERS:
+            raise ValueError(f"{cell.name}: no Liberty writer for kind '{cell.kind}' yet")
+        L += CELL_WRITERS[cell.kind](cell, res, area, spec, corner, tmpl, rng)
     L.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")
     return path
 
 
-def _cell(mod, res: Result, area: float, spec: Spec, corner: Corner, tmpl: str, rng) -> list[str]:
-    (pin_in, in_sup), = mod.INPUTS.items()
-    (pin_out, out_sup), = mod.OUTPUTS.items()
-    t = tables(res, spec)
-    caps = input_caps(res)
-    leak = leakage_pw(res)
-    L = [f"  cell ({mod.CELL}) {{", f"    area : {area:g};",
-         "    is_level_shifter : true;", "    level_shifter_type : LH;",
-         f'    input_voltage_range ({rng["vdd"][0]:g}, {rng["vdd"][1]:g});',
-         f'    output_voltage_range ({rng["iovdd"][0]:g}, {rng["iovdd"][1]:g});']
-    for pg in mod.SUPPLIES:
-        kind = "primary_ground" if pg.endswith("ss") else "primary_power"
+def _pg_pins(cell: Cell) -> list[str]:
+    L = []
+    for pg in cell.supplies:
+        kind = "primary_ground" if pg in GROUNDS else "primary_power"
         L += [f"    pg_pin ({pg}) {{", f"      pg_type : {kind};", f"      voltage_name : {pg};", "    }"]
-    for st, sup in sorted(leak["states"].items()):
-        when = pin_in if st == "1" else f"!{pin_in}"
-        for pg, v in sorted(sup.items()):
-            L += ["    leakage_power () {", f'      when : "{when}";', f"      related_pg_pin : {pg};",
-                  f"      value : {v:.5g};", "    }"]
-    L.append(f"    cell_leakage_power : {leak['cell']:.5g};")
-    L += [f"    pin ({pin_in}) {{", "      direction : input;",
-          f"      related_power_pin : {in_sup};", f"      related_ground_pin : {mod.GROUNDS[pin_in]};",
-          "      level_shifter_data_pin : true;", f"      input_signal_level : {in_sup};",
-          f"      input_voltage_range ({rng[in_sup][0]:g}, {rng[in_sup][1]:g});",
-          f"      capacitance : {caps['capacitance']:.5g};",
-          f"      rise_capacitance : {caps['rise_capacitance']:.5g};",
-          f"      fall_capacitance : {caps['fall_capacitance']:.5g};",
-          f"      max_transition : {spec.limits['max_transition_ns']:g};", "    }"]
-    L += [f"    pin ({pin_out}) {{", "      direction : output;", f'      function : "{pin_in}";',
-          f"      related_power_pin : {out_sup};", f"      related_ground_pin : {mod.GROUNDS[pin_out]};",
-          f'      power_down_function : "!{in_sup} + !{out_sup} + {mod.GROUNDS[pin_out]}";',
-          f"      output_voltage_range ({rng[out_sup][0]:g}, {rng[out_sup][1]:g});",
-          f"      max_capacitance : {spec.limits['max_capacitance_pf']:g};",
-          f"      max_transition : {spec.limits['max_transition_ns']:g};",
-          "      timing () {", f'        related_pin : "{pin_in}";',
-          "        timing_sense : positive_unate;", "        timing_type : combinational;"]
-    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        L += _table(k, tmpl, t[k], "        ")
-    L.append("      }")
-    for pg in (out_sup, in_sup):
-        L += ["      internal_power () {", f'        related_pin : "{pin_in}";', f"        related_pg_pin : {pg};"]
-        L += _table("rise_power", tmpl, t[f"rise_power.{pg}"], "        ")
-        L += _table("fall_power", tmpl, t[f"fall_power.{pg}"], "        ")
-        L.append("      }")
-    L += ["    }", "  }"]
     return L
+
+
+def _levelshifter(cell: Cell, res: dict[str, Result], area: float, spec: Spec, corner: Corner, tmpl: str,
+                  rng) -> list[str]:
+    """A level shifter: pins, supplies and arcs from its manifest, tables from each arc's Result."""
+    data = [p for p in cell.inputs if p.role == "data"]
+    shift = "LH" if getattr(corner, data[0].domain) < getattr(corner, cell.outputs[0].domain) else "HL"
+    L = [f"  cell ({cell.name}) {{", f"    area : {area:g};",
+         "    is_level_shifter : true;", f"    level_shifter_type : {shift};",
+         f'    input_voltage_range ({rng[data[0].domain][0]:g}, {rng[data[0].domain][1]:g});',
+         f'    output_voltage_range ({rng[cell.outputs[0].domain][0]:g}, {rng[cell.outputs[0].domain][1]:g});']
+    L += _pg_pins(cell)
+    leaks = []
+    for arc in cell.arcs:
+        leak = leakage_pw(res[arc.key])
+        leaks.append(leak["cell"])
+        for st, sup in sorted(leak["states"].items()):
+            when = arc.source if st == "1" else f"!{arc.source}"
+            for pg, v in sorted(sup.items()):
+                L += ["    leakage_power () {", f'      when : "{when}";', f"      related_pg_pin : {pg};",
+                      f"      value : {v:.5g};", "    }"]
+    L.append(f"    cell_leakage_power : {max(leaks):.5g};")
+    for pin in cell.inputs:
+        L += _shifter_input(pin, [res[a.key] for a in cell.arcs if a.source == pin.name], spec, rng)
+    for pin in cell.outputs:
+        L += _shifter_output(cell, pin, res, spec, tmpl, rng)
+    L.append("  }")
+    return L
+
+
+def _shifter_input(pin: Pin, results: list[Result], spec: Spec, rng) -> list[str]:
+    caps = [input_caps(r) for r in results]
+    worst = {k: max(c[k] for c in caps) for k in caps[0]}
+    L = [f"    pin ({pin.name}) {{", "      direction : input;",
+         f"      related_power_pin : {pin.domain};", f"      related_ground_pin : {pin.ground};"]
+    if pin.role == "data":
+        L += ["      level_shifter_data_pin : true;", f"      input_signal_level : {pin.domain};"]
+    L += [f"      input_voltage_range ({rng[pin.domain][0]:g}, {rng[pin.domain][1]:g});",
+          f"      capacitance : {worst['capacitance']:.5g};",
+          f"      rise_capacitance : {worst['rise_capacitance']:.5g};",
+          f"      fall_capacitance : {worst['fall_capacitance']:.5g};",
+          f"      max_transition : {spec.limits['max_transition_ns']:g};", "    }"]
+    return L
+
+
+def _shifter_output(cell: Cell, pin: Pin, res: dict[str, Result], spec: Spec, tmpl: str, rng) -> list[str]:
+    arcs = [a for a in cell.arcs if a.sink == pin.name]
+    powers = list(dict.fromkeys([cell.pins[a.source].domain for a in arcs] + [pin.domain]))
+    L = [f"    pin ({pin.name}) {{", "      direction : output;", f'      function : "{pin.function}";',
+         f"      related_power_pin : {pin.domain};", f"      related_ground_pin : {pin.ground};",
+         f'      power_down_function : "{" + ".join(f"!{s}" for s in powers)} + {pin.ground}";',
+         f"      output_voltage_range ({rng[pin.domain][0]:g}, {rng[pin.domain][1]:g});",
+         f"      max_capacitance : {spec.limits['max_capacitance_pf']:g};",
+         f"      max_transition : {spec.limits['max_transition_ns']:g};"]
+    for arc in arcs:
+        t = tables(res[arc.key], spec)
+        L += ["      timing () {", f'        related_pin : "{arc.source}";',
+              f"        timing_sense : {arc.sense};", f"        timing_type : {arc.type};"]
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            L += _table(k, tmpl, t[k], "        ")
+        L.append("      }")
+        for pg in (pin.domain, cell.pins[arc.source].domain):
+            L += ["      internal_power () {", f'        related_pin : "{arc.source}";',
+                  f"        related_pg_pin : {pg};"]
+            L += _table("rise_power", tmpl, t[f"rise_power.{pg}"], "        ")
+            L += _table("fall_power", tmpl, t[f"fall_power.{pg}"], "        ")
+            L.append("      }")
+    L.append("    }")
+    return L
+
+
+CELL_WRITERS = {"levelshifter": _levelshifter}     # kind -> the cell group's writer

@@ -28,14 +28,33 @@ folders, netlists, raw results) stay in `build/`; views and reports are committe
 | | |
 |---|---|
 | `rules/sg13g2.csv` | the one rule table: kit DRC rules, the ring template read from the kit I/O LEF, facts measured on the kit I/O GDS |
-| `spec.yaml` | supplies, corners (each paired with the kit's libraries), loads, slews, thresholds, limits, targets |
+| `spec.yaml` | supplies, corners (each paired with the kit's libraries), loads, slews, thresholds, limits, bench definitions |
 | `ambiedgeio/template/` | the ring frame: boundary, the kit's rails continued on every layer, keepouts |
 | `ambiedgeio/devices/` | transistors, ptap1/ntap1 rings, supply domains, routing, CDL reader |
-| `ambiedgeio/cells/<cell>/` | a cell's whole story: schematic (`.cdl`, the LVS reference), `generator.py`, `report.md`, `layout.png` |
+| `ambiedgeio/cells/<cell>/` | a cell's whole story: `manifest.yaml` (what the cell is), schematic (`.cdl`, the LVS reference), `generator.py`, `report.md`, `layout.png` |
 | `ambiedgeio/signoff/` | DRC, LVS, Magic extraction, tap-ring check, abutment with kit cells, areas |
 | `ambiedgeio/characterise/` | ngspice benches (`levelshifter.py`), the kit reference |
 | `ambiedgeio/views/` | Liberty, LEF, Verilog writers; the written views are in `views/` |
 | `tests/` | one file per gate; `tests/independent/` is a second bench that re-checks every Liberty entry |
+
+## Adding a cell
+
+A cell is a folder `ambiedgeio/cells/<cell>/` (named as the cell) holding, written by you:
+
+- `manifest.yaml`: what the cell is, in one place: its kind (`levelshifter`, `isolation`,
+  `sequential`), its stage (`schematic`: CDL only; `layout`: drawn and signed off), its supplies,
+  its pins (direction, supply domain, ground, role: data / clock / enable / output, and an
+  output's function), its timing arcs, the kit cell it is compared with, and its targets, each
+  with the issue that set it.  Copy `aeio_lsup_x1/manifest.yaml`; the fields and what is refused
+  are in `ambiedgeio/cells/__init__.py`.
+- `<cell>.cdl`: the schematic, the LVS reference and the source of the device sizes.
+- `generator.py` (stage `layout`): `build(kit, rules, faults)` returning the layout, drawn from
+  `rules/sg13g2.csv` in the ring template, with `FAULTS` naming the errors its tests inject (the
+  template, abutment and tap-ring gates draw every layout cell with `rails_up`, `rails_down`,
+  `open_ptap_ring`, `ptap_without_psd` and `ntap_outside_nwell`).
+
+Nothing else: the flow, the views, the reports, UNMET.md and the tests find the folder by its
+manifest and take the cell by its kind and stage.
 
 ## Conventions
 
