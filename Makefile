@@ -10,7 +10,7 @@ CELLARG = $(if $(CELL),--cell $(CELL))
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv gds drc lvs pex char kitref views report abut test unmet clean
+.PHONY: all venv gds drc lvs pex char kitref views report abut search test unmet clean
 all: venv
 	$(PY) -m ambiedgeio all $(CELLARG)
 	@cat UNMET.md
@@ -24,6 +24,13 @@ $(VENV)/.done: pyproject.toml
 
 gds drc lvs pex char kitref views report abut: venv
 	$(PY) -m ambiedgeio $@ $(CELLARG)
+
+# A cell's size search, where its folder has one (e.g. make search CELL=aeio_dfft_x1): rewrites
+# its CDL and search.md.
+search: venv
+	@test -n "$(CELL)" || { echo "make search needs CELL=<cell>" >&2; exit 2; }
+	@test -f ambiedgeio/cells/$(CELL)/search.py || { echo "$(CELL) has no search.py" >&2; exit 2; }
+	$(PY) ambiedgeio/cells/$(CELL)/search.py --jobs $(JOBS)
 
 # The tests build what they need in build/test-<worker>; -n spreads them over the cores,
 # each DRC/LVS/ngspice run on one thread.

@@ -13,7 +13,23 @@ from ambiedgeio.characterise.ngspice import SimError
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "aeio_dfft_x1"
 CDL = ROOT / "ambiedgeio" / "cells" / CELL / f"{CELL}.cdl"
-WRONG_SHARE = Path(__file__).parent / "fixtures" / f"{CELL}_wrong_share.cdl"
+# The wrong way to share (see the CDL's header): each latch's feedback moved onto the other latch's
+# forward clock pair, so that fb_L shares with fwd_H (and fb_H with fwd_L).
+WRONG_SHARE = {"MPFL": (" ph ", " pfh "), "MNFL": (" nh ", " nfh "),
+               "MPFH": (" pl ", " pfl "), "MNFH": (" nl ", " nfl ")}
+
+
+def wrong_share(text: str) -> str:
+    out = []
+    for ln in text.splitlines():
+        dev = ln.split()[0] if ln.strip() else ""
+        if dev in WRONG_SHARE:
+            old, new = WRONG_SHARE[dev]
+            assert ln.count(old) == 1, ln
+            ln = ln.replace(old, new)
+        out.append(ln)
+    assert sum(a != b for a, b in zip(out, text.splitlines())) == len(WRONG_SHARE)
+    return "\n".join(out) + "\n"
 KIT_FLOP = "sg13g2_dfrbp_1"
 HOLD_CORNERS = ("tt", "ss")
 
@@ -112,7 +128,10 @@ def test_static_hold(request, spec, kit, dfft, runs, corner):
 # --- cases that must fail -------------------------------------------------------------------------
 
 def test_wrong_share_fails_on_supply_current(spec, kit, runs):
-    bad = sc.load_cell(WRONG_SHARE, spec, edges="dual")
+    path = runs / f"{CELL}_wrong_share" / f"{CELL}.cdl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(wrong_share(CDL.read_text()))
+    bad = sc.load_cell(path, spec, edges="dual")
     c = sc.static_hold(kit, spec, bad, "tt", runs)
     assert not c.passed
     assert any("vdd current" in f for f in c.failures)

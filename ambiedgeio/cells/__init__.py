@@ -68,6 +68,7 @@ class KitCell:
     library: str           # sg13g2_io or sg13g2_stdcell
     ties: dict | None = None   # kit cell pin -> the supply it is tied to on the bench (e.g. RESET_B: vdd)
     clock_mhz: float | None = None   # the kit cell's bench clock, where it differs from ours
+    edges: str | None = None         # a sequential kit cell's clock edges ('single' | 'dual')
 
 
 @dataclass(frozen=True)
@@ -258,14 +259,17 @@ def _sequential(d: dict, bad) -> tuple[str | None, dict | None]:
 def _compare_with(d, supplies, bad) -> KitCell | None:
     if d is None:
         return None
-    _fields(d, {"kit_cell": str, "library": str}, {"ties": dict, "clock_mhz": (int, float)}, "compare_with.", bad)
+    _fields(d, {"kit_cell": str, "library": str}, {"ties": dict, "clock_mhz": (int, float), "edges": str},
+            "compare_with.", bad)
+    if "edges" in d and d["edges"] not in EDGES:
+        raise bad("compare_with.edges", f"'{d['edges']}' is none of {', '.join(EDGES)}")
     if d["library"] not in ("sg13g2_io", "sg13g2_stdcell"):
         raise bad("compare_with.library", f"'{d['library']}' is not sg13g2_io or sg13g2_stdcell")
     ties = d.get("ties", {})
     for pin, to in ties.items():
         if to not in supplies:
             raise bad(f"compare_with.ties.{pin}", f"'{to}' is no supply of the cell ({', '.join(supplies)})")
-    return KitCell(d["kit_cell"], d["library"], ties, d.get("clock_mhz"))
+    return KitCell(d["kit_cell"], d["library"], ties, d.get("clock_mhz"), d.get("edges"))
 
 
 def _target(k: int, d, compare: KitCell | None, arcs: list[str], bad) -> Target:

@@ -6,7 +6,10 @@ library: level shifters, isolation cells and dual-edge registers between the 1.2
 the kit's own DRC and LVS, extracted with Magic and characterised post-layout with ngspice.
 
 Release 1 so far: `aeio_lsup_x1`, the 1.2 V to 3.3 V up-shifter
-([its report](ambiedgeio/cells/aeio_lsup_x1/report.md)).  Figures not yet met: [UNMET.md](UNMET.md).
+([its report](ambiedgeio/cells/aeio_lsup_x1/report.md)), and `aeio_dfft_x1`, the clocked-CMOS
+latch-MUX dual-edge flip-flop, as a schematic characterised by the performance-based method
+([its report](ambiedgeio/cells/aeio_dfft_x1/report.md), beside the kit's
+[sg13g2_dfrbp_1](ambiedgeio/references/sg13g2_dfrbp_1/report.md)).  Figures not yet met: [UNMET.md](UNMET.md).
 
 ## On a fresh machine
 
@@ -19,8 +22,9 @@ make         # main job: build, sign off (DRC, LVS), extract and characterise th
 make test    # the tests (pytest, one worker per core); CI runs this through .ci/run
 ```
 
-One step, one cell: `make gds|drc|lvs|pex|char|abut|report CELL=aeio_lsup_x1`, `make kitref` (the
-kit's sg13g2_LevelUp measured with our bench), `make views`, `make clean`.  Big outputs (GDS, run
+One step, one cell: `make gds|drc|lvs|pex|char|abut|report CELL=aeio_lsup_x1`, `make kitref` (each
+cell's kit reference, e.g. sg13g2_LevelUp, sg13g2_dfrbp_1, measured with our bench), `make views`,
+`make clean`.  A sequential cell's characterisation needs ngspice's shared library (libngspice).  Big outputs (GDS, run
 folders, netlists, raw results) stay in `build/`; views and reports are committed.
 
 ## Where things are (in the order of the flow)
@@ -33,9 +37,10 @@ folders, netlists, raw results) stay in `build/`; views and reports are committe
 | `ambiedgeio/devices/` | transistors, ptap1/ntap1 rings, supply domains, routing, CDL reader |
 | `ambiedgeio/cells/<cell>/` | a cell's whole story: `manifest.yaml` (what the cell is), schematic (`.cdl`, the LVS reference), `generator.py`, `report.md`, `layout.png` |
 | `ambiedgeio/signoff/` | DRC, LVS, Magic extraction, tap-ring check, abutment with kit cells, areas |
-| `ambiedgeio/characterise/` | ngspice benches (`levelshifter.py`), the kit reference |
+| `ambiedgeio/characterise/` | ngspice benches per kind (`levelshifter.py`; `detse.py` with `method.py`: the performance-based method for flip-flops, one libngspice `session.py` per corner; `sequential_checks.py`: function and static hold), FO4, the kit reference |
+| `ambiedgeio/references/<kit cell>/` | a kit cell measured by our flow as a reference: results, plots, report |
 | `ambiedgeio/views/` | Liberty, LEF, Verilog writers; the written views are in `views/` |
-| `tests/` | one file per gate; `tests/independent/` is a second bench that re-checks every Liberty entry |
+| `tests/` | one file per gate; `tests/independent/` is a second bench that re-checks every Liberty entry and every reported figure |
 
 ## Adding a cell
 
@@ -54,7 +59,8 @@ A cell is a folder `ambiedgeio/cells/<cell>/` (named as the cell) holding, writt
   `open_ptap_ring`, `ptap_without_psd` and `ntap_outside_nwell`).
 
 Nothing else: the flow, the views, the reports, UNMET.md and the tests find the folder by its
-manifest and take the cell by its kind and stage.
+manifest and take the cell by its kind and stage.  The flow writes the rest of the folder
+(`report.md`, pictures; a sequential cell's `results/` and `timing_*.png`).
 
 ## Conventions
 
