@@ -122,6 +122,18 @@ def test_late_bump_moves_strict_hold_not_first_crossing():
     assert h.strict > 0.4 > clean.strict
 
 
+@pytest.mark.parametrize("bump,moves", [(0.5e-4, False), (2e-4, True)], ids=["within", "beyond"])
+def test_hold_resolution(bump, moves):
+    """A late t_CQ just above the limit by less than the resolution is the same t_CQ; beyond it,
+    the strict hold moves."""
+    th, cq = hold_curve()
+    limit = 0.27
+    cq = [y if t < 0.6 or t > 0.65 else limit + bump for t, y in zip(th, cq)]
+    h = method.hold(th, cq, limit, resolution=1e-4)
+    assert bool(h.strict > 0.6) is moves
+    assert h.first < 0.0
+
+
 def test_hold_needs_the_latest_change_to_pass():
     th, cq = hold_curve()
     with pytest.raises(method.MethodError):

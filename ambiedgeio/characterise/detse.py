@@ -241,12 +241,12 @@ def setup_sweep(run, edge: str, pol: str, sw: dict, grid: list[float] | None = N
     pts = [run(edge, pol, x) for x in grid]
     if pts[-1].t_cq is None:
         raise CharError(f"{edge}/{pol}: capture fails even at t_DC = {grid[-1]} ns")
-    for k in range(1, int(sw["extend"]) + 1):
+    for k in range(1, int(sw["extend"]) + 1):        # twice as far each time
         if any(p.t_cq is None for p in pts):
             break
-        pts.append(run(edge, pol, grid[0] - k * step))
+        pts.append(run(edge, pol, grid[0] - (2 ** k - 1) * step))
     if all(p.t_cq is not None for p in pts):
-        raise CharError(f"{edge}/{pol}: no failing t_DC found down to {grid[0] - sw['extend'] * step} ns")
+        raise CharError(f"{edge}/{pol}: no failing t_DC found down to {min(p.t_dc for p in pts):.3f} ns")
     for k in range(1, int(sw["extend"]) + 1):         # the minimum must lie inside the grid
         if _best(pts).t_dc < max(p.t_dc for p in pts) - 1e-9:
             break
@@ -302,18 +302,21 @@ def hold_sweep(run, edge: str, pol: str, limit: float, sw: dict, t_bit: float,
     early = sw["t_dc_stop_ns"]       # data set up as early as the setup sweep goes
     pts = [run(edge, pol, early, x) for x in near + far]
 
+    res = float(sw["t_cq_resolution_ns"])
+
     def bad(p: Point) -> bool:
-        return p.t_cq is None or p.t_cq > limit
-    for k in range(1, int(sw["extend"]) + 1):
+        return p.t_cq is None or p.t_cq > limit + res
+    for k in range(1, int(sw["extend"]) + 1):        # twice as far each time
         if any(bad(p) for p in pts):
             break
-        pts.append(run(edge, pol, early, t0 - k * sw["t_h_step_ns"]))
+        pts.append(run(edge, pol, early, t0 - (2 ** k - 1) * sw["t_h_step_ns"]))
     if not any(bad(p) for p in pts):
-        raise CharError(f"{edge}/{pol}: hold sweep found no failing data change")
+        raise CharError(f"{edge}/{pol}: hold sweep found no failing data change down to "
+                        f"{min(p.t_h for p in pts):.3f} ns")
     n = int(sw["refine_hold"])
     for crit in ("strict", "first"):
         for _ in range(n):
-            h = method.hold([p.t_h for p in pts], [p.t_cq for p in pts], limit)
+            h = method.hold([p.t_h for p in pts], [p.t_cq for p in pts], limit, res)
             if crit == "first" and h.first == h.strict:
                 break
             lo, hi = _hold_bracket(pts, h, crit, bad)
@@ -533,7 +536,8 @@ def hold_figures(raw: dict, curves: dict, setup: dict, cell: Cell, sw: dict) -> 
         for p in POLARITIES:
             pts = raw[e][p]["hold"]
             limit = method.setup_side_max(curves[e][p], setup["setup"][e])
-            h = method.hold([x["t_h"] for x in pts], [x["t_cq"] for x in pts], limit)
+            h = method.hold([x["t_h"] for x in pts], [x["t_cq"] for x in pts], limit,
+                            float(sw["t_cq_resolution_ns"]))
             holds[e][p] = {"strict": h.strict, "first": h.first, "limit": h.limit}
         t_cq_min = min(min(y for y in curves[e][p].region()[1]) for p in POLARITIES)
         iri[e] = method.race_immunity(t_cq_min, max(holds[e][p]["strict"] for p in POLARITIES))
@@ -596,5 +600,25 @@ def _liberty_point(run, edge: str, pol: str, seed: tuple[float, float], g: dict,
     hsw = {**sw, "refine_hold": int(g["refine"]), "t_h_step_ns": step / 2,
            "t_h_far_ns": round(h0 + step, 6), "t_h_far_step_ns": g["hold_far_step_ns"]}
     hpts = hold_sweep(run, edge, pol, limit, hsw, t_bit, start=round(h0 - step, 6))
-    h = method.hold([p.t_h for p in hpts], [p.t_cq for p in hpts], limit)
+    h = method.hold([p.t_h for p in hpts], [p.t_cq for p in hpts], limit, float(sw["t_cq_resolution_ns"]))
     return {"setup": best.t_dc, "t_cq": best.t_cq, "hold": h.strict, "hold_first": h.first}
+
+
+# --- the paper's figure of merit, for sizing ---------------------------------------------------------
+def figure_of_merit(kit: Kit, spec: Spec, corner: Corner, cell: Cell, run_dir: Path) -> dict:
+    """Worse-edge minimum D-to-Q (ns) times energy per bit at the spec's activity (pJ), from the
+    setup sweeps and the energy run of the paper's bench (no hold, no Liberty grid)."""
+    seq = spec.data["sequential"]
+    sw, b, sim = seq["sweep"], seq["bench"], seq["sim"]
+    t_bit = 1e3 / float(b["bit_rate_mbps"])
+    s = Session(kit, run_dir, int(spec.sim["num_threads"]))
+    try:
+        s.load(paper_bench(kit, spec, corner, cell), "paper_bench")
+        ramp = float(b["ideal_ramp_ns"])
+        run = Runner(s, cell, corner, Timing(t_bit, ramp), ramp, sim["tstep_ns"], sim["tmax_ns"]).run
+        curves = {e: {p: _curve(setup_sweep(run, e, p, sw)) for p in POLARITIES} for e in cell.edge_list}
+        dq = setup_figures(curves, cell, t_bit, sw)["worse_min_dq"]
+        e = energy_figures(energy_run(s, kit, cell, corner, spec), cell, t_bit)["energy"]["per_bit_pj"]["total"]
+    finally:
+        s.flush()
+    return {"worse_min_dq_ns": dq, "energy_per_bit_pj": e, "fom": dq * e, "sims": s.sims}

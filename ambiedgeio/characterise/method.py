@@ -165,13 +165,16 @@ def _ok(y: float | None, limit: float) -> bool:
     return y is not None and y <= limit
 
 
-def hold(t_h: list[float], t_cq: list[float | None], limit: float) -> Hold:
-    """Hold from a sweep of the data change time t_h after the edge (negative: before it)."""
+def hold(t_h: list[float], t_cq: list[float | None], limit: float, resolution: float = 0.0) -> Hold:
+    """Hold from a sweep of the data change time t_h after the edge (negative: before it).  Two
+    simulated clock-to-Q values within `resolution` are equal (runs of different length step
+    differently: where the characteristic is flat at the limit, that alone must not count)."""
     pts = sorted(zip(t_h, t_cq), key=lambda p: p[0])
-    if not _ok(pts[-1][1], limit):
+    lim = limit + resolution
+    if not _ok(pts[-1][1], lim):
         raise MethodError(f"t_CQ still above {limit:.4g} ns for the latest data change swept")
-    last_bad = max((i for i, p in enumerate(pts) if not _ok(p[1], limit)), default=-1)
-    first_ok = next(i for i, p in enumerate(pts) if _ok(p[1], limit))
+    last_bad = max((i for i, p in enumerate(pts) if not _ok(p[1], lim)), default=-1)
+    first_ok = next(i for i, p in enumerate(pts) if _ok(p[1], lim))
     below = pts[last_bad][0] if last_bad >= 0 else None
     return Hold(pts[last_bad + 1][0], pts[first_ok][0], limit, (below, pts[last_bad + 1][0]))
 
