@@ -76,8 +76,9 @@ def _step(flow, step: str, cell: str) -> None:
         e = flow.pex(cell)
         print(f"{cell}: {e.netlist} ({e.devices} transistors)")
     elif step == "char":
-        netlist = flow.signoff(cell)[0].netlist if cellreg.get(cell).stage == "layout" else cellreg.get(cell).schematic
-        for cn, arcs in flow.characterise(cell, netlist).items():
+        c = cellreg.get(cell)
+        netlist, tag = (flow.signoff(cell)[0].netlist, "pex") if c.stage == "layout" else (c.schematic, "sch")
+        for cn, arcs in flow.characterise(cell, netlist, tag=tag).items():
             print(f"{cell} {cn}: {', '.join(arcs)}")
     elif step == "abut":
         from .signoff import abutment

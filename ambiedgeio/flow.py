@@ -54,6 +54,33 @@ def _kit_library(k: cellreg.KitCell) -> str:
     return k.library.removeprefix("sg13g2_")
 
 
+def _own_tag(c: Cell) -> str:
+    """Which netlist a cell is characterised on: its extraction once it has a layout."""
+    return "pex" if c.stage == "layout" else "sch"
+
+
+def _seq_pins(c: Cell, subckt: str) -> dict:
+    """What the sequential bench connects, for the cell or the kit cell it is compared with."""
+    role = {p.role: p.name for p in c.pins.values()}
+    out = c.pins[role["output"]]
+    ties = tuple((c.compare_with.ties or {}).items()) if subckt != c.name else ()
+    return {"data": role["data"], "clock": role["clock"], "output": out.name, "power": out.domain,
+            "ground": out.ground, "ties": ties}
+
+
+def _seq_edges(c: Cell, subckt: str) -> str:
+    return c.edges if subckt == c.name else (c.compare_with.edges or c.edges)
+
+
+def _detse_job(job) -> dict:
+    """One corner of a sequential characterisation, in a process of its own."""
+    from .characterise import detse
+    spec_path, kit_name, cn, netlist, subckt, pins, edges, run_dir = job
+    spec = Spec(spec_path, kit_name)
+    cell = detse.load_cell(subckt, Path(netlist), detse.Pins(**pins), edges, spec.pre_layout)
+    return detse.characterise(spec.kit(), spec, spec.corners[cn], cell, Path(run_dir)).to_dict()
+
+
 def _slug(arc_key: str) -> str:
     return arc_key.replace("->", "_to_").replace(" ", "_")
 
@@ -180,6 +207,8 @@ class Flow:
     def results(self, cell: str, tag: str = "pex", subckt: str | None = None) -> dict[str, dict]:
         """The saved characterisation of `cell` (or of the kit cell `subckt` on its arcs)."""
         c = cellreg.get(cell)
+        if c.kind == "sequential":
+            return self._sequential_results(c, tag, subckt)
         result = bench(c).Result
         out = {}
         for cn in self.spec.corners:
@@ -190,6 +219,54 @@ class Flow:
             if set(out[cn]) != {a.key for a in c.arcs}:
                 raise FlowError(f"{f}: arcs {sorted(out[cn])} are not {cell}'s: run `make char`")
         return out
+
+    # --- sequential cells: the performance-based method (characterise/detse.py) ----------
+    def _characterise_sequential(self, c: Cell, netlist: Path, subckt: str, tag: str,
+                                 names: list[str]) -> dict[str, dict]:
+        """One ngspice session per corner, each in a process of its own (libngspice is one per
+        process), side by side up to the cores; results to build/<subckt>/char/<tag>/<corner>.json."""
+        import multiprocessing as mp
+        from concurrent.futures import ProcessPoolExecutor
+        jobs = {cn: (self.spec.path, self.kit.name, cn, str(netlist), subckt, _seq_pins(c, subckt),
+                     _seq_edges(c, subckt), str(self.dir(subckt, "char", tag, cn))) for cn in names}
+        workers = max(1, min(len(names), os.cpu_count() or 1))
+        t0 = time.monotonic()
+        with ProcessPoolExecutor(workers, mp_context=mp.get_context("spawn"), max_tasks_per_child=1) as pool:
+            results = dict(zip(names, pool.map(_detse_job, jobs.values())))
+        self._timed(f"{subckt}.char.{tag}", t0)
+        for cn, res in results.items():
+            self.log[f"{subckt}.char.{tag}.{cn}"] = res["cost"]["seconds"]
+            (self.dir(subckt, "char", tag) / f"{cn}.json").write_text(json.dumps(res, indent=1))
+        return results
+
+    def _sequential_results(self, c: Cell, tag: str, subckt: str | None) -> dict[str, dict]:
+        out = {}
+        for cn in self.spec.corners:
+            f = self.build / (subckt or c.name) / "char" / tag / f"{cn}.json"
+            if not f.is_file():
+                raise FlowError(f"no characterisation of {subckt or c.name} ({tag}, {cn}): run `make char`")
+            out[cn] = json.loads(f.read_text())
+        return out
+
+    def _figures_sequential(self, c: Cell) -> list:
+        from . import report_sequential
+        k = self._compared(c.name)
+        return report_sequential.figures(c, self.results(c.name, _own_tag(c)),
+                                         self.results(c.name, "sch", k.kit_cell), self.spec)
+
+    def _report_sequential(self, c: Cell, signoff: dict | None) -> list[Path]:
+        from . import report_sequential
+        from .characterise import fo4
+        k = self._compared(c.name)
+        fo = {cn: fo4.measure(self.kit, self.spec, cn, self.dir("fo4", cn)).mean for cn in self.spec.corners}
+        ours = {_own_tag(c): self.results(c.name, _own_tag(c))}
+        kit = {tag: self.results(c.name, tag, k.kit_cell) for tag in ("sch", "pex")}
+        paths = report_sequential.write(c.folder, c.name, c.title, ours, fo, self.spec,
+                                        self._figures_sequential(c), kit_cell=k.kit_cell, kit=kit["sch"])
+        paths += report_sequential.write(report_sequential.REFERENCES / k.kit_cell, k.kit_cell,
+                                         report_sequential.reference_title(k.kit_cell, c.name), kit, fo,
+                                         self.spec, [])
+        return paths
 
     # --- the kit cell a cell is compared with ---------------------------------------------
     def kit_reference(self, cell: str) -> dict[str, dict]:
@@ -242,12 +319,14 @@ class Flow:
         from . import report
         c = cellreg.get(cell)
         measure = getattr(self, f"_figures_{c.kind}", None)
-        if measure is None or c.stage != "layout":
+        if measure is None:
             return report.not_measured(c, self.spec)
         return measure(c)
 
     def _figures_levelshifter(self, c: Cell) -> list:
         from . import report
+        if c.stage != "layout":
+            return report.not_measured(c, self.spec)
         k = self._compared(c.name)
         areas = self._areas(c)
         return report.figures(c, self.results(c.name), self.results(c.name, "pex", k.kit_cell),
@@ -273,8 +352,10 @@ class Flow:
         """The cell's report.md and pictures, where its kind has a report; [] where not yet."""
         c = cellreg.get(cell)
         write = getattr(self, f"_report_{c.kind}", None)
-        if write is None or c.stage != "layout":
+        if write is None or (c.stage != "layout" and c.kind != "sequential"):
             return []
+        if c.stage != "layout":
+            return write(c, None)
         saved = self.build / cell / "signoff.json"
         if signoff:
             saved.write_text(json.dumps(signoff, indent=1))
@@ -322,7 +403,7 @@ class Flow:
                 ext, signoff[c.name] = self.signoff(c.name)
                 self.characterise(c.name, ext.netlist)
             else:
-                self.characterise(c.name, c.schematic)
+                self.characterise(c.name, c.schematic, tag=_own_tag(c))
             if c.compare_with:
                 self.kit_reference(c.name)
         if signoff:

@@ -109,13 +109,21 @@ def not_measured(cell: Cell, spec: Spec) -> list[Figure]:
 
 def unmet_md(figs: list[Figure], spec: Spec, cells: list[Cell]) -> str:
     ref = spec.reference
-    measured = {f.cell for f in figs if f.kit is not None}
-    kits = sorted({c.compare_with.kit_cell for c in cells if c.name in measured})
+    measured = {f.cell for f in figs if f.ours is not None}
+    shifters = sorted({c.compare_with.kit_cell for c in cells
+                       if c.name in measured and c.kind != "sequential" and c.compare_with})
     rows = [f for f in figs if not f.met]
     lines = ["# Figures not yet met", "",
-             "Written by `make report` from the post-layout characterisation; CI prints it on every run.",
-             f"Comparisons with the kit's {' and '.join(kits)} (extracted from the kit GDS by the same Magic flow)",
-             f"at {ref['load_pf'] * 1e3:g} fF and {ref['input_slew_ns']:g} ns input slew. No release is cut while a row remains."]
+             "Written by `make report` from the post-layout characterisation; CI prints it on every run."]
+    if shifters:
+        lines += [f"Comparisons with the kit's {' and '.join(shifters)} (extracted from the kit GDS by the same Magic flow)",
+                  f"at {ref['load_pf'] * 1e3:g} fF and {ref['input_slew_ns']:g} ns input slew."]
+    for c in cells:
+        if c.name in measured and c.kind == "sequential":
+            src = "post-layout" if c.stage == "layout" else "schematic"
+            lines.append(f"{c.name} ({src}) against the kit's {c.compare_with.kit_cell} (schematic) at the paper's "
+                         f"bench (spec sequential.bench).")
+    lines[-1] += " No release is cut while a row remains."
     if any(f.ours is None for f in rows):
         lines.append("'not measured': the flow cannot measure that cell's figures yet (no layout, or no bench "
                      "or report for its kind).")

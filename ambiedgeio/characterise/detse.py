@@ -373,7 +373,7 @@ def energy_run(session: Session, kit: Kit, cell: Cell, corner: Corner, spec: Spe
     session.load(paper_bench(kit, spec, corner, cell, ck, dpts), "energy_bench")
     sim = spec.data["sequential"]["sim"]
     v = session.tran(sim["tstep_ns"] * 1e-9, (t1 + 0.01) * 1e-9, sim["tmax_ns"] * 1e-9,
-                     ["i(vcell)", "i(vckdrv)", "i(vddrv)", "i(vick)", "i(vid)", "v(q)", "v(clk)"])
+                     ["i(vcell)", "i(vckdrv)", "i(vddrv)", "i(vick)", "i(vid)", "v(q)", "v(clk)", "v(d)"])
     t = v["time"]
     win = (t >= t0 * 1e-9) & (t <= t1 * 1e-9)
 
@@ -386,7 +386,7 @@ def energy_run(session: Session, kit: Kit, cell: Cell, corner: Corner, spec: Spe
     return {"pattern": "".join(map(str, bits)), "bits": len(bits), "window_ns": [t0, t1],
             "energy_pj": {k: x * 1e12 for k, x in energy.items()},
             "c_clk_pf": _pin_caps(t, v["i(vick)"], vdd, _edge_times(t, v["v(clk)"], vdd, t0, t1), t_bit / 4),
-            "c_d_pf": _pin_caps(t, v["i(vid)"], vdd, _data_edges(dpts, t0, t1), t_bit / 4)}
+            "c_d_pf": _pin_caps(t, v["i(vid)"], vdd, _edge_times(t, v["v(d)"], vdd, t0, t1), t_bit / 4)}
 
 
 def _clock_train(cell: Cell, t_bit: float, n_bits: int, ramp: float, vdd: float) -> list:
@@ -405,13 +405,9 @@ def _clock_train(cell: Cell, t_bit: float, n_bits: int, ramp: float, vdd: float)
     return pts
 
 
-def _data_edges(dpts, t0, t1) -> list[float]:
-    return [(a[0] + b[0]) / 2 for a, b in zip(dpts[1::2], dpts[2::2]) if t0 < a[0] < t1]
-
-
 def _pin_caps(t, i, vdd: float, edges: list[float], half: float) -> dict:
     """pF: charge into the pin per full-swing edge over vdd, rising and falling edges apart, each
-    integrated over +-half ns around the edge (no other input moves within it)."""
+    integrated over +-half ns around the pin's own crossing (no other input moves within it)."""
     q = {"rise": [], "fall": []}
     for e in edges:
         w = (t >= (e - half) * 1e-9) & (t <= (e + half) * 1e-9)

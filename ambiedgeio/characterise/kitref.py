@@ -1,32 +1,104 @@
-"""The kit's own sg13g2_LevelUp as a reference, measured with our bench and loads: from the kit's
-I/O SPICE netlist, and extracted from the kit's GDS by the same Magic flow as our cells, so that
-layout is compared with layout.  The kit cell is read, never copied into our library: its tree is
-written to build/ only as Magic's input."""
+"""Kit cells as references, measured with our benches and loads: from the kit's SPICE netlists, and
+extracted from the kit's GDS (the stdcell or the I/O library) by the same Magic flow as our cells,
+so that layout is compared with layout.  A kit cell is read, never copied into our library: its
+tree is written to build/ only as Magic's input.
+
+CELL is the up-shifter's reference, sg13g2_LevelUp; any other kit cell is named explicitly
+(e.g. sg13g2_dfrbp_1, the single-edge reference of the dual-edge flops)."""
 from __future__ import annotations
 
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 
+from ..devices.schematic import SchematicError, read_cdl
 from ..kit import Kit
 from ..signoff import pex
 
 CELL = "sg13g2_LevelUp"
 
 
-def gds(kit: Kit, out_dir: Path, cell: str = CELL) -> Path:
-    src = db.Layout()
-    src.read(str(kit.io_gds))
-    if src.cell(cell) is None:
-        raise ValueError(f"{kit.io_gds} has no cell {cell}")
+class KitRefError(ValueError):
+    """The kit cell cannot be found, or its extraction does not match its schematic."""
+
+
+def _libraries(kit: Kit) -> dict[str, tuple[Path, Path]]:
+    """library -> (GDS, SPICE netlist); the small stdcell GDS is searched first."""
+    return {"stdcell": (kit.stdcell_gds, kit.stdcell_spice), "io": (kit.io_gds, kit.io_spice)}
+
+
+def _read(path: Path, cell: str) -> db.Layout | None:
+    ly = db.Layout()
+    ly.read(str(path))
+    return ly if ly.cell(cell) is not None else None
+
+
+def gds(kit: Kit, out_dir: Path, cell: str = CELL, library: str | None = None) -> Path:
+    """Write `cell` and its subcells from the kit GDS holding it to out_dir/<cell>.gds.
+    library: 'stdcell' or 'io' to name the kit GDS, None to search both."""
+    libs = _libraries(kit)
+    if library is not None and library not in libs:
+        raise KitRefError(f"unknown kit library '{library}': one of {', '.join(libs)}")
+    names = [library] if library else list(libs)
+    for name in names:
+        src = _read(libs[name][0], cell)
+        if src is not None:
+            break
+    else:
+        raise KitRefError(f"no cell {cell} in the kit GDS ({', '.join(str(libs[n][0]) for n in names)})")
     ly = db.Layout()
     ly.dbu = src.dbu
     ly.create_cell(cell).copy_tree(src.cell(cell))
+    out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{cell}.gds"
     ly.write(str(path))
     return path
 
 
-def extract(kit: Kit, out_dir: Path, cell: str = CELL) -> pex.Extracted:
-    return pex.extract(kit, gds(kit, out_dir, cell), cell, out_dir / "pex")
+def extract(kit: Kit, out_dir: Path, cell: str = CELL, library: str | None = None) -> pex.Extracted:
+    out_dir = Path(out_dir)
+    return pex.extract(kit, gds(kit, out_dir, cell, library), cell, out_dir / "pex")
+
+
+def schematic(kit: Kit, cell: str = CELL) -> Path:
+    """The kit SPICE netlist holding `cell`'s .subckt (stdcell or I/O library)."""
+    for _, spice in _libraries(kit).values():
+        if _defines(spice, cell):
+            return spice
+    raise KitRefError(f"no .subckt {cell} in the kit SPICE netlists "
+                      f"({kit.stdcell_spice.name}, {kit.io_spice.name})")
+
+
+def _defines(spice: Path, cell: str) -> bool:
+    with open(spice) as f:
+        return any(ln.split()[:2] in ([".subckt", cell], [".SUBCKT", cell]) for ln in f)
+
+
+def device_set(netlist: Path, cell: str) -> Counter:
+    """Transistors of `cell` as a multiset of (model, W per finger nm, L nm), one entry per finger:
+    Magic extracts every finger as its own device."""
+    try:
+        sch = read_cdl(netlist, cell)
+    except SchematicError as e:
+        raise KitRefError(str(e)) from e
+    return Counter((m.model, m.wf, m.l) for m in sch.devices for _ in range(m.nf))
+
+
+def differences(kit: Kit, netlist: Path, cell: str, reference: Path | None = None) -> list[str]:
+    """How an extracted (or any) netlist of a kit cell differs from the kit's schematic netlist:
+    port names, transistor count, and the (model, W, L) multiset.  Empty when they agree."""
+    reference = reference or schematic(kit, cell)
+    ref, got = read_cdl(reference, cell), read_cdl(netlist, cell)
+    out = []
+    if set(got.ports) != set(ref.ports):
+        out.append(f"ports {sorted(got.ports)} != schematic {sorted(ref.ports)}")
+    n_ref, n_got = sum(m.nf for m in ref.devices), sum(m.nf for m in got.devices)
+    if n_got != n_ref:
+        out.append(f"{n_got} transistors (fingers) != schematic {n_ref}")
+    d_ref, d_got = device_set(reference, cell), device_set(netlist, cell)
+    if d_got != d_ref:
+        extra, missing = d_got - d_ref, d_ref - d_got
+        out.append(f"(model, W nm, L nm) differ: extra {dict(extra)}, missing {dict(missing)}")
+    return out

@@ -1,0 +1,283 @@
+"""Reports of sequential cells, from the characteriser's results (characterise/detse.py):
+the timing plot per corner (clock-to-Q and D-to-Q against data-to-clock for each edge and
+polarity with setup, hold and the 10 % push-out point marked; the symmetric-clock overhead over
+(t_DC,r, t_DC,f), the paper's Fig. 3), the figures of the method side by side in ps and FO4,
+and the figures UNMET.md holds against the kit cell of the manifest."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from .characterise import method
+
+EDGE_NAME = {"rising_edge": "rising CLK", "falling_edge": "falling CLK"}
+POL_NAME = {"rise": "Q rising", "fall": "Q falling"}
+COLOR = {"rise": "tab:red", "fall": "tab:blue"}
+
+
+def curve(res: dict, edge: str, pol: str, sweep: str = "setup") -> method.Curve | list:
+    pts = res["curves"][edge][pol][sweep]
+    if sweep == "hold":
+        return pts
+    return method.Curve([p["t_dc"] for p in pts], [p["t_cq"] for p in pts], [p["swing"] for p in pts])
+
+
+def timing_png(res: dict, out: Path) -> Path:
+    """One PNG per cell and corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    edges = list(res["curves"])
+    ncol = 3 if len(edges) == 2 else 2
+    fig, axes = plt.subplots(len(edges), ncol, figsize=(4.3 * ncol, 3.5 * len(edges)), squeeze=False)
+    f = res["figures"]
+    for row, edge in zip(axes, edges):
+        _setup_panel(row[0], res, edge, f)
+        _hold_panel(row[1], res, edge, f)
+    if len(edges) == 2:
+        gs = axes[0, 2].get_gridspec()
+        for ax in axes[:, 2]:
+            ax.remove()
+        _overhead_panel(fig.add_subplot(gs[:, 2]), res)
+    fig.suptitle(f"{res['cell']} ({res['source_tag']}), {res['corner']}: {res['vdd']:g} V", fontsize=10)
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+    return out
+
+
+def _setup_panel(ax, res, edge, f):
+    x_su = f["setup"][edge]
+    for pol in ("rise", "fall"):
+        c = curve(res, edge, pol)
+        xs, ys = c.region()
+        ax.plot(xs * 1e3, ys * 1e3, "-", color=COLOR[pol], lw=1.2, label=f"t_CQ, {POL_NAME[pol]}")
+        ax.plot(xs * 1e3, (xs + ys) * 1e3, "--", color=COLOR[pol], lw=1.0, label=f"t_DQ, {POL_NAME[pol]}")
+        po = f["pushout_setup"][edge][pol]
+        ax.plot([po * 1e3], [float(c.at(po)) * 1e3], "v", color=COLOR[pol], ms=6)
+        m = f["min_dq"][edge][pol]
+        ax.plot([m["t_dc"] * 1e3], [m["t_dq"] * 1e3], "o", color=COLOR[pol], ms=4)
+    lo = min(curve(res, edge, p).region()[0][0] for p in ("rise", "fall"))
+    x1 = max([x_su] + [f["pushout_setup"][edge][p] for p in ("rise", "fall")]) + 0.25
+    ax.set_xlim((lo - 0.02) * 1e3, x1 * 1e3)
+    top = max(f["min_dq"][edge][p]["t_dq"] for p in ("rise", "fall")) + 0.25
+    ax.set_ylim(ax.get_ylim()[0], top * 1e3)
+    ax.axvline(x_su * 1e3, color="k", lw=0.8)
+    ax.text(x_su * 1e3, top * 1e3, f" setup {x_su * 1e3:.0f} ps", va="top", fontsize=7)
+    ax.set_xlabel("data-to-clock t_DC (ps)")
+    ax.set_ylabel("ps")
+    ax.set_title(f"{EDGE_NAME[edge]}: clock-to-Q and D-to-Q (v: 10 % push-out, o: min D-to-Q)", fontsize=8)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=6)
+
+
+def _hold_panel(ax, res, edge, f):
+    for pol in ("rise", "fall"):
+        pts = [p for p in curve(res, edge, pol, "hold") if p["t_cq"] is not None]
+        ax.plot([p["t_h"] * 1e3 for p in pts], [p["t_cq"] * 1e3 for p in pts], ".-", color=COLOR[pol],
+                lw=1, ms=3, label=POL_NAME[pol])
+        h = f["hold"][edge][pol]
+        ax.axhline(h["limit"] * 1e3, color=COLOR[pol], lw=0.6, ls=":")
+        ax.axvline(h["strict"] * 1e3, color=COLOR[pol], lw=0.8)
+        ax.text(h["strict"] * 1e3, h["limit"] * 1e3, f" hold {h['strict'] * 1e3:.0f} ps", fontsize=7,
+                color=COLOR[pol], va="bottom")
+    ax.set_xlabel("data change after the edge t_h (ps)")
+    ax.set_ylabel("t_CQ (ps)")
+    ax.set_title(f"{EDGE_NAME[edge]}: hold (dotted: t_CQ limit from the setup side)", fontsize=8)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=6)
+
+
+def overhead_map(res: dict, step_ps: float = 1.0):
+    """(t_DC,r grid, t_DC,f grid, overhead) of eq. 16 over both regions (ns)."""
+    slow = {e: method.slower(curve(res, e, "rise"), curve(res, e, "fall")) for e in ("rising_edge", "falling_edge")}
+    (xr, yr), (xf, yf) = slow["rising_edge"], slow["falling_edge"]
+    gr = np.arange(xr[0], xr[-1], step_ps * 1e-3)
+    gf = np.arange(xf[0], xf[-1], step_ps * 1e-3)
+    cr, cf = np.interp(gr, xr, yr), np.interp(gf, xf, yf)
+    return gr, gf, np.maximum(cr[:, None] + gf[None, :], cf[None, :] + gr[:, None])
+
+
+def _overhead_panel(ax, res):
+    gr, gf, over = overhead_map(res)
+    lo = over.min()
+    cs = ax.contourf(gr * 1e3, gf * 1e3, over.T * 1e3, levels=np.linspace(lo * 1e3, lo * 1e3 + 150, 16),
+                     cmap="viridis", extend="max")
+    ax.figure.colorbar(cs, ax=ax, label="overhead per half cycle (ps)")
+    s = res["figures"]["symmetric"]
+    ax.plot([s["t_dc_r"] * 1e3], [s["t_dc_f"] * 1e3], "r*", ms=10)
+    ax.set_title(f"symmetric clock: min {s['overhead'] * 1e3:.0f} ps at ({s['t_dc_r'] * 1e3:.0f}, "
+                 f"{s['t_dc_f'] * 1e3:.0f}) ps", fontsize=8)
+    ax.set_xlim((s["t_dc_r"] - 0.05) * 1e3, (s["t_dc_r"] + 0.2) * 1e3)
+    ax.set_ylim((s["t_dc_f"] - 0.05) * 1e3, (s["t_dc_f"] + 0.2) * 1e3)
+    ax.set_xlabel("t_DC,r (ps)")
+    ax.set_ylabel("t_DC,f (ps)")
+
+
+# --- figures against the kit cell (UNMET.md) -----------------------------------------------------
+REFERENCES = Path(__file__).resolve().parent / "references"
+
+# a sequential cell's target figures: figure -> (unit, value from a result)
+FIGURES = {
+    "worse-edge minimum D-to-Q": ("ns", lambda r: r["figures"]["worse_min_dq"]),
+    "energy per bit": ("pJ", lambda r: r["figures"]["energy"]["per_bit_pj"]["total"]),
+    "clock-driver energy per bit": ("pJ", lambda r: r["figures"]["energy"]["per_bit_pj"]["clk_driver"]),
+    "C_CLK": ("pF", lambda r: r["figures"]["c_clk_pf"]["mean"]),
+    "internal race immunity": ("ns", lambda r: r["figures"]["race_immunity"]["worse"]),
+}
+
+
+def figures(cell, ours: dict, kit: dict, spec) -> list:
+    """The manifest's targets measured today; ours, kit: {corner: result}."""
+    from .report import Figure, target_corners
+    out = []
+    for t in cell.targets:
+        if t.figure not in FIGURES:
+            raise KeyError(f"{cell.name}: no measure of '{t.figure}' for a sequential cell "
+                           f"(known: {', '.join(FIGURES)})")
+        unit, value = FIGURES[t.figure]
+        for cn in (target_corners(t, spec) if t.corner else ["-"]):
+            k = value(kit[cn]) if t.is_ratio else None
+            out.append(Figure(cell.name, cn, t.figure, unit, value(ours[cn]), k, t, t.arc))
+    return out
+
+
+# --- the committed record: results, plots, report.md ----------------------------------------------
+def rounded(x, digits: int = 7):
+    """Results as committed: floats to `digits` significant digits (ngspice repeats far better)."""
+    if isinstance(x, float):
+        return float(f"{x:.{digits}g}")
+    if isinstance(x, dict):
+        return {k: rounded(v, digits) for k, v in x.items()}
+    if isinstance(x, list):
+        return [rounded(v, digits) for v in x]
+    return x
+
+
+SOURCE = {"sch": "schematic", "pex": "extracted (Magic)"}
+
+
+def reference_title(kit_cell: str, cell: str) -> str:
+    return (f"The kit's {kit_cell}, measured by our flow as the single-edge reference of {cell}: from the "
+            f"kit's SPICE netlist and extracted from the kit's GDS by our Magic flow.")
+
+
+def write(folder: Path, name: str, title: str, results: dict, fo4: dict, spec, figs: list,
+          kit_cell: str | None = None, kit: dict | None = None) -> list[Path]:
+    """results: {tag: {corner: result}}; fo4: {corner: ns}; kit: {corner: result} of the kit cell
+    at the same bench, shown beside ours."""
+    import json
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "results").mkdir(exist_ok=True)
+    paths = []
+    for tag, per in results.items():
+        for cn, res in per.items():
+            p = folder / "results" / f"{tag}_{cn}.json"
+            p.write_text(json.dumps(rounded(res), indent=0) + "\n")
+            paths.append(p)
+            paths.append(timing_png({**res, "source_tag": SOURCE[tag]}, folder / f"timing_{tag}_{cn}.png"))
+    md = folder / "report.md"
+    md.write_text(report_md(name, title, results, fo4, spec, figs, kit_cell, kit))
+    return paths + [md]
+
+
+def rows(res: dict) -> list[tuple[str, float, str]]:
+    """(figure, value, unit) of one result, in the report's order; unit 'ns' rows also get FO4."""
+    f = res["figures"]
+    out = []
+    for e in res["curves"]:
+        for p in ("rise", "fall"):
+            m = f["min_dq"][e][p]
+            at = f"{EDGE_NAME[e]}, {POL_NAME[p]}"
+            out += [(f"min D-to-Q, {at}: t_DQ", m["t_dq"], "ns"),
+                    (f"min D-to-Q, {at}: at t_DC (setup, eq. 20)", m["t_dc"], "ns"),
+                    (f"min D-to-Q, {at}: t_CQ there", m["t_cq"], "ns")]
+    out.append(("worse-edge minimum D-to-Q (slower polarity)", f["worse_min_dq"], "ns"))
+    s = f["symmetric"]
+    if "t_dc_f" in s:
+        out += [("setup, symmetric clock: t_DC,r", s["t_dc_r"], "ns"), ("setup, symmetric clock: t_DC,f", s["t_dc_f"], "ns"),
+                ("overhead per half cycle, symmetric clock (eq. 16)", s["overhead"], "ns"),
+                ("overhead per half cycle, optimum duty cycle (eq. 17)", f["optimum_duty"]["overhead"], "ns"),
+                ("optimum duty cycle at the bench clock (eq. 12)", 100 * f["optimum_duty"]["duty"], "%")]
+    else:
+        out += [("setup (minimum D-to-Q, slower polarity)", s["t_dc_r"], "ns"),
+                ("overhead per cycle (D-to-Q)", s["overhead"], "ns")]
+    for e in res["curves"]:
+        for p in ("rise", "fall"):
+            h = f["hold"][e][p]
+            out += [(f"hold, {EDGE_NAME[e]}, {POL_NAME[p]} (every later change)", h["strict"], "ns"),
+                    (f"hold, {EDGE_NAME[e]}, {POL_NAME[p]}, first crossing", h["first"], "ns")]
+        out.append((f"internal race immunity, {EDGE_NAME[e]}", f["race_immunity"][e], "ns"))
+    out.append(("internal race immunity, worse edge", f["race_immunity"]["worse"], "ns"))
+    for e in res["curves"]:
+        for p in ("rise", "fall"):
+            out += [(f"10 % push-out setup, {EDGE_NAME[e]}, {POL_NAME[p]} (comparison)", f["pushout_setup"][e][p], "ns"),
+                    (f"glitch setup (Q 10 % of vdd), {EDGE_NAME[e]}, {POL_NAME[p]} (comparison)", f["glitch_setup"][e][p], "ns")]
+    out += [("C_CLK (charge per edge / vdd, mean of rise and fall)", 1e3 * f["c_clk_pf"]["mean"], "fF"),
+            ("C_D", 1e3 * f["c_d_pf"]["mean"], "fF")]
+    en = f["energy"]
+    for k in ("cell", "clk_driver", "d_driver", "total"):
+        out.append((f"energy per clock cycle, {k.replace('_', ' ')}", 1e3 * en["per_cycle_pj"][k], "fJ"))
+    for k in ("cell", "clk_driver", "d_driver", "total"):
+        out.append((f"energy per bit, {k.replace('_', ' ')}", 1e3 * en["per_bit_pj"][k], "fJ"))
+    return out
+
+
+def _cell_text(v: float, unit: str, fo4: float) -> list[str]:
+    if unit == "ns":
+        return [f"{v * 1e3:.1f} ps", f"{v / fo4:.2f}"]
+    return [f"{v:.3g} {unit}", ""]
+
+
+def report_md(name, title, results, fo4, spec, figs, kit_cell, kit) -> str:
+    cols = [(f"{name} ({SOURCE[tag]})", per) for tag, per in results.items()]
+    if kit is not None:
+        cols.append((f"{kit_cell} (kit, schematic)", kit))
+    seq = spec.data["sequential"]
+    b = seq["bench"]
+    L = [f"# {name}", "", title, "",
+         "Written by `make report`: the performance-based method of Nedovic and Oklobdzija (DETSE, TVLSI",
+         "2005, sec. II-B), ambiedgeio/characterise/detse.py, one ngspice session per corner, kit models with",
+         f"pre_layout={spec.pre_layout}.  Bench: CLK and D from a {b['ideal_ramp_ns'] * 1e3:g} ps ideal ramp through a "
+         f"{b['predriver']} pre-driver and a {b['driver']} driver,",
+         f"Q loaded by {b['load_count']} x {b['load_cell']}; {b['bit_rate_mbps']} Mb/s (dual-edge clock "
+         f"{b['clock_mhz']['dual']} MHz, single-edge {b['clock_mhz']['single']} MHz); energy at "
+         f"{100 * seq['energy']['activity']:g} % data activity.",
+         "Times at the cell's pins, 50 % to 50 %; t_DC > 0: data before the clock.  FO4: sg13g2_inv_1 into",
+         "4 x sg13g2_inv_1 by the same flow: " + ", ".join(f"{cn} {v * 1e3:.1f} ps" for cn, v in fo4.items()) + ".",
+         ""]
+    for tag, per in results.items():
+        for cn in per:
+            L.append(f"![{SOURCE[tag]}, {cn}](timing_{tag}_{cn}.png)")
+    L.append("")
+    for cn in spec.corners:
+        c = spec.corners[cn]
+        L += [f"## {cn} ({c.vdd:g} V, {c.temperature:g} C)", "",
+              "| figure | " + " | ".join(f"{h} | FO4" for h, _ in cols) + " |",
+              "|---|" + "---|---|" * len(cols)]
+        table = [rows(per[cn]) for _, per in cols]
+        names = [r[0] for r in table[0]]
+        for i, fig in enumerate(names):
+            cells = []
+            for t in table:
+                hit = next((r for r in t if r[0] == fig), None)
+                cells += _cell_text(hit[1], hit[2], fo4[cn]) if hit else ["-", ""]
+            L.append(f"| {fig} | " + " | ".join(cells) + " |")
+        L.append("")
+    if figs:
+        L += ["## Targets (UNMET.md lists the ones not met)", "",
+              "| corner | figure | ours | kit | target | met |", "|---|---|---|---|---|---|"]
+        for f in figs:
+            kit_v = "-" if f.kit is None else f"{f.kit:.4g} {f.unit}"
+            L.append(f"| {f.corner} | {f.name} | {f.ours:.4g} {f.unit} | {kit_v} | {f.target_text()} | "
+                     f"{'yes' if f.met else 'no'} |")
+        L.append("")
+    L += ["## Cost", "", "| source | corner | sweep points | seconds | per point |", "|---|---|---|---|---|"]
+    for tag, per in results.items():
+        for cn, r in per.items():
+            c = r["cost"]
+            L.append(f"| {SOURCE[tag]} | {cn} | {c['sims']} | {c['seconds']:.0f} s | {c['per_point_s'] * 1e3:.0f} ms |")
+    L.append("")
+    return "\n".join(L)

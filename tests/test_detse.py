@@ -1,0 +1,200 @@
+"""The committed characterisation of every sequential cell and of its kit reference, read back:
+each figure is what the method (characterise/method.py) makes of the committed curves, the method
+differs from the criteria it replaces where the curves say it should, both edges of a dual-edge
+cell are swept and reported on their own, and the report, plots and UNMET.md rows are today's.
+Simulation-free but for one re-run of the characteriser on our cell at tt (the committed numbers
+are what the code gives today) and the FO4 the report divides by."""
+from __future__ import annotations
+
+import copy
+import json
+from pathlib import Path
+
+import pytest
+
+from ambiedgeio import cells as cellreg
+from ambiedgeio import report, report_sequential as rs
+from ambiedgeio.characterise import detse, fo4, method
+from ambiedgeio.flow import ROOT, _seq_edges, _seq_pins
+from ambiedgeio.spec import Spec
+
+SEQ = cellreg.select(kind="sequential")
+FOLDERS = {c.name: c.folder for c in SEQ} | {c.compare_with.kit_cell: rs.REFERENCES / c.compare_with.kit_cell
+                                             for c in SEQ}
+FILES = sorted(p for f in FOLDERS.values() for p in (f / "results").glob("*.json"))
+IDS = [f"{p.parent.parent.name}/{p.stem}" for p in FILES]
+TOL_NS = 1e-6          # the committed JSON holds 7 significant digits
+SW = Spec().data["sequential"]["sweep"]
+
+
+def load(p: Path) -> dict:
+    return json.loads(p.read_text())
+
+
+def curves(res: dict) -> dict:
+    return {e: {p: rs.curve(res, e, p) for p in ("rise", "fall")} for e in res["curves"]}
+
+
+def test_every_cell_and_reference_is_characterised(spec):
+    want = {(n, f"{t}_{cn}") for n in FOLDERS for cn in spec.corners
+            for t in (["sch", "pex"] if n not in {c.name for c in SEQ} else ["sch"])}
+    have = {(p.parent.parent.name, p.stem) for p in FILES}
+    assert want <= have, f"missing: {sorted(want - have)}"
+
+
+@pytest.mark.parametrize("path", FILES, ids=IDS)
+def test_results_are_keyed_by_the_arcs(path):
+    res = load(path)
+    arcs = {"rising_edge", "falling_edge"} if res["edges"] == "dual" else {"rising_edge"}
+    assert set(res["curves"]) == arcs
+    for e in arcs:
+        assert set(res["curves"][e]) == {"rise", "fall"}
+        for p in ("rise", "fall"):
+            sw = res["curves"][e][p]
+            assert any(x["t_cq"] is None for x in sw["setup"]) and sw["setup"][-1]["t_cq"] is not None
+            assert all(x["t_h"] is not None for x in sw["hold"])
+
+
+@pytest.mark.parametrize("path", FILES, ids=IDS)
+def test_figures_are_the_method_applied_to_the_curves(path):
+    res = load(path)
+    sw = SW
+    cell = detse.Cell(res["cell"], None, None, res["edges"])
+    again = detse.setup_figures(curves(res), cell, res["bench"]["t_bit_ns"], sw)
+    for key in ("min_dq", "setup", "symmetric", "worse_min_dq", "pushout_setup", "glitch_setup"):
+        assert again[key] == pytest.approx(res["figures"][key], abs=TOL_NS), key
+    held = detse.hold_figures(res["curves"], curves(res), again, cell, sw)
+    for key in ("hold", "race_immunity", "t_cq_min"):
+        assert held[key] == pytest.approx(res["figures"][key], abs=TOL_NS), key
+
+
+@pytest.mark.parametrize("path", FILES, ids=IDS)
+def test_setup_differs_from_pushout_and_glitch_where_the_curve_says(path):
+    """At each characteristic's minimum D-to-Q (the method's setup, eq. 20) against the 10 %
+    push-out point: the method lies later where the curve is shallower than -1 at the push-out
+    point, earlier where steeper; the glitch point always lies before the failure edge."""
+    res = load(path)
+    f = res["figures"]
+    for e, per in curves(res).items():
+        for p, c in per.items():
+            po, m = f["pushout_setup"][e][p], f["min_dq"][e][p]["t_dc"]
+            h = 0.005
+            s = float((c.at(po + h) - c.at(po - h)) / (2 * h))
+            if abs(s + 1) > 0.2:                  # the curve clearly says which side
+                assert (m < po) == (s > -1), (e, p, m, po, s)
+            assert f["glitch_setup"][e][p] < c.failure_edge()[1] <= m + 1e-9
+
+
+def test_a_pushout_setup_reported_as_the_method_is_caught():
+    """The check above must fail if the reported minimum were the push-out point."""
+    res = load(next(p for p in FILES if load(p)["edges"] == "dual"))
+    f = res["figures"]
+    caught = 0
+    for e, per in curves(res).items():
+        for p, c in per.items():
+            po, h = f["pushout_setup"][e][p], 0.005
+            s = float((c.at(po + h) - c.at(po - h)) / (2 * h))
+            d = detse._curve([detse.Point(x["t_dc"], None, x["t_cq"], x["swing"])
+                              for x in res["curves"][e][p]["setup"]])
+            m = method.min_dq_curve(d).t_dc
+            if abs(s + 1) > 0.2 and abs(m - po) > 0.002:
+                caught += 1
+    assert caught >= 1
+
+
+@pytest.mark.parametrize("path", [p for p in FILES if load(p)["edges"] == "dual"],
+                         ids=[i for p, i in zip(FILES, IDS) if load(p)["edges"] == "dual"])
+def test_each_edge_swept_and_reported_on_its_own(path):
+    """Never one edge counted twice: the two edges' curves are separate sweeps and their setups,
+    holds and minimum D-to-Q are each edge's own."""
+    res = load(path)
+    f = res["figures"]
+    r, fa = res["curves"]["rising_edge"], res["curves"]["falling_edge"]
+    assert [x["t_cq"] for x in r["rise"]["setup"]] != [x["t_cq"] for x in fa["rise"]["setup"]]
+    assert f["setup"]["rising_edge"] != f["setup"]["falling_edge"]
+    assert f["min_dq_edge"]["rising_edge"] != f["min_dq_edge"]["falling_edge"]
+    # swapping the edges' curves swaps the setups (the pair is not symmetric by construction)
+    swapped = copy.deepcopy(res)
+    swapped["curves"]["rising_edge"], swapped["curves"]["falling_edge"] = fa, r
+    cell = detse.Cell(res["cell"], None, None, "dual")
+    s2 = detse.setup_figures(curves(swapped), cell, 2.0, SW)["symmetric"]
+    assert s2["t_dc_r"] == pytest.approx(f["symmetric"]["t_dc_f"], abs=1e-3)
+    assert s2["t_dc_f"] == pytest.approx(f["symmetric"]["t_dc_r"], abs=1e-3)
+
+
+# --- report, plots and UNMET rows are today's -----------------------------------------------------
+@pytest.fixture(scope="module")
+def fo4s(spec, kit, work):
+    return {cn: fo4.measure(kit, spec, cn, work / "fo4" / cn).mean for cn in spec.corners}
+
+
+def committed(folder: Path, spec) -> dict:
+    out = {}
+    for p in sorted((folder / "results").glob("*.json")):
+        tag, cn = p.stem.split("_", 1)
+        out.setdefault(tag, {})[cn] = load(p)
+    return out
+
+
+@pytest.mark.parametrize("cell", SEQ, ids=[c.name for c in SEQ])
+def test_reports_are_today_s(cell, spec, fo4s):
+    k = cell.compare_with.kit_cell
+    ours, kit = committed(cell.folder, spec), committed(rs.REFERENCES / k, spec)
+    figs = rs.figures(cell, ours["sch"], kit["sch"], spec)
+    assert (cell.folder / "report.md").read_text() == \
+        rs.report_md(cell.name, cell.title, ours, fo4s, spec, figs, k, kit["sch"])
+    assert (rs.REFERENCES / k / "report.md").read_text() == \
+        rs.report_md(k, rs.reference_title(k, cell.name), kit, fo4s, spec, [], None, None)
+    for folder, per in ((cell.folder, ours), (rs.REFERENCES / k, kit)):
+        for tag in per:
+            for cn in spec.corners:
+                assert (folder / f"timing_{tag}_{cn}.png").stat().st_size > 20_000
+
+
+@pytest.mark.parametrize("cell", SEQ, ids=[c.name for c in SEQ])
+def test_unmet_rows_are_today_s(cell, spec):
+    k = cell.compare_with.kit_cell
+    figs = rs.figures(cell, committed(cell.folder, spec)["sch"], committed(rs.REFERENCES / k, spec)["sch"], spec)
+    text = (ROOT / "UNMET.md").read_text()
+    for f in figs:
+        row = f"| {f.cell} | {f.corner} | {f.name} |"
+        assert (row in text) is (not f.met), row
+        if not f.met:
+            assert f"{f.today_text()} | #{f.target.issue} |" in text
+    assert len(figs) == len(cell.targets) * len(spec.corners)
+
+
+@pytest.mark.parametrize("factor,met", [(1.001, False), (0.999, True)], ids=["just-outside", "just-inside"])
+def test_a_sequential_figure_at_the_band_edge(factor, met, spec):
+    cell = SEQ[0]
+    t = next(t for t in cell.targets if t.ratio_max)
+    f = report.Figure(cell.name, "tt", t.figure, "ns", t.ratio_max * factor, 1.0, t)
+    assert f.met is met
+    assert (f"| {cell.name} | tt | {t.figure} |" in report.unmet_md([f], spec, [cell])) is not met
+
+
+# --- the committed numbers are what the characteriser gives today ---------------------------------
+@pytest.mark.xdist_group("detse_rerun")
+@pytest.mark.parametrize("cell", SEQ, ids=[c.name for c in SEQ])
+def test_characteriser_repeats_the_committed_main_bench(cell, spec, kit, work):
+    """Our cell's paper bench at tt, run again now (the Liberty grid is left to the next issue's
+    views check): every figure within 0.1 %, or 0.1 ps where a figure is near zero."""
+    res = load(cell.folder / "results" / "sch_tt.json")
+    c = detse.load_cell(cell.name, cell.schematic, detse.Pins(**_seq_pins(cell, cell.name)),
+                        _seq_edges(cell, cell.name), spec.pre_layout)
+    now = detse.characterise(kit, spec, spec.corners["tt"], c, work / "detse_rerun", liberty=False)
+    flat_a, flat_b = _flat(res["figures"]), _flat(rs.rounded(now.figures))
+    assert flat_a.keys() == flat_b.keys()
+    off = {k: (flat_a[k], flat_b[k]) for k in flat_a
+           if isinstance(flat_a[k], float) and abs(flat_a[k] - flat_b[k]) > max(1e-3 * abs(flat_a[k]), 1e-4)}
+    assert not off, off
+
+
+def _flat(d, pre=""):
+    out = {}
+    for k, v in d.items():
+        if isinstance(v, dict):
+            out.update(_flat(v, f"{pre}{k}."))
+        else:
+            out[pre + k] = v
+    return out
