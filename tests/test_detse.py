@@ -25,6 +25,7 @@ FILES = sorted(p for f in FOLDERS.values() for p in (f / "results").glob("*.json
 IDS = [f"{p.parent.parent.name}/{p.stem}" for p in FILES]
 TOL_NS = 1e-6          # the committed JSON holds 7 significant digits
 SW = Spec().data["sequential"]["sweep"]
+RESOLVED_NS = 0.002    # the golden-section refinement leaves the minimum's t_DC within ~1 ps
 
 
 def load(p: Path) -> dict:
@@ -62,10 +63,10 @@ def test_figures_are_the_method_applied_to_the_curves(path):
     cell = detse.Cell(res["cell"], None, None, res["edges"])
     again = detse.setup_figures(curves(res), cell, res["bench"]["t_bit_ns"], sw)
     for key in ("min_dq", "setup", "symmetric", "worse_min_dq", "pushout_setup", "glitch_setup"):
-        assert again[key] == pytest.approx(res["figures"][key], abs=TOL_NS), key
+        assert _flat({key: again[key]}) == pytest.approx(_flat({key: res["figures"][key]}), abs=TOL_NS), key
     held = detse.hold_figures(res["curves"], curves(res), again, cell, sw)
     for key in ("hold", "race_immunity", "t_cq_min"):
-        assert held[key] == pytest.approx(res["figures"][key], abs=TOL_NS), key
+        assert _flat({key: held[key]}) == pytest.approx(_flat({key: res["figures"][key]}), abs=TOL_NS), key
 
 
 @pytest.mark.parametrize("path", FILES, ids=IDS)
@@ -75,14 +76,19 @@ def test_setup_differs_from_pushout_and_glitch_where_the_curve_says(path):
     point, earlier where steeper; the glitch point always lies before the failure edge."""
     res = load(path)
     f = res["figures"]
+    apart = 0
     for e, per in curves(res).items():
         for p, c in per.items():
             po, m = f["pushout_setup"][e][p], f["min_dq"][e][p]["t_dc"]
             h = 0.005
             s = float((c.at(po + h) - c.at(po - h)) / (2 * h))
-            if abs(s + 1) > 0.2:                  # the curve clearly says which side
+            # where the curve clearly says which side, and the two lie further apart than the
+            # refined sampling around the minimum resolves (a few ps)
+            if abs(s + 1) > 0.2 and abs(m - po) > RESOLVED_NS:
                 assert (m < po) == (s > -1), (e, p, m, po, s)
+                apart += 1
             assert f["glitch_setup"][e][p] < c.failure_edge()[1] <= m + 1e-9
+    assert apart >= 1, "the method's setup never differs from the push-out one: it could be push-out"
 
 
 def test_a_pushout_setup_reported_as_the_method_is_caught():
@@ -129,10 +135,13 @@ def fo4s(spec, kit, work):
 
 
 def committed(folder: Path, spec) -> dict:
+    """{tag: {corner: result}} in the flow's order: schematic, then extracted; spec corners."""
     out = {}
-    for p in sorted((folder / "results").glob("*.json")):
-        tag, cn = p.stem.split("_", 1)
-        out.setdefault(tag, {})[cn] = load(p)
+    for tag in rs.SOURCE:
+        for cn in spec.corners:
+            p = folder / "results" / f"{tag}_{cn}.json"
+            if p.is_file():
+                out.setdefault(tag, {})[cn] = load(p)
     return out
 
 

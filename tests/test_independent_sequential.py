@@ -1,0 +1,531 @@
+"""The flip-flop characterisation against an independent bench.  The characteriser writes one JSON
+per (cell, netlist source, corner): ambiedgeio/cells/<cell>/results/<source>_<corner>.json and
+ambiedgeio/references/<kit cell>/results/<source>_<corner>.json; every such file is checked here.
+The bench is tests/independent/detse_bench.py (its own decks, stimuli placed and calibrated by its
+own code, .measure and wrdata read here) and detse_check.py (what is simulated, and the
+comparison); nothing of the characteriser or the report code is imported.
+
+Per results file the bench re-simulates three and more points of each t_CQ curve, the minimum
+D-to-Q and its neighbours, each hold (a step either side), the hold limit, the smallest t_CQ,
+and the 25 % energy run (energy per supply, C_CLK and C_D).  The same comparison must catch:
+each checked figure x2 and x0.5, the two edges swapped, the two polarities swapped, the minimum
+D-to-Q replaced by the largest, a hold far off, the cell's and the CLK driver's energies
+swapped, C_CLK's (and C_D's) rise and fall swapped where they differ beyond the band, and a
+value just outside its band (one just inside must pass).  Each results file is simulated once,
+on one worker (xdist_group), in build/test-<worker>/independent_sequential/."""
+from __future__ import annotations
+
+import copy
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+import yaml
+
+from .independent import detse_bench as bench
+from .independent import detse_check as check
+
+ROOT = Path(__file__).resolve().parent.parent
+PKG = ROOT / "ambiedgeio"
+RESULTS = sorted(PKG.glob("cells/*/results/*.json")) + sorted(PKG.glob("references/*/results/*.json"))
+EDGES, POLS = bench.EDGES, bench.POLARITIES
+
+
+def ident(path: Path) -> str:
+    return f"{path.parents[1].name}-{path.stem}"
+
+
+# one param per results file, each in its own xdist group (one worker simulates it)
+FILES = [pytest.param(p, id=ident(p), marks=pytest.mark.xdist_group(f"detse-{ident(p)}"))
+         for p in RESULTS]
+
+
+def read(path: Path) -> dict:
+    return json.loads(path.read_text())
+
+
+def _manifests() -> dict[str, dict]:
+    return {f.parent.name: yaml.safe_load(f.read_text()) for f in (PKG / "cells").glob("*/manifest.yaml")}
+
+
+def expected_edges(path: Path) -> str:
+    """'dual' or 'single', from the manifests: the cell's own, or what the cell that compares
+    with this kit cell says of it."""
+    kind, name = path.parents[2].name, path.parents[1].name
+    manifests = _manifests()
+    if kind == "cells":
+        return manifests[name]["edges"]
+    said = {(m.get("compare_with") or {}).get("edges") for m in manifests.values()
+            if (m.get("compare_with") or {}).get("kit_cell") == name}
+    if len(said) != 1 or None in said:
+        raise bench.BenchError(f"{path}: the manifests say {sorted(map(str, said))} of {name}'s edges")
+    return said.pop()
+
+
+def source(path: Path, kit, folder: Path, request) -> tuple[Path, str]:
+    """The netlist a results file was made from, by where it lies: <source> 'sch' is the cell's
+    CDL (or the kit's SPICE netlist of a kit cell), 'pex' the Magic extraction of its layout
+    (ours as the flow extracts it, a kit cell's from the kit GDS)."""
+    kind, name = path.parents[2].name, path.parents[1].name
+    tag = path.stem.split("_", 1)[0]
+    if (kind, tag) == ("cells", "sch"):
+        return PKG / "cells" / name / f"{name}.cdl", name
+    if (kind, tag) == ("cells", "pex"):
+        ext = request.getfixturevalue("built")(name)[1]
+        return Path(ext.netlist), ext.subckt
+    if (kind, tag) == ("references", "sch"):
+        for spice in (kit.stdcell_spice, kit.io_spice):
+            if re.search(rf"^\.subckt\s+{re.escape(name)}\s", spice.read_text(), re.M | re.I):
+                return spice, name
+        raise bench.BenchError(f"{path}: no kit SPICE netlist defines {name}")
+    if (kind, tag) == ("references", "pex"):
+        from ambiedgeio.characterise import kitref          # only for the extracted netlist
+        ext = kitref.extract(kit, folder / "kitref", name)
+        return Path(ext.netlist), ext.subckt
+    raise bench.BenchError(f"{path}: unknown netlist source {tag!r} (sch or pex)")
+
+
+class Checked:
+    """One results file, as read and as simulated by the bench."""
+
+    def __init__(self, path, result, edges, dut, sim, folder):
+        self.path, self.result, self.edges, self.dut, self.sim, self.folder = \
+            path, result, edges, dut, sim, folder
+
+    def findings(self, result=None) -> list[check.Finding]:
+        return check.compare(self.result if result is None else result, self.sim, self.edges)
+
+    def bad(self, result=None) -> set[tuple[str, str]]:
+        return {(f.kind, f.where) for f in self.findings(result) if not f.ok}
+
+
+@pytest.fixture(scope="session")
+def checked(spec, kit, work, request):
+    """path -> Checked, simulated once per worker on first use."""
+    memo: dict[Path, Checked] = {}
+
+    def get(path: Path) -> Checked:
+        if path not in memo:
+            folder = work / "independent_sequential" / ident(path)
+            result = read(path)
+            netlist, subckt = source(path, kit, folder, request)
+            dut = bench.read_subckt(netlist, subckt, spec.pre_layout)
+            edges, corner = expected_edges(path), path.stem.split("_", 1)[1]
+            sim = check.simulate(kit, spec, result, dut, corner, edges, folder)
+            memo[path] = Checked(path, result, edges, dut, sim, folder)
+        return memo[path]
+    return get
+
+
+# --- the results file is what its place says -------------------------------------------------------
+@pytest.mark.parametrize("path", FILES)
+def test_results_file_is_what_its_place_says(spec, path):
+    r = read(path)
+    seq = spec.data["sequential"]
+    corner = path.stem.split("_", 1)[1]
+    edges = expected_edges(path)
+    assert r["cell"] == path.parents[1].name
+    assert r["corner"] == corner and corner in spec.corners
+    assert r["vdd"] == pytest.approx(spec.corners[corner].vdd, abs=1e-9)
+    assert r["edges"] == edges
+    assert r["bench"]["t_bit_ns"] == pytest.approx(1e3 / seq["bench"]["bit_rate_mbps"])
+    assert r["bench"]["clock_mhz"] == seq["bench"]["clock_mhz"][edges]
+    want = list(EDGES if edges == "dual" else EDGES[:1])
+    assert sorted(r["curves"]) == sorted(want)
+    for e in want:
+        for p in POLS:
+            c = r["curves"][e][p]
+            assert c["setup"] and c["hold"]
+            # hold points: data set up as early as the setup sweep goes (spec sweep.t_dc_stop_ns),
+            # to the characteriser's placement (a few ps; t_CQ moves < 0.1 ps over 5 ps there)
+            off = max(abs(s["t_dc"] - seq["sweep"]["t_dc_stop_ns"]) for s in c["hold"])
+            assert off < 0.005, f"{e}/{p}: hold points set D up {off * 1e3:.0f} ps off t_dc_stop"
+    pattern = r["figures"]["energy"]["pattern"]
+    changes = sum(pattern[k] != pattern[k - 1] for k in range(len(pattern)))     # cyclic
+    assert len(pattern) == seq["energy"]["bits"]
+    assert changes == round(seq["energy"]["activity"] * len(pattern))
+
+
+# --- the bench itself ------------------------------------------------------------------------------
+@pytest.mark.parametrize("path", FILES)
+def test_bench_netlist(spec, checked, path):
+    """The cell as simulated: its ports as written, every kit MOS an X call with the spec's
+    pre_layout, nothing else but capacitors."""
+    c = checked(path)
+    lines = c.dut.text.splitlines()
+    assert lines[0].split()[1] == c.result["cell"] and lines[-1].startswith(".ends")
+    body = lines[1:-1]
+    mos = [ln for ln in body if ln.startswith("X")]
+    assert len(mos) == c.dut.mos > 0
+    assert all(re.search(r"\ssg13_(lv|hv)_[np]mos\s", ln) for ln in mos)
+    assert all(ln.split()[-1] == f"pre_layout={spec.pre_layout}" for ln in mos)
+    assert all(ln.startswith(("X", "C")) for ln in body)
+
+
+@pytest.mark.parametrize("path", FILES)
+def test_bench_lands_on_the_points(checked, path):
+    """Every planned point was simulated with its pin edges within ACCURACY_PS of the asked t_DC
+    and t_h, and the energy run captured the pattern on the cell's capturing edges."""
+    c = checked(path)
+    planned = c.sim.plan.points()
+    assert set(planned) == set(c.sim.points)
+    for p, m in c.sim.points.items():
+        assert abs(m.t_dc - p.t_dc) * 1e3 <= bench.ACCURACY_PS
+        assert p.t_h is None or abs(m.t_h - p.t_h) * 1e3 <= bench.ACCURACY_PS
+    en, pattern = c.sim.energy, c.sim.plan.pattern
+    assert en.captured == [int(b) for b in pattern]
+    per_pol = len(pattern) // 2 if c.edges == "dual" else len(pattern)
+    assert en.edges["clk_rise"] == en.edges["clk_fall"] == per_pol
+    changes = sum(pattern[k] != pattern[k - 1] for k in range(len(pattern)))
+    assert en.edges["d_rise"] + en.edges["d_fall"] == changes
+
+
+# --- the results against the bench -----------------------------------------------------------------
+KINDS = {"edges", "curve.t_cq", "min_dq.t_dq", "min_dq.t_cq", "min_dq.t_dc", "min_dq.is_minimum",
+         "hold.limit", "hold.strict", "hold.first", "t_cq_min", "race_immunity", "energy.pattern",
+         "energy.window", "energy", "c_clk", "c_d"}
+
+
+@pytest.mark.parametrize("path", FILES)
+def test_results_match_independent_bench(checked, path):
+    c = checked(path)
+    findings = c.findings()
+    cost = c.sim.cost
+    (c.folder / "agreement.txt").write_text(
+        f"{path.relative_to(ROOT)} against the independent bench: {cost.decks} ngspice runs "
+        f"({len(c.sim.points)} points and the energy run), {cost.cpu:.1f} s CPU\n"
+        + "\n".join(map(str, findings)) + "\n")
+    assert {f.kind for f in findings} == KINDS, "a figure went unchecked"
+    bad = [f for f in findings if not f.ok]
+    assert not bad, f"{ident(path)} disagrees with the independent bench:\n" + "\n".join(map(str, bad))
+
+
+# --- corruptions the same comparison must catch ------------------------------------------------------
+def _edges_of(r: dict) -> list[str]:
+    return [e for e in EDGES if e in r["curves"]]
+
+
+def _scale_curves(k: float):
+    def corrupt(r):
+        for e in _edges_of(r):
+            for p in POLS:
+                for s in r["curves"][e][p]["setup"]:
+                    if s["t_cq"] is not None:
+                        s["t_cq"] *= k
+    return corrupt
+
+
+def _scale_per_char(figure: str, key: str, k: float):
+    def corrupt(r):
+        for e in _edges_of(r):
+            for p in POLS:
+                r["figures"][figure][e][p][key] *= k
+    return corrupt
+
+
+def _scale_per_edge(figure: str, k: float):
+    def corrupt(r):
+        for e in _edges_of(r):
+            r["figures"][figure][e] *= k
+    return corrupt
+
+
+def _scale_entry(*keys: str, k: float):
+    def corrupt(r):
+        d = r["figures"]
+        for key in keys[:-1]:
+            d = d[key]
+        d[keys[-1]] *= k
+    return corrupt
+
+
+def _swap_edges(*where: str):
+    """rising_edge <-> falling_edge in the curves or in figures keyed by edge."""
+    def corrupt(r):
+        for w in where:
+            d = r if w == "curves" else r["figures"]
+            key = "curves" if w == "curves" else w
+            d[key]["rising_edge"], d[key]["falling_edge"] = d[key]["falling_edge"], d[key]["rising_edge"]
+    return corrupt
+
+
+def _swap_pols(*where: str):
+    def corrupt(r):
+        for e in _edges_of(r):
+            for w in where:
+                d = r["curves"][e] if w == "curves" else r["figures"][w][e]
+                d["rise"], d["fall"] = d["fall"], d["rise"]
+    return corrupt
+
+
+def _rename_edge(r):
+    """A single-edge cell's rising edge reported as its falling one."""
+    r["curves"]["falling_edge"] = r["curves"].pop("rising_edge")
+    for key in ("min_dq", "hold", "t_cq_min", "race_immunity", "setup"):
+        r["figures"][key]["falling_edge"] = r["figures"][key].pop("rising_edge")
+
+
+def _max_for_min(r):
+    """The minimum D-to-Q replaced by the largest D-to-Q of the same curve."""
+    for e in _edges_of(r):
+        for p in POLS:
+            reg = check.region(r["curves"][e][p]["setup"])
+            x, y = max(reg, key=lambda s: s[0] + s[1])
+            r["figures"]["min_dq"][e][p] = {"t_dc": x, "t_cq": y, "t_dq": x + y}
+
+
+def _move_hold(dt: float):
+    def corrupt(r):
+        for e in _edges_of(r):
+            for p in POLS:
+                r["figures"]["hold"][e][p]["strict"] += dt
+    return corrupt
+
+
+def _swap_energy(r):
+    for per in ("per_cycle_pj", "per_bit_pj"):
+        d = r["figures"]["energy"][per]
+        d["cell"], d["clk_driver"] = d["clk_driver"], d["cell"]
+
+
+def _other_pattern(r):
+    p = r["figures"]["energy"]["pattern"]
+    r["figures"]["energy"]["pattern"] = p[1:] + p[0]
+
+
+def _other_kind(r):
+    r["edges"] = "single" if r["edges"] == "dual" else "dual"
+
+
+MIN_DQ = {"min_dq.t_dq", "min_dq.t_cq", "min_dq.t_dc", "min_dq.is_minimum"}
+HOLD = {"hold.strict", "hold.first", "hold.limit"}
+
+
+class Case:
+    """A corruption: the kinds of finding it must newly fail, those it may, the kind of cell it
+    applies to (None: both), and for a location scaled by k, the room it needs to be seen."""
+
+    def __init__(self, name, corrupt, must, may, edges=None, room=None):
+        self.name, self.corrupt, self.must, self.may, self.edges, self.room = \
+            name, corrupt, set(must), set(may), edges, room
+
+
+def _room(figure: str, key: str, k: float, step):
+    """Scaling a location (t_DC, t_h) by k is seen where it moves one past its bracket."""
+    def enough(c: Checked, e: str, p: str) -> bool:
+        return abs(c.result["figures"][figure][e][p][key]) * abs(1 - k) > step(c, e, p)
+    return enough
+
+
+def _hold_step(crit: str):
+    return lambda c, e, p: c.sim.plan.curves[(e, p)].holds[crit].step
+
+
+CASES = []
+for _k in (2.0, 0.5):
+    CASES += [
+        Case(f"curves.t_cq*{_k:g}", _scale_curves(_k), {"curve.t_cq"}, {"curve.t_cq"}),
+        Case(f"min_dq.t_dq*{_k:g}", _scale_per_char("min_dq", "t_dq", _k), {"min_dq.t_dq"}, MIN_DQ),
+        Case(f"min_dq.t_cq*{_k:g}", _scale_per_char("min_dq", "t_cq", _k), {"min_dq.t_cq"}, MIN_DQ),
+        Case(f"min_dq.t_dc*{_k:g}", _scale_per_char("min_dq", "t_dc", _k), {"min_dq.t_dc"}, MIN_DQ,
+             room=_room("min_dq", "t_dc", _k, lambda c, e, p: check.MIN_STEP_NS)),
+        Case(f"hold.strict*{_k:g}", _scale_per_char("hold", "strict", _k), {"hold.strict"}, HOLD,
+             room=_room("hold", "strict", _k, _hold_step("strict"))),
+        Case(f"hold.first*{_k:g}", _scale_per_char("hold", "first", _k), {"hold.first"}, HOLD,
+             room=_room("hold", "first", _k, _hold_step("first"))),
+        Case(f"hold.limit*{_k:g}", _scale_per_char("hold", "limit", _k), {"hold.limit"}, HOLD),
+        Case(f"t_cq_min*{_k:g}", _scale_per_edge("t_cq_min", _k), {"t_cq_min"}, {"t_cq_min"}),
+        Case(f"race_immunity*{_k:g}", _scale_per_edge("race_immunity", _k), {"race_immunity"},
+             {"race_immunity"}),
+    ]
+    for _per in ("per_cycle_pj", "per_bit_pj"):
+        for _s in ("cell", "clk_driver", "d_driver", "total"):
+            CASES.append(Case(f"energy.{_per}.{_s}*{_k:g}", _scale_entry("energy", _per, _s, k=_k),
+                              {"energy"}, {"energy"}))
+    for _pin, _kind in (("c_clk_pf", "c_clk"), ("c_d_pf", "c_d")):
+        for _s in ("rise", "fall", "mean"):
+            CASES.append(Case(f"{_pin}.{_s}*{_k:g}", _scale_entry(_pin, _s, k=_k), {_kind}, {_kind}))
+CASES += [
+    Case("swap-edges-curves", _swap_edges("curves"), {"curve.t_cq"}, {"curve.t_cq"}, "dual"),
+    Case("swap-edges-min_dq", _swap_edges("min_dq"), (), MIN_DQ, "dual"),
+    Case("swap-edges-hold", _swap_edges("hold"), (), HOLD, "dual"),
+    Case("swap-edges-t_cq_min", _swap_edges("t_cq_min"), {"t_cq_min"}, {"t_cq_min"}, "dual"),
+    Case("swap-edges-race_immunity", _swap_edges("race_immunity"), {"race_immunity"},
+         {"race_immunity"}, "dual"),
+    Case("rising-edge-as-falling", _rename_edge, {"edges"}, KINDS, "single"),
+    Case("swap-polarities-curves", _swap_pols("curves"), {"curve.t_cq"}, {"curve.t_cq"}),
+    Case("swap-polarities-min_dq", _swap_pols("min_dq"), (), MIN_DQ),
+    Case("swap-polarities-hold", _swap_pols("hold"), (), HOLD),
+    Case("max-for-min-dq", _max_for_min, {"min_dq.t_dq"}, MIN_DQ),
+    Case("hold.strict+100ps", _move_hold(0.1), {"hold.strict"}, {"hold.strict"}),
+    Case("hold.strict-100ps", _move_hold(-0.1), {"hold.strict"}, {"hold.strict"}),
+    Case("swap-energy-cell-clk_driver", _swap_energy, {"energy"}, {"energy"}),
+    Case("energy-of-another-pattern", _other_pattern, {"energy.pattern"}, {"energy.pattern"}),
+    Case("other-kind-of-cell", _other_kind, {"edges"}, {"edges"}),
+]
+
+
+def _cases_for(path: Path):
+    edges = expected_edges(path)
+    return [pytest.param(path, case, id=f"{ident(path)}-{case.name}",
+                         marks=pytest.mark.xdist_group(f"detse-{ident(path)}"))
+            for case in CASES if case.edges in (None, edges)]
+
+
+@pytest.mark.parametrize("path,case", [p for path in RESULTS for p in _cases_for(path)])
+def test_corrupted_results_are_caught(checked, path, case):
+    """The corrupted figure newly fails where it passed (one already failing is no evidence)."""
+    c = checked(path)
+    if case.room is not None:
+        assert any(case.room(c, e, p) for e in _edges_of(c.result) for p in POLS), \
+            f"no characteristic of {ident(path)} leaves room for {case.name} to be seen"
+    r = copy.deepcopy(c.result)
+    case.corrupt(r)
+    before = c.bad()
+    new = c.bad(r) - before
+    kinds = {k for k, _ in new}
+    already = sorted(w for k, w in before if k in case.must | case.may)
+    assert new, f"{case.name}: nothing newly reported" + \
+        (f" (already disagreeing: {already})" if already else "")
+    assert case.must <= kinds <= case.may, \
+        f"{case.name}: expected {sorted(case.must)} within {sorted(case.may)}, got {sorted(kinds)}"
+
+
+CAP = {"c_clk_pf": "c_clk", "c_d_pf": "c_d"}
+
+
+def _reported_gap(path: Path, pin: str) -> float:
+    d = read(path)["figures"][pin]
+    return abs(d["rise"] - d["fall"]) / max(d["rise"], d["fall"])
+
+
+# Rise and fall swapped can be seen only where they differ by more than twice the band (each lies
+# within one band of the bench): the case is collected where the results say so, and the gap is
+# asserted again.  Where no results file has such a gap, the case is still collected (and fails).
+SWAPS = [pytest.param(path, pin, id=f"{ident(path)}-{pin}",
+                      marks=pytest.mark.xdist_group(f"detse-{ident(path)}"))
+         for pin in CAP for path in RESULTS if _reported_gap(path, pin) > 2 * check.TOLERANCE[CAP[pin]]]
+SWAPS += [pytest.param(None, pin, id=f"no-file-with-a-{pin}-gap")
+          for pin in CAP if not any(p.values[1] == pin for p in SWAPS)]
+
+
+@pytest.mark.parametrize("path,pin", SWAPS)
+def test_capacitance_rise_fall_swap_is_caught(checked, path, pin):
+    assert path is not None, f"no results file has {pin} rise and fall apart by > 2 x its band"
+    c = checked(path)
+    assert _reported_gap(path, pin) > 2 * check.TOLERANCE[CAP[pin]]
+    r = copy.deepcopy(c.result)
+    d = r["figures"][pin]
+    d["rise"], d["fall"] = d["fall"], d["rise"]
+    assert {k for k, _ in c.bad(r) - c.bad()} == {CAP[pin]}
+
+
+# --- the edge of each band --------------------------------------------------------------------------
+# (finding kind, where it is reported, how to set it): one per band kind, on the first
+# characteristic (rising edge, Q rising) where it is per characteristic
+def _set_fig(*keys: str):
+    def put(r, v):
+        d = r["figures"]
+        for key in keys[:-1]:
+            d = d[key]
+        d[keys[-1]] = v
+    return put
+
+
+def _set_far_sample(r, v, c: Checked):
+    """The far sample of rising_edge/rise such that the reported curve at the bench's t_DC is v."""
+    cp = c.sim.plan.curves[("rising_edge", "rise")]
+    x = c.sim.points[bench.Point("rising_edge", "rise", cp.samples["far"])].t_dc
+    samples = r["curves"]["rising_edge"]["rise"]["setup"]
+    s = max((s for s in samples if s["t_cq"] is not None), key=lambda s: s["t_dc"])
+    y0 = check.interp(check.region(samples), x)
+    s["t_cq"] += 1e-6
+    w = (check.interp(check.region(samples), x) - y0) / 1e-6
+    s["t_cq"] += (v - y0) / w - 1e-6
+
+
+BAND = [
+    ("curve.t_cq", "rising_edge/rise far", None),
+    ("min_dq.t_dq", "rising_edge/rise", _set_fig("min_dq", "rising_edge", "rise", "t_dq")),
+    ("hold.limit", "rising_edge/rise", _set_fig("hold", "rising_edge", "rise", "limit")),
+    ("t_cq_min", "rising_edge", _set_fig("t_cq_min", "rising_edge")),
+    ("race_immunity", "rising_edge", _set_fig("race_immunity", "rising_edge")),
+    ("energy", "per_cycle_pj.cell", _set_fig("energy", "per_cycle_pj", "cell")),
+    ("energy", "per_cycle_pj.clk_driver", _set_fig("energy", "per_cycle_pj", "clk_driver")),
+    ("energy", "per_cycle_pj.d_driver", _set_fig("energy", "per_cycle_pj", "d_driver")),
+    ("c_clk", "c_clk_pf.rise", _set_fig("c_clk_pf", "rise")),
+    ("c_clk", "c_clk_pf.fall", _set_fig("c_clk_pf", "fall")),
+    ("c_d", "c_d_pf.rise", _set_fig("c_d_pf", "rise")),
+    ("c_d", "c_d_pf.fall", _set_fig("c_d_pf", "fall")),
+    ("min_dq.t_dc", "rising_edge/rise", _set_fig("min_dq", "rising_edge", "rise", "t_dc")),
+    ("hold.first", "rising_edge/rise", _set_fig("hold", "rising_edge", "rise", "first")),
+]
+
+
+@pytest.mark.parametrize("reach", [0.5, 1.5])
+@pytest.mark.parametrize("side", [1, -1], ids=["over", "under"])
+@pytest.mark.parametrize("kind,where,put", [pytest.param(*b, id=f"{b[0]}-{b[1]}") for b in BAND])
+@pytest.mark.parametrize("path", FILES)
+def test_band_edge(checked, path, kind, where, put, side, reach):
+    """A figure moved to 1.5 x its band from the bench's value must fail, to 0.5 x must pass."""
+    c = checked(path)
+    f = next(f for f in c.findings() if f.kind == kind and f.where.startswith(where))
+    assert f.band is not None and f.band > 0 and math.isfinite(f.band)
+    if kind in ("hold.strict", "hold.first"):
+        centre = c.sim.plan.curves[("rising_edge", "rise")].holds[kind.split(".")[1]].centre
+        value = centre + side * reach * f.band
+    else:
+        value = f.simulated + side * reach * f.band
+    r = copy.deepcopy(c.result)
+    if put is None:
+        _set_far_sample(r, value, c)
+    else:
+        put(r, value)
+    g = next(g for g in c.findings(r) if g.kind == kind and g.where == f.where)
+    # a hold is also judged by the bench's bracket, so inside its band it passes only as it does
+    # unmoved; any other figure inside its band passes
+    assert g.ok == (reach < 1 and (f.ok or kind not in ("hold.strict", "hold.first"))), str(g)
+
+
+# --- the bench refuses what it cannot simulate ------------------------------------------------------
+def test_missing_subckt_is_refused(tmp_path):
+    net = tmp_path / "x.cdl"
+    net.write_text(".SUBCKT other D CLK Q vdd vss\nMN1 Q D vss vss sg13_lv_nmos W=1u L=0.13u\n.ENDS\n")
+    with pytest.raises(bench.BenchError, match="no .subckt aeio_none"):
+        bench.read_subckt(net, "aeio_none", 1)
+
+
+def test_unmodelled_element_is_refused(tmp_path):
+    net = tmp_path / "x.cdl"
+    net.write_text(".SUBCKT f D CLK Q vdd vss\nMN1 Q D vss vss sg13_lv_nmos W=1u L=0.13u\n"
+                   "R1 Q vdd 1k\n.ENDS\n")
+    with pytest.raises(bench.BenchError, match="does not model: R1"):
+        bench.read_subckt(net, "f", 1)
+
+
+def test_unknown_pin_is_refused(tmp_path):
+    net = tmp_path / "x.cdl"
+    net.write_text(".SUBCKT f D CLK Q SE vdd vss\nMN1 Q D vss vss sg13_lv_nmos W=1u L=0.13u\n.ENDS\n")
+    dut = bench.read_subckt(net, "f", 1)
+    assert dut.text.splitlines()[1].startswith("XMN1 ") and dut.text.splitlines()[1].endswith("pre_layout=1")
+    with pytest.raises(bench.BenchError, match="pin SE unknown"):
+        bench.connections(dut, "0")
+
+
+# --- there are results to check ----------------------------------------------------------------------
+def test_results_files_exist():
+    assert RESULTS, ("no results files (ambiedgeio/cells/*/results/*.json, "
+                     "ambiedgeio/references/*/results/*.json): run the characterisation")
+
+
+# Without results files each per-file test above would be an empty selection, which stops the
+# whole collection (pyproject: empty_parameter_set_mark) and every other module's tests with it;
+# test_results_files_exist fails instead, and the bench's own tests still run.
+if not RESULTS:
+    for _name in ("test_results_file_is_what_its_place_says", "test_bench_netlist",
+                  "test_bench_lands_on_the_points", "test_results_match_independent_bench",
+                  "test_corrupted_results_are_caught", "test_capacitance_rise_fall_swap_is_caught",
+                  "test_band_edge"):
+        del globals()[_name]
