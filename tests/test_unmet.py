@@ -15,7 +15,8 @@ from ambiedgeio.flow import ROOT
 from .conftest import SHIFTERS, over
 
 ROW = re.compile(r"^\| (\S+) \| (\S+) \| ([^|]+?) \| ((?:<=|>=)[^|]*?) \| ([^|]+?) \| #(\d+) \|$", re.M)
-MEASURED = set(SHIFTERS)
+# a sequential cell's rows are checked against its committed results in tests/test_detse.py
+MEASURED = set(SHIFTERS) | {c.name for c in cells.select(kind="sequential")}
 UNMEASURED = [c.name for c in cells.library().values() if c.name not in MEASURED]
 
 

@@ -472,7 +472,7 @@ def characterise(kit: Kit, spec: Spec, corner: Corner, cell: Cell, run_dir: Path
             s.load(ideal_bench(kit, spec, corner, cell), "liberty_bench")
             res.liberty = _liberty_grid(s, cell, corner, spec, res)
     finally:
-        s.flush()
+        s.close()
     res.cost = {"sims": s.sims, "sim_seconds": round(s.seconds, 2),
                 "seconds": round(time.monotonic() - t_start, 2),
                 "per_point_s": round(s.seconds / max(s.sims, 1), 4)}
@@ -616,5 +616,30 @@ def figure_of_merit(kit: Kit, spec: Spec, corner: Corner, cell: Cell, run_dir: P
         dq = setup_figures(curves, cell, t_bit, sw)["worse_min_dq"]
         e = energy_figures(energy_run(s, kit, cell, corner, spec), cell, t_bit)["energy"]["per_bit_pj"]["total"]
     finally:
-        s.flush()
+        s.close()
     return {"worse_min_dq_ns": dq, "energy_per_bit_pj": e, "fom": dq * e, "sims": s.sims}
+
+
+# --- a point of a kit Liberty table, by our sweeps (checked against data nobody here wrote) ------------
+def table_point(kit: Kit, spec: Spec, corner: Corner, cell: Cell, run_dir: Path, clk_slew: float,
+                d_slew: float, load: float, slew_frac: tuple[float, float], pushout_pct: float) -> dict:
+    """Rising-edge clock-to-Q with the data set up long before, and the push-out setup, per data
+    polarity, with ideal ramps whose slew_frac transition is the given slew (ns) and a lumped load
+    (pF): what a table-based characteriser reports, for comparison with a kit Liberty."""
+    seq = spec.data["sequential"]
+    sw, sim, g = seq["sweep"], seq["sim"], seq["liberty_grid"]
+    lo, hi = slew_frac
+    s = Session(kit, run_dir, int(spec.sim["num_threads"]))
+    try:
+        s.load(ideal_bench(kit, spec, corner, cell), "table_point")
+        s.command(f"alter cload {load}p")
+        t_bit = 1e3 / float(seq["bench"]["bit_rate_mbps"])
+        timing = Timing(t_bit, clk_slew / (hi - lo), first=0.3, gap=float(g["edge_gap_ns"]))
+        run = Runner(s, cell, corner, timing, d_slew / (hi - lo), sim["tstep_ns"], sim["tmax_ns"]).run
+        out = {}
+        for pol in POLARITIES:
+            c = _curve(setup_sweep(run, "rising_edge", pol, sw))
+            out[pol] = {"t_cq": float(c.region()[1][-1]), "pushout_setup": method.pushout_setup(c, pushout_pct)}
+    finally:
+        s.close()
+    return out

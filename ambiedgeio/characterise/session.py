@@ -3,8 +3,8 @@ a circuit is loaded once, then each sweep point is `alter` + `tran` + reading ve
 search logic (refinement around a minimum, bisection to a failure edge) lives in Python while
 ngspice stays one process, one thread, one run folder.
 
-libngspice holds global state, so there is one Session per process: run corners in separate
-processes (ProcessPoolExecutor), never two sessions in one.
+libngspice holds global state, so a process has one session at a time (close it, or use `with`):
+corners run side by side in separate processes (ProcessPoolExecutor), never two sessions at once.
 """
 from __future__ import annotations
 
@@ -31,23 +31,51 @@ class _VecInfo(Structure):
                 ("v_realdata", POINTER(c_double)), ("v_compdata", c_void_p), ("v_length", c_int)]
 
 
-_OPEN: list["Session"] = []
+class _Shared:
+    """The process's one libngspice, initialised once; sessions take turns on it."""
+    lib: ctypes.CDLL | None = None
+    callbacks: tuple = ()
+    current: "Session | None" = None
+    osdi: set[str] = set()
+
+
+def _on_char(text, _id, _user) -> int:
+    if _Shared.current is not None:
+        _Shared.current.log.append(text.decode(errors="replace"))
+    return 0
+
+
+def _on_exit(status, _unload, _quit, _id, _user) -> int:
+    if _Shared.current is not None:
+        _Shared.current.exited = True
+        _Shared.current.log.append(f"ngspice exited with status {status}")
+    return 0
 
 
 def _library() -> ctypes.CDLL:
-    name = ctypes.util.find_library("ngspice") or "libngspice.so.0"
-    try:
-        return ctypes.CDLL(name)
-    except OSError as exc:
-        raise SimError(f"libngspice (ngspice's shared library) is not installed: {exc}") from exc
+    if _Shared.lib is None:
+        name = ctypes.util.find_library("ngspice") or "libngspice.so.0"
+        try:
+            lib = ctypes.CDLL(name)
+        except OSError as exc:
+            raise SimError(f"libngspice (ngspice's shared library) is not installed: {exc}") from exc
+        lib.ngGet_Vec_Info.restype = POINTER(_VecInfo)
+        lib.ngSpice_Command.argtypes = [c_char_p]
+        _Shared.callbacks = (_SEND_CHAR(_on_char), _SEND_STAT(lambda *_: 0), _EXIT(_on_exit),
+                             _BG_RUNNING(lambda *_: 0))
+        cb = _Shared.callbacks
+        lib.ngSpice_Init(cb[0], cb[1], cb[2], None, None, cb[3], None)
+        _Shared.lib = lib
+    return _Shared.lib
 
 
 class Session:
-    """A live ngspice with the kit's OSDI models, one thread, output kept in run_dir/session.out."""
+    """A live ngspice with the kit's OSDI models, one thread, output kept in run_dir/session.out.
+    One at a time per process (libngspice is one per process): close() it, or use `with`."""
 
     def __init__(self, kit: Kit, run_dir: Path, num_threads: int = 1):
-        if _OPEN:
-            raise SimError("one ngspice session per process: libngspice is not re-entrant")
+        if _Shared.current is not None:
+            raise SimError("one ngspice session at a time per process: libngspice is not re-entrant")
         self.run_dir = Path(run_dir)
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.log: list[str] = []
@@ -57,26 +85,27 @@ class Session:
         self._loaded = False
         os.environ["OMP_NUM_THREADS"] = str(num_threads)
         self._lib = _library()
-        self._lib.ngGet_Vec_Info.restype = POINTER(_VecInfo)
-        self._lib.ngSpice_Command.argtypes = [c_char_p]
-        # keep the callbacks referenced for the life of the session
-        self._cb = (_SEND_CHAR(self._on_char), _SEND_STAT(lambda *_: 0), _EXIT(self._on_exit),
-                    _BG_RUNNING(lambda *_: 0))
-        self._lib.ngSpice_Init(self._cb[0], self._cb[1], self._cb[2], None, None, self._cb[3], None)
-        _OPEN.append(self)
+        _Shared.current = self
         self.command(f"set num_threads={num_threads}")
         self.command("set ngbehavior=hsa")
-        for osdi in kit.osdi:
-            self.command(f"osdi '{osdi}'")
+        for osdi in map(str, kit.osdi):
+            if osdi not in _Shared.osdi:
+                self.command(f"osdi '{osdi}'")
+                _Shared.osdi.add(osdi)
 
-    def _on_char(self, text, _id, _user) -> int:
-        self.log.append(text.decode(errors="replace"))
-        return 0
+    def __enter__(self) -> "Session":
+        return self
 
-    def _on_exit(self, status, _unload, _quit, _id, _user) -> int:
-        self.exited = True
-        self.log.append(f"ngspice exited with status {status}")
-        return 0
+    def __exit__(self, *exc) -> None:
+        self.close()
+
+    def close(self) -> None:
+        """Drop the circuit and hand the library to the next session of this process."""
+        if _Shared.current is self:
+            if self._loaded and not self.exited:
+                self.command("remcirc")
+            self.flush()
+            _Shared.current = None
 
     def command(self, line: str) -> None:
         if self.exited:
