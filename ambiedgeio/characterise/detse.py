@@ -114,16 +114,18 @@ def _data_pwl(old: float, new: float, t_new: float, t_back: float, ramp: float) 
 
 
 def _header(kit: Kit, corner: Corner, spec: Spec, cell: Cell, title: str) -> list[str]:
-    inv = ngspice.dut_from_file(kit.stdcell_spice, spec.data["sequential"]["bench"]["driver"],
-                                spec.pre_layout, ground_floating=False)
-    lines = [f"* {cell.name}: {title}, corner {corner.name}",
-             f".lib {kit.model_lib('lv')} {corner.models['lv']}", f".temp {corner.temperature}",
-             inv.text.rstrip(), cell.dut.text.rstrip(),
-             f"Vcell vcell 0 {corner.vdd}",
-             f"X1 {' '.join(cell.pins.nets(cell.dut.ports))} {cell.name}"]
-    if inv.subckt in (cell.name,):
-        raise CharError("the bench driver cannot be the cell under test")
-    return lines
+    """Models, the kit cells of the bench (drivers and loads, from the kit's SPICE netlist; never
+    part of our layout), the cell under test on its own supply."""
+    b = spec.data["sequential"]["bench"]
+    kit_cells = sorted({b["predriver"], b["driver"], b["load_cell"]})
+    if cell.name in kit_cells:
+        raise CharError(f"{cell.name} cannot be its own bench driver or load")
+    texts = [ngspice.dut_from_file(kit.stdcell_spice, k, spec.pre_layout, ground_floating=False).text.rstrip()
+             for k in kit_cells]
+    return [f"* {cell.name}: {title}, corner {corner.name}",
+            f".lib {kit.model_lib('lv')} {corner.models['lv']}", f".temp {corner.temperature}",
+            *texts, cell.dut.text.rstrip(), f"Vcell vcell 0 {corner.vdd}",
+            f"X1 {' '.join(cell.pins.nets(cell.dut.ports))} {cell.name}"]
 
 
 def _pwl_lines(name: str, node: str, points) -> list[str]:
