@@ -29,6 +29,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .bench import _logical_lines
+
 KIT_MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$", re.I)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 EDGES = ("rising_edge", "falling_edge")
@@ -64,17 +66,6 @@ class Dut:
     ports: list[str]
     text: str                   # .subckt ... .ends, ready to include
     mos: int
-
-
-def _logical_lines(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
 
 
 def read_subckt(netlist: Path, subckt: str, pre_layout: int) -> Dut:
