@@ -29,7 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import _logical_lines
+from .bench import BenchError, _logical_lines  # noqa: F401 (BenchError: this bench's too)
 
 KIT_MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$", re.I)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -53,10 +53,6 @@ SETTLE_FRAC = 0.1       # Q must end within this share of vdd of the new rail
 # not matter once the cell runs periodically (a start 0.6 ns from the characteriser's moved no
 # energy by more than its step effect); it starts this long after the last warm-up capture.
 ENERGY_MARGIN_NS = 0.5
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # --- netlists ------------------------------------------------------------------------------------
