@@ -37,7 +37,8 @@ def cell(request) -> cells.Cell:
 
 @pytest.fixture(scope="session")
 def work(worker_id) -> Path:
-    d = ROOT / "build" / f"test-{worker_id}"
+    # AEIO_TEST_TAG keeps side-by-side pytest runs of one checkout out of each other's folders
+    d = ROOT / "build" / f"test-{os.environ.get('AEIO_TEST_TAG', '')}{worker_id}"
     d.mkdir(parents=True, exist_ok=True)
     return d
 
