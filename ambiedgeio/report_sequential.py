@@ -127,16 +127,23 @@ FIGURES = {
     "C_CLK": ("pF", lambda r: r["figures"]["c_clk_pf"]["mean"]),
     "internal race immunity": ("ns", lambda r: r["figures"]["race_immunity"]["worse"]),
 }
+# figures of the drawn cell, measured on its GDS by the flow: figure -> unit
+LAYOUT_FIGURES = {"device region": "um2"}
 
 
-def figures(cell, ours: dict, kit: dict, spec) -> list:
-    """The manifest's targets measured today; ours, kit: {corner: result}."""
+def figures(cell, ours: dict, kit: dict, spec, layout: dict | None = None) -> list:
+    """The manifest's targets measured today; ours, kit: {corner: result}; layout: figures of the
+    drawn cell, {figure: (unit, ours, kit or None)} (the device region), absent before a layout."""
     from .report import Figure, target_corners
     out = []
     for t in cell.targets:
+        if t.figure in LAYOUT_FIGURES:
+            unit, o, k = (layout or {}).get(t.figure, (LAYOUT_FIGURES[t.figure], None, None))
+            out.append(Figure(cell.name, "-", t.figure, unit, o, k if t.is_ratio else None, t, t.arc))
+            continue
         if t.figure not in FIGURES:
             raise KeyError(f"{cell.name}: no measure of '{t.figure}' for a sequential cell "
-                           f"(known: {', '.join(FIGURES)})")
+                           f"(known: {', '.join([*FIGURES, *LAYOUT_FIGURES])})")
         unit, value = FIGURES[t.figure]
         for cn in (target_corners(t, spec) if t.corner else ["-"]):
             k = value(kit[cn]) if t.is_ratio else None

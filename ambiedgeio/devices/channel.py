@@ -18,6 +18,9 @@ from .rows import SUPPLY_NETS, Row, contact_span
 
 M1_WIRE = 210       # Metal1 track and stub width: holds a Via1 with V1.c on the narrow sides
 M2_WIRE = 200       # Metal2 line width (M2.a): holds a Via1 with M2.c
+# Track to track space: our choice above M1.b.  Neighbouring tracks run in parallel for microns,
+# and their coupling is what a data edge puts on a held node (the flip-flop's MUX output).
+TRACK_GAP = 180
 
 
 @dataclass
@@ -61,8 +64,8 @@ class Channel:
 
 
 def track_pitch(rules: Rules) -> int:
-    """Track to track: a wire and M1.b (poly pads of two tracks never share a column)."""
-    return M1_WIRE + rules.nm("metal1_space_min")
+    """Track to track: a wire and at least M1.b (poly pads of two tracks never share a column)."""
+    return M1_WIRE + max(rules.nm("metal1_space_min"), TRACK_GAP)
 
 
 def poly_pad(rules: Rules) -> int:

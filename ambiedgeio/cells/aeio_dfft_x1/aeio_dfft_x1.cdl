@@ -1,7 +1,12 @@
 * aeio_dfft_x1: dual-edge flip-flop, 1.2 V core (vdd/vss), drive x1: Q takes D on both edges of CLK.
 * Clocked-CMOS (C2MOS) latch-MUX with shared clock transistors after Nedovic & Oklobdzija (TVLSI
-* 2005) Fig. 5(b).  The LVS reference of the next issue's layout: keep the device names.  Sizes:
-* search.md (the paper's figure of merit), L = 0.13u everywhere, ng = fingers drawn.
+* 2005) Fig. 5(b).  The LVS reference of its layout (generator.py): keep the device names.
+* Sizes: search.md found them on this netlist alone (no wiring, no junction area); drawn and
+* extracted (issue 6), internal nodes carry 5-10 fF of wiring and the cell missed the function
+* check at ss and at slow (Q late and kicked by D through coupling and shared-node charge).  The
+* latch, MUX and clock-pair devices went to 0.6u (n) / 0.8u (p), the clock inverter to 0.8u/1.2u,
+* the buffer to 0.8u/1.2u and the output to 2u/3u: the smallest of the sizes tried that pass at
+* all seven function points post-layout (search.md, "Post-layout").  L = 0.13u everywhere.
 *
 * Latch L is transparent while CLK is low, latch H while CLK is high; the MUX passes the opaque
 * latch to y.  Every clocked stage is a C2MOS inverter with its clock devices at the rails:
@@ -22,40 +27,40 @@
 * Feedback taken from y instead (safe while static) races at every capture edge: the new
 * latch's feedback sees the old y.
 .SUBCKT aeio_dfft_x1 D CLK Q vdd vss
-MNC clkb CLK vss vss sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MPC clkb CLK vdd vdd sg13_lv_pmos W=0.21u L=0.13u ng=1 m=1
+MNC clkb CLK vss vss sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPC clkb CLK vdd vdd sg13_lv_pmos W=1.2u L=0.13u ng=1 m=1
 * local clock inverter above; group "CLK high": ph/nh shared by fb_L and mux_L, pfh/nfh for fwd_H
-MPH ph clkb vdd vdd sg13_lv_pmos W=0.15u L=0.13u ng=1 m=1
-MNH nh CLK vss vss sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MPFWH pfh clkb vdd vdd sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
-MNFWH nfh CLK vss vss sg13_lv_nmos W=0.2u L=0.13u ng=1 m=1
+MPH ph clkb vdd vdd sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNH nh CLK vss vss sg13_lv_nmos W=0.6u L=0.13u ng=1 m=1
+MPFWH pfh clkb vdd vdd sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNFWH nfh CLK vss vss sg13_lv_nmos W=0.6u L=0.13u ng=1 m=1
 * group "CLK low": pl/nl shared by fb_H and mux_H, pfl/nfl for fwd_L
-MPL pl CLK vdd vdd sg13_lv_pmos W=0.15u L=0.13u ng=1 m=1
-MNL nl clkb vss vss sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MPFWL pfl CLK vdd vdd sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
-MNFWL nfl clkb vss vss sg13_lv_nmos W=0.2u L=0.13u ng=1 m=1
+MPL pl CLK vdd vdd sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNL nl clkb vss vss sg13_lv_nmos W=0.6u L=0.13u ng=1 m=1
+MPFWL pfl CLK vdd vdd sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNFWL nfl clkb vss vss sg13_lv_nmos W=0.6u L=0.13u ng=1 m=1
 * latch L: fwd_L, its inverter, fb_L
-MPDL xl D pfl vdd sg13_lv_pmos W=0.23u L=0.13u ng=1 m=1
-MNDL xl D nfl vss sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MPIL xlb xl vdd vdd sg13_lv_pmos W=0.17u L=0.13u ng=1 m=1
-MNIL xlb xl vss vss sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MPFL xl xlb ph vdd sg13_lv_pmos W=0.15u L=0.13u ng=1 m=1
-MNFL xl xlb nh vss sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MPDL xl D pfl vdd sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNDL xl D nfl vss sg13_lv_nmos W=0.6u L=0.13u ng=1 m=1
+MPIL xlb xl vdd vdd sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNIL xlb xl vss vss sg13_lv_nmos W=0.6u L=0.13u ng=1 m=1
+MPFL xl xlb ph vdd sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNFL xl xlb nh vss sg13_lv_nmos W=0.6u L=0.13u ng=1 m=1
 * latch H: fwd_H, its inverter, fb_H
-MPDH xh D pfh vdd sg13_lv_pmos W=0.23u L=0.13u ng=1 m=1
-MNDH xh D nfh vss sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MPIH xhb xh vdd vdd sg13_lv_pmos W=0.17u L=0.13u ng=1 m=1
-MNIH xhb xh vss vss sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MPFH xh xhb pl vdd sg13_lv_pmos W=0.15u L=0.13u ng=1 m=1
-MNFH xh xhb nl vss sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MPDH xh D pfh vdd sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNDH xh D nfh vss sg13_lv_nmos W=0.6u L=0.13u ng=1 m=1
+MPIH xhb xh vdd vdd sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNIH xhb xh vss vss sg13_lv_nmos W=0.6u L=0.13u ng=1 m=1
+MPFH xh xhb pl vdd sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNFH xh xhb nl vss sg13_lv_nmos W=0.6u L=0.13u ng=1 m=1
 * MUX: mux_L, mux_H wired at y
-MPML y xl ph vdd sg13_lv_pmos W=0.15u L=0.13u ng=1 m=1
-MNML y xl nh vss sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
-MPMH y xh pl vdd sg13_lv_pmos W=0.15u L=0.13u ng=1 m=1
-MNMH y xh nl vss sg13_lv_nmos W=0.15u L=0.13u ng=1 m=1
+MPML y xl ph vdd sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNML y xl nh vss sg13_lv_nmos W=0.6u L=0.13u ng=1 m=1
+MPMH y xh pl vdd sg13_lv_pmos W=0.8u L=0.13u ng=1 m=1
+MNMH y xh nl vss sg13_lv_nmos W=0.6u L=0.13u ng=1 m=1
 * output buffer: y -> yb -> Q (load: 14 x sg13g2_inv_1 on the bench)
-MNB yb y vss vss sg13_lv_nmos W=0.18u L=0.13u ng=1 m=1
-MPB yb y vdd vdd sg13_lv_pmos W=0.27u L=0.13u ng=1 m=1
-MNQ Q yb vss vss sg13_lv_nmos W=1u L=0.13u ng=1 m=1
-MPQ Q yb vdd vdd sg13_lv_pmos W=1.5u L=0.13u ng=1 m=1
+MNB yb y vss vss sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
+MPB yb y vdd vdd sg13_lv_pmos W=1.2u L=0.13u ng=1 m=1
+MNQ Q yb vss vss sg13_lv_nmos W=2.0u L=0.13u ng=1 m=1
+MPQ Q yb vdd vdd sg13_lv_pmos W=3.0u L=0.13u ng=1 m=1
 .ENDS aeio_dfft_x1

@@ -36,12 +36,14 @@ PINS = ("D", "CLK", "Q")
 # Islands (pmos chain, nmos chain), each a series/shared-diffusion chain; the pmos and nmos chains
 # of an island have the same length so that their columns line up.  MPQ/MNQ are two fingers.
 ISLANDS = [
-    (["MPFWL", "MPDL", "MPFL", "MPML", "MPMH", "MPFH", "MPDH", "MPFWH"],
-     ["MNFWL", "MNDL", "MNFL", "MNML", "MNMH", "MNFH", "MNDH", "MNFWH"]),   # both latches + MUX
-    (["MPH", "MPL"], ["MNH", "MNL"]),                                      # the shared clock pairs
+    (["MPFWL", "MPDL", "MPFL", "MPH"], ["MNFWL", "MNDL", "MNFL", "MNH"]),   # latch L, its clock pair
+    (["MPML", "MPMH"], ["MNML", "MNMH"]),                                  # the MUX
+    (["MPL", "MPFH", "MPDH", "MPFWH"], ["MNL", "MNFH", "MNDH", "MNFWH"]),   # latch H, its clock pair
     (["MPIL", "MPIH"], ["MNIL", "MNIH"]),                                  # latch inverters
     (["MPB", "MPQ", "MPQ", "MPC"], ["MNB", "MNQ", "MNQ", "MNC"]),           # buffer, clock inverter
 ]
+# nets whose capacitance sets the charge a data edge shares onto y while their clock pair is off
+CHARGE_SHARING = ("ph", "nh", "pl", "nl", "y")
 RING_TO_NROW = 400      # ptap ring inner edge to nmos Activ (pSD.j 0.30 + margin)
 FAULTS = {
     "swap_clock_phases": "CLK and clkb exchanged at the shared clock pair ph/nh (MPH, MNH)",
@@ -82,8 +84,11 @@ class Plan:
         self.prow, self.nrow, self.through, self.pch, self.nch = prow, nrow, through, pch, nch
 
     def cost(self) -> tuple:
-        length = sum(self._span(ch, n) for ch in (self.pch, self.nch) for n in ch.tracks)
-        return (self.pch.count() + self.nch.count(), length)
+        """Wire on the floating clock-pair nodes and the MUX output first (their charge sharing
+        is what a data edge during transparency puts on y), then tracks, then all wire."""
+        span = {n: self._span(ch, n) for ch in (self.pch, self.nch) for n in ch.tracks}
+        shared = sum(v for n, v in span.items() if n in CHARGE_SHARING)
+        return (shared, self.pch.count() + self.nch.count(), sum(span.values()))
 
     @staticmethod
     def _span(ch, n):

@@ -189,3 +189,26 @@ Start: the sizes of an earlier search (5 rounds of x1.3 moves from hand sizes, w
 | 12 | r12: buffer 2 x0.769231 | 368.7 | 17.43 | 6424.682 |  |
 
 Result: worse-edge minimum D-to-Q 354.6 ps, energy per bit 17.71 fJ, FOM 6280.189 ps x fJ.
+
+## Post-layout (issue 6)
+
+The sizes above were searched on the schematic alone.  Drawn (generator.py) and extracted with
+Magic, the latch, MUX and clock nodes carry 5-10 fF each (wiring, coupling to D and CLK, the
+0.3 um contact regions that a 0.15 um device needs), and the cell failed the function check of
+issue 5: Q settled after the slot began at ss and at slow, and the D edge in the slot kicked the
+MUX output (coupling, and the charge of the floating shared clock-pair nodes).  Sizes tried on the
+extracted layout, each through the function check at its seven points (failing edges of 34; tt,
+ff, sf and fast_cold passed for every row below the first):
+
+| variant (W in um; unlisted devices as the search found) | ss | fs | slow |
+|---|---|---|---|
+| search sizes | 17 | 9 | 21 |
+| MUX and shared clock pairs 0.3 | 17 | 7 | 21 |
+| ... and buffer 0.6/0.4 | 11 | 0 | 20 |
+| all latch/MUX/pair devices 0.3, buffer 0.6/0.4, clock inverter 0.4/0.6 | 6 | 0 | 20 |
+| ... n 0.45 / p 0.6, buffer 0.9/0.6, clock inverter 0.5/0.75 | 0 | 0 | 17 |
+| ... clock inverter 1.0/1.5, buffer 1.2/0.8, output 3/2 | 0 | 0 | 2 |
+| n 0.6 / p 0.8, clock inverter 0.8/1.2, buffer 1.2/0.8, output 3/2 (the CDL now) | 0 | 0 | 0 |
+
+A wider track pitch (0.6 and 1.0 um spaces instead of M1.b) did not help: the channels grow and
+the verticals lengthen.  What the extra width costs is in report.md (C_CLK and energy per bit).
