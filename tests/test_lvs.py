@@ -1,6 +1,7 @@
-"""LVS gate: the kit's run_lvs.py against the cell's CDL matches; the mission's fault (the pull-down
-gates of the cross-coupled pair swapped in the generator, so the output inverts; every generator
-that declares it) and a device width one grid step off either way in the CDL do not.  run_lvs.py exits 0 either way: the verdict is
+"""LVS gate: the kit's run_lvs.py against the cell's CDL matches; the mission's fault of each cell
+(its generator's LVS_FAULTS: the up-shifter's pull-down gates swapped, so the output inverts; the
+flip-flop's two clock phases exchanged at one shared clock pair) and a device width one grid step
+off either way in the CDL do not.  run_lvs.py exits 0 either way: the verdict is
 read from the .lvsdb and the log."""
 from __future__ import annotations
 
@@ -14,8 +15,8 @@ from ambiedgeio.signoff.lvs import LvsError, read_verdict
 from .conftest import LAYOUT, over
 
 pytestmark = pytest.mark.xdist_group("lvs")
-SWAP = "swap_pulldown_gates"
-SWAPPABLE = [c.name for c in cells.select(stage="layout") if SWAP in c.generator.FAULTS]
+MISSION_FAULTS = [pytest.param(c.name, f, id=f"{c.name}-{f}") for c in cells.select(stage="layout")
+                  for f in c.generator.LVS_FAULTS]
 
 
 @over(LAYOUT)
@@ -24,10 +25,15 @@ def test_cell_matches_its_schematic(flow, cell, cell_gds):
     assert res.match, res.summary()
 
 
-@over(SWAPPABLE)
-def test_swapped_pulldown_gates_mismatch(flow, cell):
-    gds = flow.gds(cell.name, faults={SWAP}, name=f"{cell.name}_swapped")
-    res = flow.lvs(cell.name, gds)
+@over(LAYOUT)
+def test_every_cell_declares_its_mission_fault(cell):
+    assert cell.generator.LVS_FAULTS and set(cell.generator.LVS_FAULTS) <= set(cell.generator.FAULTS)
+
+
+@pytest.mark.parametrize("name,fault", MISSION_FAULTS)
+def test_mission_fault_mismatches(flow, name, fault):
+    gds = flow.gds(name, faults={fault}, name=f"{name}_{fault}")
+    res = flow.lvs(name, gds)
     assert not res.match
     assert any("net" in r or "device" in r for r in res.reasons), res.reasons
 

@@ -38,6 +38,8 @@ FAULTS = {
     "rails_up": "every rail moved up one grid step",
     "rails_down": "every rail moved down one grid step",
 }
+# the mission's fault of this cell: drawn, it must fail LVS (tests/test_lvs.py)
+LVS_FAULTS = ("swap_pulldown_gates",)
 
 
 def build(kit, rules: Rules | None = None, faults: frozenset | set = frozenset(),
