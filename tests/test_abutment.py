@@ -1,6 +1,8 @@
 """Abutment gate: the cell between the kit's sg13g2_IOPadOut4mA and sg13g2_Filler200 (read from the
 kit's GDS) is DRC clean with every rail meeting its neighbour's; its rails one grid step off either
-way, or the cell one grid step into or away from either neighbour, fail."""
+way, or the cell one grid step into or away from either neighbour, fail.  Our cells abut each
+other too: every ordered pair of the library's drawn cells (a cell beside itself included) is
+clean, and a rail one step off or the right cell one step into the left fails."""
 from __future__ import annotations
 
 import pytest
@@ -9,9 +11,10 @@ from ambiedgeio.signoff import abutment
 
 from .conftest import LAYOUT, over
 
-pytestmark = over(LAYOUT)
+PAIRS = [pytest.param(a, b, id=f"{a}|{b}") for a in LAYOUT for b in LAYOUT]
 
 
+@over(LAYOUT)
 @pytest.mark.xdist_group("abut")
 def test_cell_abuts_the_kit_ring(flow, cell, cell_gds, kit):
     res = abutment.gate(kit, cell_gds, cell.name, flow.dir(cell.name, "abut"))
@@ -20,6 +23,7 @@ def test_cell_abuts_the_kit_ring(flow, cell, cell_gds, kit):
     assert res.ok, res.summary()
 
 
+@over(LAYOUT)
 @pytest.mark.parametrize("fault", ["rails_up", "rails_down"])
 def test_rails_one_grid_step_off_break_abutment(fault, flow, cell, kit):
     gds = flow.gds(cell.name, faults={fault}, name=f"{cell.name}_{fault}")
@@ -34,7 +38,34 @@ def test_rails_one_grid_step_off_break_abutment(fault, flow, cell, kit):
     (0, -5, "{cell} overlaps sg13g2_Filler200 by 5 nm"),
     (0, 5, "{cell} leaves a gap to sg13g2_Filler200 by 5 nm"),
 ], ids=["into-left", "gap-left", "into-right", "gap-right"])
+@over(LAYOUT)
 def test_cell_one_grid_step_off_its_place_fails(left, right, expect, flow, cell, cell_gds, kit, rules):
     assert max(abs(left), abs(right)) == rules.grid
     res = abutment.gate(kit, cell_gds, cell.name, flow.dir(cell.name, f"abut_{left}_{right}"), left, right)
     assert not res.ok and expect.format(cell=cell.name) in res.problems
+
+
+@pytest.mark.xdist_group("abut")
+@pytest.mark.parametrize("left,right", PAIRS)
+def test_our_cells_abut_each_other(left, right, built, flow, kit):
+    res = abutment.pair_gate(kit, (built(left)[0], left), (built(right)[0], right),
+                             flow.dir(left, "abut_pair", right))
+    assert res.problems == []
+    assert res.drc is not None and res.drc.categories > 800
+    assert res.ok, res.summary()
+
+
+@pytest.mark.parametrize("left,right", PAIRS)
+@pytest.mark.parametrize("fault", ["rails_up", "rails_down"])
+def test_our_pair_with_a_rail_one_step_off_fails(left, right, fault, built, flow, kit):
+    gds = flow.gds(left, faults={fault}, name=f"{left}_{fault}")
+    res = abutment.pair_gate(kit, (gds, left), (built(right)[0], right), flow.dir(left, f"abut_pair_{fault}", right))
+    assert not res.ok
+    assert sum("do not meet" in p for p in res.problems) == 5   # one shared edge, Metal3..TopMetal2
+
+
+@pytest.mark.parametrize("left,right", PAIRS)
+def test_our_right_cell_one_step_into_the_left_fails(left, right, built, flow, kit, rules):
+    res = abutment.pair_gate(kit, (built(left)[0], left), (built(right)[0], right),
+                             flow.dir(left, "abut_pair_into", right), offset=rules.grid)
+    assert not res.ok and f"{left} overlaps {right} by {rules.grid} nm" in res.problems

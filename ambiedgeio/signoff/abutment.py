@@ -1,5 +1,6 @@
 """Abutment gate: our cell between kit I/O cells read from the kit's sg13g2_io GDS (a pad on the
-left, sg13g2_Filler200 on the right), as the ring places them.
+left, sg13g2_Filler200 on the right), as the ring places them; and two of our cells side by side
+(`pair_gate`), as a ring of our cells places them.
 
 Three checks, all must pass:
   boundaries   prBoundary.boundary boxes touch exactly: no overlap, no gap;
@@ -115,6 +116,47 @@ def gate(kit, cell_gds: Path, cell: str, run_dir: Path, offset_left: int = 0,
     top = f"{cell}_abut"
     gds = assemble(kit, cell_gds, cell, run_dir / f"{top}.gds", offset_left, offset_right)
     res = AbutResult(check_geometry(gds, top, Layers(kit)))
+    if not res.problems:
+        res.drc = run_drc(kit, gds, top, run_dir / "drc")
+    return res
+
+
+def assemble_pair(layers: Layers, left: tuple[Path, str], right: tuple[Path, str], out: Path,
+                  offset: int = 0) -> Path:
+    """Top cell: our `left` cell at x=0 and our `right` cell (maybe the same cell) after it;
+    `offset` (nm, tests only) pushes the right one into (+) or away from (-) the left."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    cells = {}
+    for gds, name in (left, right):
+        if (gds, name) not in cells:
+            src = db.Layout()
+            src.read(str(gds))
+            # the same cell from two files (a fault case beside the good one) needs two names
+            taken = any(n == name for _, n in cells)
+            cells[(gds, name)] = ly.create_cell(f"{name}_2" if taken else name)
+            cells[(gds, name)].copy_tree(src.cell(name))
+    a, b = cells[left], cells[right]
+    top = ly.create_cell(f"{left[1]}__{right[1]}_abut")
+    w = a.bbox_per_layer(layers.li(ly, "prBoundary.boundary")).width()
+    top.insert(db.CellInstArray(a.cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(b.cell_index(), db.Trans(w - offset, 0)))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    opt = db.SaveLayoutOptions()
+    opt.clear_cells()
+    opt.add_cell(top.cell_index())
+    ly.write(str(out), opt)
+    return out
+
+
+def pair_gate(kit, left: tuple[Path, str], right: tuple[Path, str], run_dir: Path,
+              offset: int = 0) -> AbutResult:
+    """Two of our cells abutted: boundaries and rails meet, and the kit DRC on the pair is clean."""
+    layers = Layers(kit)
+    run_dir = Path(run_dir)
+    top = f"{left[1]}__{right[1]}_abut"
+    gds = assemble_pair(layers, left, right, run_dir / f"{top}.gds", offset)
+    res = AbutResult(check_geometry(gds, top, layers))
     if not res.problems:
         res.drc = run_drc(kit, gds, top, run_dir / "drc")
     return res
