@@ -59,11 +59,24 @@ def _own_tag(c: Cell) -> str:
     return "pex" if c.stage == "layout" else "sch"
 
 
-def _seq_pins(c: Cell, subckt: str) -> dict:
-    """What the sequential bench connects, for the cell or the kit cell it is compared with."""
+def rail_ties(c: Cell, ports) -> dict[str, str]:
+    """The ring rails among an extracted cell's ports that none of its devices use (iovdd, iovss
+    over a 1.2 V cell): each to the ground of the cell's output, an AC ground for their
+    capacitance."""
+    from .template.ring import SUPPLIES
+    ground = next(p.ground for p in c.pins.values() if p.direction == "output")
+    return {p: ground for p in ports if p in SUPPLIES and p not in c.supplies}
+
+
+def _seq_pins(c: Cell, subckt: str, ports: list[str] = ()) -> dict:
+    """What the sequential bench connects, for the cell or the kit cell it is compared with.  An
+    extracted ring cell also has the ring's rails that only pass over it (iovdd, iovss): they are
+    tied to AC ground (ground), which is all their capacitance needs."""
     role = {p.role: p.name for p in c.pins.values()}
     out = c.pins[role["output"]]
     ties = tuple((c.compare_with.ties or {}).items()) if subckt != c.name else ()
+    if subckt == c.name:
+        ties = tuple(rail_ties(c, ports).items())
     return {"data": role["data"], "clock": role["clock"], "output": out.name, "power": out.domain,
             "ground": out.ground, "ties": ties}
 
@@ -227,7 +240,8 @@ class Flow:
         process), side by side up to the cores; results to build/<subckt>/char/<tag>/<corner>.json."""
         import multiprocessing as mp
         from concurrent.futures import ProcessPoolExecutor
-        jobs = {cn: (self.spec.path, self.kit.name, cn, str(netlist), subckt, _seq_pins(c, subckt),
+        ports = ngspice.dut_from_file(Path(netlist), subckt, self.spec.pre_layout).ports
+        jobs = {cn: (self.spec.path, self.kit.name, cn, str(netlist), subckt, _seq_pins(c, subckt, ports),
                      _seq_edges(c, subckt), str(self.dir(subckt, "char", tag, cn))) for cn in names}
         workers = max(1, min(len(names), os.cpu_count() or 1))
         t0 = time.monotonic()
@@ -249,20 +263,38 @@ class Flow:
         return out
 
     def _figures_sequential(self, c: Cell) -> list:
+        """Against the kit cell measured alike: schematic against its SPICE netlist, layout
+        against its extraction from the kit GDS."""
         from . import report_sequential
         k = self._compared(c.name)
-        return report_sequential.figures(c, self.results(c.name, _own_tag(c)),
-                                         self.results(c.name, "sch", k.kit_cell), self.spec)
+        tag = _own_tag(c)
+        layout = None
+        if c.stage == "layout":
+            a = self._areas(c)
+            layout = {"device region": ("um2", round(a["ours"], 3), round(a["kit"], 3))}
+        return report_sequential.figures(c, self.results(c.name, tag), self.results(c.name, tag, k.kit_cell),
+                                         self.spec, layout)
 
     def _report_sequential(self, c: Cell, signoff: dict | None) -> list[Path]:
-        from . import report_sequential
+        """The cell's report beside its kit cell (schematic and extraction); a drawn cell's also
+        with its sign-off, areas and layout picture, and its schematic figures beside the layout's."""
+        from . import report, report_sequential
         from .characterise import fo4
         k = self._compared(c.name)
         fo = {cn: fo4.measure(self.kit, self.spec, cn, self.dir("fo4", cn)).mean for cn in self.spec.corners}
-        ours = {_own_tag(c): self.results(c.name, _own_tag(c))}
+        ours = {"sch": self.results(c.name, "sch")}
         kit = {tag: self.results(c.name, tag, k.kit_cell) for tag in ("sch", "pex")}
+        extra = None
+        if c.stage == "layout":
+            ours["pex"] = self.results(c.name, "pex")
+            areas = self._areas(c)
+            r = areas["region"]
+            report.layout_png(self.build / c.name / f"{c.name}.gds", c.name, self.kit, c.folder / "layout.png",
+                              zoom=(r.left - 1, r.bottom - 1, r.right + 1, r.top + 1))
+            extra = report_sequential.layout_md(signoff, areas, k.kit_cell)
         paths = report_sequential.write(c.folder, c.name, c.title, ours, fo, self.spec,
-                                        self._figures_sequential(c), kit_cell=k.kit_cell, kit=kit["sch"])
+                                        self._figures_sequential(c), kit_cell=k.kit_cell,
+                                        kit=kit if c.stage == "layout" else {"sch": kit["sch"]}, extra=extra)
         paths += report_sequential.write(report_sequential.REFERENCES / k.kit_cell, k.kit_cell,
                                          report_sequential.reference_title(k.kit_cell, c.name), kit, fo,
                                          self.spec, [])
@@ -311,6 +343,7 @@ class Flow:
             out.append(lef.write(self.views / f"{c.name}.lef", self.build / c.name / f"{c.name}.gds",
                                  c.name, io, self.kit, self.rules))
         out.append(verilog.write(self.views / f"{self.spec.library}.v", lib))
+        out.append(verilog.write_blackbox(self.views / f"{self.spec.library}_bb.v", lib))
         return out
 
     def figures(self, cell: str) -> list:
@@ -402,6 +435,8 @@ class Flow:
             if c.stage == "layout":
                 ext, signoff[c.name] = self.signoff(c.name)
                 self.characterise(c.name, ext.netlist)
+                if c.kind == "sequential":      # the schematic's figures go beside the layout's
+                    self.characterise(c.name, c.schematic, tag="sch")
             else:
                 self.characterise(c.name, c.schematic, tag=_own_tag(c))
             if c.compare_with:

@@ -172,9 +172,9 @@ def reference_title(kit_cell: str, cell: str) -> str:
 
 
 def write(folder: Path, name: str, title: str, results: dict, fo4: dict, spec, figs: list,
-          kit_cell: str | None = None, kit: dict | None = None) -> list[Path]:
-    """results: {tag: {corner: result}}; fo4: {corner: ns}; kit: {corner: result} of the kit cell
-    at the same bench, shown beside ours."""
+          kit_cell: str | None = None, kit: dict | None = None, extra: list[str] | None = None) -> list[Path]:
+    """results: {tag: {corner: result}}; fo4: {corner: ns}; kit: {tag: {corner: result}} of the kit
+    cell at the same bench, shown beside ours; extra: markdown lines of a drawn cell (sign-off, areas)."""
     import json
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "results").mkdir(exist_ok=True)
@@ -186,7 +186,7 @@ def write(folder: Path, name: str, title: str, results: dict, fo4: dict, spec, f
             paths.append(p)
             paths.append(timing_png({**res, "source_tag": SOURCE[tag]}, folder / f"timing_{tag}_{cn}.png"))
     md = folder / "report.md"
-    md.write_text(report_md(name, title, results, fo4, spec, figs, kit_cell, kit))
+    md.write_text(report_md(name, title, results, fo4, spec, figs, kit_cell, kit, extra))
     return paths + [md]
 
 
@@ -238,10 +238,23 @@ def _cell_text(v: float, unit: str, fo4: float) -> list[str]:
     return [f"{v:.3g} {unit}", ""]
 
 
-def report_md(name, title, results, fo4, spec, figs, kit_cell, kit) -> str:
+def layout_md(signoff: dict | None, areas: dict, kit_cell: str) -> list[str]:
+    """Sign-off and areas of a drawn cell, with its layout picture."""
+    L = ["## Sign-off", ""] + [f"- {k}: {v}" for k, v in (signoff or {}).items()] + [""]
+    r = areas["region"]
+    L += ["## Area", "",
+          f"- ring footprint: {areas['footprint']}",
+          f"- device region (front-end bounding box, tap rings included): {r.width():.2f} x {r.height():.2f} um "
+          f"= {areas['ours']:.1f} um2; {kit_cell}: {areas['kit']:.1f} um2 (its cell, no rings)",
+          f"- gate area (sum of W x L): {areas['gate_ours']:.3f} um2; {kit_cell}: {areas['gate_kit']:.3f} um2", "",
+          "![layout](layout.png)", ""]
+    return L
+
+
+def report_md(name, title, results, fo4, spec, figs, kit_cell, kit, extra=None) -> str:
     cols = [(f"{name} ({SOURCE[tag]})", per) for tag, per in results.items()]
-    if kit is not None:
-        cols.append((f"{kit_cell} (kit, schematic)", kit))
+    for tag, per in (kit or {}).items():
+        cols.append((f"{kit_cell} (kit, {SOURCE[tag]})", per))
     seq = spec.data["sequential"]
     b = seq["bench"]
     L = [f"# {name}", "", title, "",
@@ -254,7 +267,7 @@ def report_md(name, title, results, fo4, spec, figs, kit_cell, kit) -> str:
          f"{100 * seq['energy']['activity']:g} % data activity.",
          "Times at the cell's pins, 50 % to 50 %; t_DC > 0: data before the clock.  FO4: sg13g2_inv_1 into",
          "4 x sg13g2_inv_1 by the same flow: " + ", ".join(f"{cn} {v * 1e3:.1f} ps" for cn, v in fo4.items()) + ".",
-         ""]
+         ""] + (extra or [])
     for tag, per in results.items():
         for cn in per:
             L.append(f"![{SOURCE[tag]}, {cn}](timing_{tag}_{cn}.png)")
