@@ -7,9 +7,11 @@ the kit's own DRC and LVS, extracted with Magic and characterised post-layout wi
 
 Release 1 so far: `aeio_lsup_x1`, the 1.2 V to 3.3 V up-shifter
 ([its report](ambiedgeio/cells/aeio_lsup_x1/report.md)), and `aeio_dfft_x1`, the clocked-CMOS
-latch-MUX dual-edge flip-flop, as a schematic characterised by the performance-based method
+latch-MUX dual-edge flip-flop, drawn as a ring cell and characterised post-layout by the
+performance-based method on both clock edges
 ([its report](ambiedgeio/cells/aeio_dfft_x1/report.md), beside the kit's
-[sg13g2_dfrbp_1](ambiedgeio/references/sg13g2_dfrbp_1/report.md)).  Figures not yet met: [UNMET.md](UNMET.md).
+[sg13g2_dfrbp_1](ambiedgeio/references/sg13g2_dfrbp_1/report.md)); its Liberty times both
+edges in OpenSTA (statetable model, dont_use: place it by hand).  Figures not yet met: [UNMET.md](UNMET.md).
 
 ## On a fresh machine
 
@@ -18,7 +20,8 @@ and the kit at `$PDK_ROOT/ihp-sg13g2`.  Both commands make their own venv (`.ven
 
 ```sh
 make         # main job: build, sign off (DRC, LVS), extract and characterise the release cells,
-             # write views/ (Liberty, LEF, Verilog), each cell's report.md + layout.png, UNMET.md
+             # write views/ (Liberty, LEF, Verilog model and blackbox stub), each cell's
+             # report.md + layout.png, UNMET.md
 make test    # the tests (pytest, one worker per core); CI runs this through .ci/run
 ```
 
@@ -34,12 +37,12 @@ folders, netlists, raw results) stay in `build/`; views and reports are committe
 | `rules/sg13g2.csv` | the one rule table: kit DRC rules, the ring template read from the kit I/O LEF, facts measured on the kit I/O GDS |
 | `spec.yaml` | supplies, corners (each paired with the kit's libraries), loads, slews, thresholds, limits, bench definitions |
 | `ambiedgeio/template/` | the ring frame: boundary, the kit's rails continued on every layer, keepouts |
-| `ambiedgeio/devices/` | transistors, ptap1/ntap1 rings, supply domains, routing, CDL reader |
+| `ambiedgeio/devices/` | transistors, ptap1/ntap1 rings, supply domains, routing, CDL reader; rows of vertical-gate stacks with shared diffusion (`rows.py`) and their channel router (`channel.py`) |
 | `ambiedgeio/cells/<cell>/` | a cell's whole story: `manifest.yaml` (what the cell is), schematic (`.cdl`, the LVS reference), `generator.py`, `report.md`, `layout.png` |
 | `ambiedgeio/signoff/` | DRC, LVS, Magic extraction, tap-ring check, abutment with kit cells, areas |
 | `ambiedgeio/characterise/` | ngspice benches per kind (`levelshifter.py`; `detse.py` with `method.py`: the performance-based method for flip-flops, one libngspice `session.py` per corner; `sequential_checks.py`: function and static hold), FO4, the kit reference |
 | `ambiedgeio/references/<kit cell>/` | a kit cell measured by our flow as a reference: results, plots, report |
-| `ambiedgeio/views/` | Liberty, LEF, Verilog writers; the written views are in `views/` |
+| `ambiedgeio/views/` | Liberty, LEF, Verilog (model and blackbox stub) and SDC writers; the written views are in `views/` |
 | `tests/` | one file per gate; `tests/independent/` is a second bench that re-checks every Liberty entry and every reported figure |
 
 ## Adding a cell
