@@ -68,8 +68,7 @@ def build(kit, rules: Rules | None = None, faults: frozenset | set = frozenset()
     dev = {m.name: m for m in sch.devices}
     if "swap_clock_phases" in faults:
         dev["MPH"].g, dev["MNH"].g = dev["MNH"].g, dev["MPH"].g
-    internal = rowmod.internal_nets(sch.devices, sch.ports)
-    plan = best_plan(sch.devices, internal, rules)
+    plan = _planned(schematic.read_text(), tuple((m.name, m.g) for m in sch.devices), rules)
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -96,6 +95,30 @@ class Plan:
     def _span(ch, n):
         xs = ch.points(n)
         return xs[-1] - xs[0]
+
+
+_PLANS: dict = {}
+
+
+def _planned(text: str, gates: tuple, rules: Rules) -> Plan:
+    """best_plan, once per schematic and gate wiring (a fault may move a gate); a fresh copy each
+    time, since drawing fills in coordinates."""
+    import copy
+    key = (text, gates, id(rules))
+    if key not in _PLANS:
+        sch = read_cdl_text(text)
+        for m in sch.devices:
+            m.g = dict(gates)[m.name]
+        _PLANS[key] = best_plan(sch.devices, rowmod.internal_nets(sch.devices, sch.ports), rules)
+    return copy.deepcopy(_PLANS[key])
+
+
+def read_cdl_text(text: str):
+    import tempfile
+    with tempfile.TemporaryDirectory() as d:
+        f = Path(d) / f"{CELL}.cdl"
+        f.write_text(text)
+        return read_cdl(f)
 
 
 def best_plan(devices, internal: set[str], rules: Rules) -> Plan:
