@@ -43,7 +43,11 @@ def test_openroad_reads_the_lef(order, cell, tmp_path, kit, rules):
     assert w % rules.nm("io_site_width") == 0
     terms = dict((n, (s, d)) for n, s, d in re.findall(r"^MTERM (\S+) (\S+) (\S+)", out, re.M))
     want = {p.name: ("SIGNAL", p.direction.upper()) for p in cell.pins.values()}
-    want.update({s: ("GROUND" if s in GROUNDS else "POWER", "INOUT") for s in cell.supplies})
+    # every rail of the ring is a supply pin, the ones passing over a cell too (connect_by_abutment
+    # carries the ring's nets through it)
+    ring = {net for net, _ in rules.rails()}
+    assert set(cell.supplies) <= ring
+    want.update({s: ("GROUND" if s in GROUNDS else "POWER", "INOUT") for s in ring})
     assert terms == want
 
 
@@ -66,5 +70,5 @@ def test_lef_pins_are_the_gds_pins(cell, cell_gds, layers, rules, kit):
     kit_rails = rail_segments(read_lef(kit.io_lef).macros["sg13g2_Filler200"])
     assert rail_segments(lef) == kit_rails
     for net, pin in lef.pins.items():
-        if net in cell.supplies:
+        if net not in cell.pins:
             assert all(p.rect[0] == 0 and p.rect[2] == lef.size[0] for p in pin.ports)

@@ -18,10 +18,11 @@ SWAPPABLE = [n for n in SHIFTERS if SWAP in cells.get(n).generator.FAULTS]
 
 
 @over(LAYOUT)
-def test_extraction_holds_every_finger_and_wiring(cell, extracted):
+def test_extraction_holds_every_finger_and_wiring(cell, extracted, rules):
     fingers = sum(m.nf for m in read_cdl(cell.schematic).devices)
     assert extracted.devices == fingers
-    assert set(extracted.ports) == set(cell.pins) | set(cell.supplies)
+    # the ring's rails are ports of every ring cell: the ones passing over it carry coupling only
+    assert set(extracted.ports) == set(cell.pins) | {net for net, _ in rules.rails()}
     text = extracted.netlist.read_text()
     assert text.count("\nC") > 20          # wiring and coupling capacitance came along
 

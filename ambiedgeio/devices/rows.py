@@ -65,8 +65,9 @@ class Island:
 
 
 def chain(devices: list[Mos], names: list[str], internal: set[str]) -> Island:
-    """The island of `names` (left to right; a name given n times is n fingers of W/n), each
-    device turned so that it shares its left diffusion with its left neighbour."""
+    """The island of `names` (left to right; a name given n times is its n fingers, as many as
+    the schematic's ng), each device turned so that it shares its left diffusion with its left
+    neighbour."""
     by_name = {m.name: m for m in devices}
     count = Counter(names)
     fingers: list[Finger] = []
@@ -74,9 +75,9 @@ def chain(devices: list[Mos], names: list[str], internal: set[str]) -> Island:
         if n not in by_name:
             raise GeometryError(f"no device {n} in the schematic")
         m = by_name[n]
-        if m.w % count[n]:
-            raise GeometryError(f"{n}: W {m.w} nm does not split into {count[n]} fingers")
-        fingers.append(Finger(m, m.w // count[n]))
+        if count[n] != m.nf:      # the LVS reference and the extraction must see the same fingers
+            raise GeometryError(f"{n}: drawn as {count[n]} finger(s), the schematic says ng={m.nf}")
+        fingers.append(Finger(m, m.wf))
     nets = _orient([(f.mos.s, f.mos.d) for f in fingers], names)
     diffs = []
     for i, net in enumerate(nets):

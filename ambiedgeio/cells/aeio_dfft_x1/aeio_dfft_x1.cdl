@@ -61,6 +61,6 @@ MNMH y xh nl vss sg13_lv_nmos W=0.6u L=0.13u ng=1 m=1
 * output buffer: y -> yb -> Q (load: 14 x sg13g2_inv_1 on the bench)
 MNB yb y vss vss sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
 MPB yb y vdd vdd sg13_lv_pmos W=1.2u L=0.13u ng=1 m=1
-MNQ Q yb vss vss sg13_lv_nmos W=2.0u L=0.13u ng=1 m=1
-MPQ Q yb vdd vdd sg13_lv_pmos W=3.0u L=0.13u ng=1 m=1
+MNQ Q yb vss vss sg13_lv_nmos W=2.0u L=0.13u ng=2 m=1
+MPQ Q yb vdd vdd sg13_lv_pmos W=3.0u L=0.13u ng=2 m=1
 .ENDS aeio_dfft_x1
