@@ -171,33 +171,63 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: fl
     return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
 
 
+def transition(t: np.ndarray, v: np.ndarray, vdd: float, frac: tuple[float, float], rising: bool,
+               t50: float) -> float | None:
+    """ns: v's transition between the slew thresholds (shares of vdd) around its crossing at t50 (s)."""
+    lo, hi = (f * vdd for f in frac)
+    a = crossing(t, v, lo if rising else hi, rising, 0.0, last=True, before=t50)
+    b = crossing(t, v, hi if rising else lo, rising, t50)
+    return None if a is None or b is None else (b - a) * 1e9
+
+
 @dataclass
 class Point:
     t_dc: float                  # ns, data (new value) at the pin to the clock edge at the pin
     t_h: float | None            # ns, clock edge to the data change back (hold sweeps)
     t_cq: float | None           # ns, None = Q did not end at the new value
     swing: float                 # share of vdd Q moved towards the new value after the edge
+    q_slew: float | None = None  # ns, Q's transition (spec thresholds, e.g. 10-90 %) where t_CQ is read
 
 
 class Runner:
     """Runs sweep points of one bench in a live session; remembers each input's driver delay so
-    that a requested t_DC lands close to where it is asked (the measured value is what counts)."""
+    that a requested t_DC lands close to where it is asked (the measured value is what counts).
+    The delays of the edges that set data up are learnt from setup runs only: in a hold run the
+    data change back (before or just after the clock edge) moves the clock pin's load and so its
+    driver's delay, which would misplace the next run's setup edge.  The change back keeps its own."""
 
     def __init__(self, session: Session, cell: Cell, corner: Corner, timing: Timing, d_ramp: float,
-                 tstep: float, tmax: float):
+                 tstep: float, tmax: float, slew_frac: tuple[float, float] = (0.1, 0.9)):
         self.s, self.cell, self.vdd = session, cell, corner.vdd
         self.timing, self.d_ramp = timing, d_ramp
         self.tstep, self.tmax = tstep, tmax
+        self.slew_frac = slew_frac
         self.delay: dict[str, float] = {}
 
+    # Around the clock edge a data change and the clock's arrival move each other (the pins'
+    # load changes as the cell switches): a hold run whose data edges land off where asked (the
+    # set-up edge or the change back) is placed again by the error seen, up to this many times,
+    # so that a bisection of the hold brackets what it asks for.
+    HOLD_REPLACE, PLACE_NS = 3, 0.001
+
     def run(self, edge: str, pol: str, t_dc: float, t_h: float | None = None) -> Point:
+        shift = back = 0.0
+        for _ in range(1 + (self.HOLD_REPLACE if t_h is not None else 0)):
+            p = self._run(edge, pol, t_dc, t_h, shift, back)
+            if t_h is None or max(abs(p.t_dc - t_dc), abs(p.t_h - t_h)) <= self.PLACE_NS:
+                break
+            shift += p.t_dc - t_dc
+            back -= p.t_h - t_h
+        return p
+
+    def _run(self, edge: str, pol: str, t_dc: float, t_h: float | None, shift: float, back: float) -> Point:
         tm, vdd = self.timing, self.vdd
         old, new = (0.0, vdd) if pol == "rise" else (vdd, 0.0)
         lag = self.delay.get(f"clk.{edge}", 0.0) - self.delay.get(f"d.{pol}", 0.0)
-        t_new = tm.edge + lag - t_dc
+        t_new = tm.edge + lag - t_dc + shift
         back_pol = "fall" if pol == "rise" else "rise"
         t_back = tm.edge + 40 if t_h is None else tm.edge + self.delay.get(f"clk.{edge}", 0.0) \
-            - self.delay.get(f"d.{back_pol}", 0.0) + t_h
+            - self.delay.get(f"back.{back_pol}", self.delay.get(f"d.{back_pol}", 0.0)) + t_h + back
         self.s.command(f"alter @vclk[pwl] = [ {_pwl(tm.clock_pwl(self.cell, edge, vdd))} ]")
         self.s.command(f"alter @vd[pwl] = [ {_pwl(_data_pwl(old, new, t_new, t_back, self.d_ramp))} ]")
         stop = tm.edge + max(tm.t_bit / 2 + 0.2, (t_h or 0) + 0.6)
@@ -212,21 +242,23 @@ class Runner:
         t_d = crossing(t, d, half, up, (t_new - 0.3) * ns)
         if t_ck is None or t_d is None:
             raise CharError(f"{self.cell.name}: no clock or data edge at the pins ({edge}, {pol})")
-        self.delay[f"clk.{edge}"] = t_ck / ns - tm.edge
-        self.delay[f"d.{pol}"] = t_d / ns - t_new
         t_db = None
         if is_hold:
             t_db = crossing(t, d, half, not up, (t_back - 0.3) * ns)
             if t_db is None:
                 raise CharError(f"{self.cell.name}: data never changed back ({edge}, {pol})")
-            self.delay[f"d.{'fall' if up else 'rise'}"] = t_db / ns - t_back
+            self.delay[f"back.{'fall' if up else 'rise'}"] = t_db / ns - t_back
+        if not is_hold or not {f"clk.{edge}", f"d.{pol}"} <= self.delay.keys():
+            self.delay[f"clk.{edge}"] = t_ck / ns - tm.edge
+            self.delay[f"d.{pol}"] = t_d / ns - t_new
         after = t > t_ck
         dev = (q[after] - (0.0 if up else vdd)) * (1 if up else -1) / vdd
         swing = float(np.clip(dev.max(), 0.0, 1.0)) if dev.size else 0.0
         settled = abs(q[-1] - (vdd if up else 0.0)) <= 0.1 * vdd
         t_q = crossing(t, q, half, up, (tm.first + 0.3) * ns, last=True)
         t_cq = (t_q - t_ck) / ns if settled and t_q is not None else None
-        return Point((t_ck - t_d) / ns, None if t_db is None else (t_db - t_ck) / ns, t_cq, swing)
+        slew = transition(t, q, vdd, self.slew_frac, up, t_q) if t_cq is not None else None
+        return Point((t_ck - t_d) / ns, None if t_db is None else (t_db - t_ck) / ns, t_cq, swing, slew)
 
 
 # --- sweeps ---------------------------------------------------------------------------------------
@@ -447,6 +479,10 @@ class Result:
     curves: dict = field(default_factory=dict)     # edge -> pol -> {'setup': [...], 'hold': [...]}
     figures: dict = field(default_factory=dict)
     liberty: list = field(default_factory=list)
+    power: dict = field(default_factory=dict)           # pJ per event class, the Liberty bench
+    leakage_pw: dict = field(default_factory=dict)
+    min_pulse_width: dict = field(default_factory=dict)
+    pin_capacitance_pf: dict = field(default_factory=dict)
     cost: dict = field(default_factory=dict)
 
     def to_dict(self) -> dict:
@@ -473,6 +509,9 @@ def characterise(kit: Kit, spec: Spec, corner: Corner, cell: Cell, run_dir: Path
         if liberty:
             s.load(ideal_bench(kit, spec, corner, cell), "liberty_bench")
             res.liberty = _liberty_grid(s, cell, corner, spec, res)
+            res.min_pulse_width = min_pulse_width(s, cell, corner, spec)
+            res.leakage_pw = leakage(s, cell, corner, spec)
+            res.power, res.pin_capacitance_pf = liberty_power(s, kit, spec, corner, cell)
     finally:
         s.close()
     res.cost = {"sims": s.sims, "sim_seconds": round(s.seconds, 2),
@@ -571,35 +610,49 @@ def _liberty_grid(s: Session, cell: Cell, corner: Corner, spec: Spec, res: Resul
             for load in g["loads_pf"]:
                 s.command(f"alter cload {load}p")
                 timing = Timing(t_bit, ck_slew / (hi - lo), first=0.3, gap=float(g["edge_gap_ns"]))
-                run = Runner(s, cell, corner, timing, d_slew / (hi - lo), sim["tstep_ns"],
-                             sim["liberty_tmax_ns"]).run
+                runner = Runner(s, cell, corner, timing, d_slew / (hi - lo), sim["tstep_ns"],
+                                sim["liberty_tmax_ns"], (lo, hi))
+                fine = Runner(s, cell, corner, timing, d_slew / (hi - lo), sim["tstep_ns"],
+                              sim["fine_tmax_ns"], (lo, hi))
+                fine.delay = runner.delay           # one set of driver delays: it runs where the sweep found
+                run = runner.run
                 entry = {"d_slew": d_slew, "clk_slew": ck_slew, "load": load, "arcs": {}}
                 for edge in cell.edge_list:
                     entry["arcs"][edge] = {}
                     for p in POLARITIES:
-                        r = _liberty_point(run, edge, p, seed[(edge, p)], g, sw, t_bit)
+                        r = _liberty_point(run, fine.run, edge, p, seed[(edge, p)], g, sw, t_bit)
                         entry["arcs"][edge][p] = r
                         seed[(edge, p)] = (r["setup"], r["hold"])
                 out.append(entry)
     return out
 
 
-def _liberty_point(run, edge: str, pol: str, seed: tuple[float, float], g: dict, sw: dict,
+def _liberty_point(run, fine, edge: str, pol: str, seed: tuple[float, float], g: dict, sw: dict,
                    t_bit: float) -> dict:
     """Setup = the minimum D-to-Q of this characteristic, so that setup + clock-to-Q in STA is that
-    minimum; clock-to-Q there; strict hold against the setup side's largest clock-to-Q."""
+    minimum; clock-to-Q there; Q's transition there from one run at the fine step (`fine`: the
+    sweep's step rounds a 50 ps edge's 10-90 % by several ps); strict hold against the setup
+    side's largest clock-to-Q."""
     x0, h0 = seed
     step = float(g["search_step_ns"])
     grid = [round(x0 + k * step, 6) for k in (-2, -1, 0, 1, 2)]
     pts = setup_sweep(run, edge, pol, sw, grid=grid, n_fail=0, n_min=int(g["refine"]))
     curve = _curve(pts)
     best = method.min_dq_curve(curve)
-    limit = method.setup_side_max(curve, best.t_dc)
-    hsw = {**sw, "refine_hold": int(g["refine"]), "t_h_step_ns": step / 2,
+    at = fine(edge, pol, best.t_dc)
+    if at.q_slew is None:
+        raise CharError(f"{edge}/{pol}: no capture at the setup point {best.t_dc:.4g} ns at the fine step")
+    # the setup side reaches as far as the hold runs set data up (where a characteristic rises
+    # again for early data, its far end sets the limit, as on the paper bench's whole sweep)
+    far = run(edge, pol, float(sw["t_dc_stop_ns"]))
+    if far.t_cq is None:
+        raise CharError(f"{edge}/{pol}: no capture with data set up {sw['t_dc_stop_ns']} ns early")
+    limit = max(method.setup_side_max(curve, best.t_dc), far.t_cq)
+    hsw = {**sw, "refine_hold": int(g["refine_hold"]), "t_h_step_ns": step / 2, "extend": int(g["hold_extend"]),
            "t_h_far_ns": round(h0 + step, 6), "t_h_far_step_ns": g["hold_far_step_ns"]}
     hpts = hold_sweep(run, edge, pol, limit, hsw, t_bit, start=round(h0 - step, 6))
     h = method.hold([p.t_h for p in hpts], [p.t_cq for p in hpts], limit, float(sw["t_cq_resolution_ns"]))
-    return {"setup": best.t_dc, "t_cq": best.t_cq, "hold": h.strict, "hold_first": h.first}
+    return {"setup": best.t_dc, "t_cq": best.t_cq, "t_q_slew": at.q_slew, "hold": h.strict, "hold_first": h.first}
 
 
 # --- the paper's figure of merit, for sizing ---------------------------------------------------------
@@ -645,3 +698,275 @@ def table_point(kit: Kit, spec: Spec, corner: Corner, cell: Cell, run_dir: Path,
     finally:
         s.close()
     return out
+
+
+# --- the Liberty bench's power, pin capacitance, leakage and minimum pulse width --------------------
+# D before each counted clock edge of a power train (Q starts at 0): for a dual-edge cell and for a
+# single-edge one alike, every class of event occurs at least once (checked when measured): each
+# clock edge with Q rising, falling, and not switching at D = Q = 0 and 1; D rising and falling with
+# CLK low and high.
+TRAIN = (0, 1, 1, 0, 1, 1, 0, 0)
+
+
+def train_bench(kit: Kit, spec: Spec, corner: Corner, cell: Cell, clk, d, load: float) -> str:
+    """The Liberty bench (ideal ramps on the pins, lumped load) with long input patterns."""
+    lines = _header(kit, corner, spec, cell, "ideal ramps on the pins, lumped load: power train")
+    lines += [*_pwl_lines("Vclk", "clk", clk), *_pwl_lines("Vd", "d", d), f"Cload q 0 {load}p", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _train(cell: Cell, vdd: float, period: float, clk_ramp: float, d_ramp: float, warm: int = 2):
+    """Clock edges every `period` ns from CLK low (the first `warm` capture D = 0), D changing
+    half-way between edges; the events (ns, at their pins' 50 %) with what each one is."""
+    t0, q, dv, clk = 1.0, 0, 0, 0
+    ck, dp, events = [(0.0, 0.0)], [(0.0, 0.0)], []
+    for k, d in enumerate((0,) * warm + TRAIN):
+        te = t0 + k * period
+        if d != dv:
+            td = te - period / 2
+            dp += [(td - d_ramp / 2, dv * vdd), (td + d_ramp / 2, d * vdd)]
+            if k >= warm:
+                events.append({"pin": "d", "t": td, "dir": "rise" if d else "fall", "CLK": clk})
+            dv = d
+        new = 1 - clk
+        ck += [(te - clk_ramp / 2, clk * vdd), (te + clk_ramp / 2, new * vdd)]
+        edge = "rising_edge" if new else "falling_edge"
+        captures = edge in cell.edge_list
+        ev = {"pin": "clk", "t": te, "dir": "rise" if new else "fall", "edge": edge, "D": d,
+              "q": ("rise" if d else "fall") if captures and d != q else None}
+        q = d if captures else q
+        clk = new
+        if k >= warm and (ev["q"] or d == q):     # Q switching, or not with D = Q
+            events.append(ev)
+    t_end = t0 + (warm + len(TRAIN)) * period
+    ck.append((t_end, clk * vdd))
+    dp.append((t_end, dv * vdd))
+    return ck, dp, events, t_end
+
+
+def _window_energy(t, i, vdd: float, t0: float, t1: float, settle: float) -> float:
+    """J drawn through a source over (t0, t1) s less the quiescent current of the state the event
+    left (the mean over the window's last `settle` s, where nothing switches): the event's own
+    energy."""
+    w = (t >= t0) & (t <= t1)
+    base = float(np.mean(i[w & (t >= t1 - settle)]))
+    return float(-np.trapezoid(i[w] - base, t[w]) * vdd)
+
+
+def power_train(s: Session, kit: Kit, spec: Spec, corner: Corner, cell: Cell, clk_slew: float,
+                d_slew: float, load: float) -> list[dict]:
+    """Every event of one train: internal energy (pJ) from vdd, less the energy a rising Q's load
+    draws from vdd (C V^2: half stored on it, half lost in the pull-up; STA adds 1/2 C V^2 per
+    output toggle itself), and the charge (pC) into the pin that moved, from lead_ns before the
+    event to the next event's window."""
+    seq = spec.data["sequential"]
+    lp, sim = seq["liberty_power"], seq["sim"]
+    lo, hi = spec.slew_fraction()
+    vdd, period = corner.vdd, float(lp["period_ns"])
+    if float(lp["lead_ns"]) < max(clk_slew, d_slew) / (hi - lo) / 2:
+        raise CharError(f"liberty_power.lead_ns {lp['lead_ns']} ns does not reach back to the start of a "
+                        f"{max(clk_slew, d_slew)} ns slew's ramp")
+    ck, dp, events, t_end = _train(cell, vdd, period, clk_slew / (hi - lo), d_slew / (hi - lo))
+    s.load(train_bench(kit, spec, corner, cell, ck, dp, load), "power_train")
+    # gear: the trapezoidal rule rings point to point on the quiet stretches, which the quiescent
+    # mean then carries into every event
+    s.command("option method=gear")
+    try:
+        v = s.tran(sim["tstep_ns"] * 1e-9, t_end * 1e-9, sim["fine_tmax_ns"] * 1e-9,
+                   ["i(vcell)", "i(vclk)", "i(vd)", "v(q)"])
+    finally:
+        s.command("option method=trap")
+    t, ns, settle, lead = v["time"], 1e-9, float(lp["quiet_ns"]) * 1e-9, float(lp["lead_ns"])
+    for ev in events:          # events lie period/2 apart: each window ends where the next begins
+        a, b = (ev["t"] - lead) * ns, (ev["t"] + period / 2 - lead) * ns
+        e = _window_energy(t, v["i(vcell)"], vdd, a, b, settle)
+        ev["energy_pj"] = (e - (load * 1e-12 * vdd ** 2 if ev.get("q") == "rise" else 0.0)) * 1e12
+        pin = v["i(vclk)"] if ev["pin"] == "clk" else v["i(vd)"]
+        w = (t >= a) & (t <= b)
+        ev["charge_pc"] = float(-np.trapezoid(pin[w], t[w])) * 1e12
+        want = vdd if (ev.get("q") or ("rise" if ev.get("D", 0) else "fall")) == "rise" else 0.0
+        if ev["pin"] == "clk" and abs(float(np.interp(b, t, v["v(q)"])) - want) > 0.1 * vdd:
+            raise CharError(f"{cell.name}: Q is not {want:g} V after the clock event at {ev['t']:g} ns "
+                            f"of the power train")
+    return events
+
+
+LEAK_STATES = [(ck, d, iq) for ck in (0, 1) for d in (0, 1) for iq in (0, 1)]
+
+
+def leakage(s: Session, cell: Cell, corner: Corner, spec: Spec) -> dict:
+    """pW from vdd in each static state (CLK, D, stored IQ), on the loaded Liberty bench: IQ
+    captured by a clock edge (then CLK to its level, if that edge does not end there), D to its
+    level, and the cell left alone for settle_ns, integrated by gear (the trapezoidal rule rings
+    on the long steps of a quiet circuit); the mean current over the last tenth of that."""
+    lk = spec.data["sequential"]["leakage"]
+    vdd, settle, r = corner.vdd, float(lk["settle_ns"]), float(spec.data["sequential"]["bench"]["ideal_ramp_ns"])
+    out = []
+    s.command("option method=gear")
+    try:
+        for ck, d, iq in LEAK_STATES:
+            # CLK before the capturing edge: a dual-edge cell's edge ends at the state's level, a
+            # single-edge cell's rising edge is followed by a falling one where the state's CLK is 0
+            before = 1 - ck if "falling_edge" in cell.edge_list else 0
+            levels = [before, 1 - before] + ([ck] if 1 - before != ck else [])
+            clk = [(0.0, levels[0] * vdd)]
+            for k, (a, b) in enumerate(zip(levels, levels[1:])):
+                clk += [(0.5 * (k + 1) - r / 2, a * vdd), (0.5 * (k + 1) + r / 2, b * vdd)]
+            t_d = 0.5 * len(levels)
+            dpts = [(0.0, iq * vdd), (t_d - r / 2, iq * vdd), (t_d + r / 2, d * vdd)]
+            s.command(f"alter @vclk[pwl] = [ {_pwl(clk + [(settle + 1, ck * vdd)])} ]")
+            s.command(f"alter @vd[pwl] = [ {_pwl(dpts + [(settle + 1, d * vdd)])} ]")
+            v = s.tran(1e-11, settle * 1e-9, settle * 1e-9 / 40, ["i(vcell)", "v(q)"])
+            if abs(v["v(q)"][-1] - iq * vdd) > 0.1 * vdd:
+                raise CharError(f"{cell.name}: Q does not hold {iq} with CLK = {ck}, D = {d} (leakage bench)")
+            t, i = v["time"], v["i(vcell)"]
+            w = t >= 0.9 * settle * 1e-9
+            amps = -float(np.trapezoid(i[w], t[w]) / (t[w][-1] - t[w][0]))
+            out.append({"CLK": ck, "D": d, "IQ": iq, "pw": amps * vdd * 1e12})
+    finally:
+        s.command("option method=trap")
+    return {"states": out, "mean": sum(x["pw"] for x in out) / len(out)}
+
+
+PULSES = {"high": ("rising_edge", "falling_edge"), "low": ("falling_edge", "rising_edge")}   # opening, closing
+
+
+class PulseRunner:
+    """One clock pulse of width w (50 % to 50 % at the pin) on the loaded Liberty bench, Q switching
+    at its closing edge: CLK's previous edge and the pulse's opening edge capture the old value
+    (both latches hold it) and D moves to the new value at the opening edge (50 % together), as
+    early as the pulse allows: the latch that closes the pulse cannot see D before it opens, and
+    must take the new value within the pulse.  Should the opening edge take the new value
+    instead, the run stops (no pulse was measured).  t_CQ from the closing edge, measured as the
+    setup sweeps measure it."""
+
+    def __init__(self, session: Session, cell: Cell, corner: Corner, clk_ramp: float, d_ramp: float,
+                 gap: float, after: float, tstep: float, tmax: float, slew_frac: tuple[float, float]):
+        self.s, self.cell, self.vdd = session, cell, corner.vdd
+        self.clk_ramp, self.d_ramp, self.gap = clk_ramp, d_ramp, gap
+        self.after = after                    # ns simulated past the closing edge
+        self.tstep, self.tmax, self.slew_frac = tstep, tmax, slew_frac
+
+    def run(self, closing: str, pol: str, w: float) -> Point:
+        vdd, r, first = self.vdd, self.clk_ramp, 0.3
+        hi0 = closing == "falling_edge"                  # a high pulse: CLK high, low, high (w), low
+        lv = [vdd, 0.0] if hi0 else [0.0, vdd]
+        t_open, t_close = first + self.gap, first + self.gap + w
+        clk = [(0.0, lv[0]), (first - r / 2, lv[0]), (first + r / 2, lv[1]), (t_open - r / 2, lv[1]),
+               (t_open + r / 2, lv[0]), (t_close - r / 2, lv[0]), (t_close + r / 2, lv[1]),
+               (t_close + 20, lv[1])]
+        old, new = (0.0, vdd) if pol == "rise" else (vdd, 0.0)
+        d = [(0.0, old), (t_open - self.d_ramp / 2, old), (t_open + self.d_ramp / 2, new), (t_close + 20, new)]
+        self.s.command(f"alter @vclk[pwl] = [ {_pwl(clk)} ]")
+        self.s.command(f"alter @vd[pwl] = [ {_pwl(d)} ]")
+        stop = t_close + self.after
+        v = self.s.tran(self.tstep * 1e-9, stop * 1e-9, self.tmax * 1e-9, ["v(clk)", "v(q)"])
+        t, ck, q, ns = v["time"], v["v(clk)"], v["v(q)"], 1e-9
+        up = pol == "rise"
+        t_o = crossing(t, ck, vdd / 2, hi0, (t_open - 0.3) * ns)
+        t_c = crossing(t, ck, vdd / 2, not hi0, t_o) if t_o is not None else None
+        if t_o is None or t_c is None:
+            raise CharError(f"{self.cell.name}: no {w:g} ns pulse at the clock pin")
+        if abs(float(np.interp(t_c, t, q)) - old) > vdd / 2:
+            raise CharError(f"{self.cell.name}: Q took the new value at the pulse's opening edge "
+                            f"({closing}, {pol}, w {w:g} ns): its hold lies after it at this bench point")
+        dev = (q[t > t_c] - old) * (1 if up else -1) / vdd
+        swing = float(np.clip(dev.max(), 0.0, 1.0)) if dev.size else 0.0
+        settled = abs(q[-1] - new) <= 0.1 * vdd
+        t_q = crossing(t, q, vdd / 2, up, first * ns, last=True)
+        t_cq = (t_q - t_c) / ns if settled and t_q is not None else None
+        slew = transition(t, q, vdd, self.slew_frac, up, t_q) if t_cq is not None else None
+        return Point((t_c - t_o) / ns, None, t_cq, swing, slew)
+
+
+def pulse_sweep(run, closing: str, pol: str, mp: dict, ramp: float) -> list[Point]:
+    """w + t_CQ(w) over a coarse grid of full-swing pulses (w >= the ramp), extended to wider pulses
+    (twice as far each time) until the widest passes and the minimum lies inside, the failure edge
+    bisected (where the grid reaches one) and the minimum refined by golden section, each by count."""
+    step = float(mp["w_step_ns"])
+    grid = [w for w in _grid(mp["w_start_ns"], mp["w_stop_ns"], step) if w >= ramp]
+    if len(grid) < 3:
+        raise CharError(f"pulse widths {mp['w_start_ns']}-{mp['w_stop_ns']} ns: fewer than three reach "
+                        f"full swing with a {ramp:g} ns clock ramp")
+    pts = [run(closing, pol, w) for w in grid]
+    for k in range(1, int(mp["extend"]) + 1):
+        widest = max(pts, key=lambda p: p.t_dc)
+        if widest.t_cq is not None and _best(pts).t_dc < widest.t_dc - 1e-9:
+            break
+        pts.append(run(closing, pol, grid[-1] + (2 ** k - 1) * step))
+    if max(pts, key=lambda p: p.t_dc).t_cq is None:
+        raise CharError(f"{closing}/{pol}: Q fails even after a {max(p.t_dc for p in pts):.3g} ns pulse")
+    if any(p.t_cq is None for p in pts):
+        _bisect_failure(run, closing, pol, pts, int(mp["refine_fail"]))
+    _golden_min(run, closing, pol, pts, int(mp["refine_min"]))
+    return sorted(pts, key=lambda p: p.t_dc)
+
+
+def min_pulse_width(s: Session, cell: Cell, corner: Corner, spec: Spec) -> dict:
+    """ns: per pulse (CLK high, low) whose closing edge captures, the width w minimising w + t_CQ(w)
+    (the shortest pulse after which the closing latch has settled: the analogue of the minimum
+    D-to-Q), the larger over Q's two directions; on the loaded Liberty bench at the spec's point."""
+    seq = spec.data["sequential"]
+    mp, sim = seq["min_pulse_width"], seq["sim"]
+    lo, hi = spec.slew_fraction()
+    s.command(f"alter cload {mp['load_pf']}p")
+    ramp = mp["clk_slew_ns"] / (hi - lo)
+    t_bit = 1e3 / float(seq["bench"]["bit_rate_mbps"])
+    run = PulseRunner(s, cell, corner, ramp, mp["d_slew_ns"] / (hi - lo),
+                      float(seq["liberty_grid"]["edge_gap_ns"]), t_bit / 2 + 0.2,   # as Runner
+                      sim["tstep_ns"], sim["liberty_tmax_ns"], (lo, hi)).run
+    out = {"bench": {k: mp[k] for k in ("clk_slew_ns", "d_slew_ns", "load_pf")}, "by_polarity": {},
+           "curves": {}}
+    for name, (_, closing) in PULSES.items():
+        if closing not in cell.edge_list:
+            out[name] = None                       # a single-edge cell: no capture closes this pulse
+            continue
+        per, out["curves"][name] = {}, {}
+        for pol in POLARITIES:
+            pts = pulse_sweep(run, closing, pol, mp, ramp)
+            out["curves"][name][pol] = [vars(p) for p in pts]
+            per[pol] = method.min_dq_curve(_curve(pts)).t_dc
+        out["by_polarity"][name] = per
+        out[name] = max(per.values())
+    return out
+
+
+def _mean(xs: list[float]) -> float:
+    if not xs:
+        raise CharError("a class of power-train events never occurred")
+    return sum(xs) / len(xs)
+
+
+def liberty_power(s: Session, kit: Kit, spec: Spec, corner: Corner, cell: Cell) -> tuple[dict, dict]:
+    """Internal energy (pJ) per event class and the pin capacitances (pF) from power trains:
+    every CLK slew x load at the first D slew (clock edges: Q switching by edge and direction,
+    and not switching at D = Q = 0, 1; these at the first load, where Q is quiet anyway), and every
+    further D slew at the first CLK slew and load (D edges, by direction and CLK level)."""
+    g = spec.data["sequential"]["liberty_grid"]
+    d0, c0, l0 = g["d_slews_ns"][0], g["clk_slews_ns"][0], g["loads_pf"][0]
+    runs = {(d0, c, l): None for c in g["clk_slews_ns"] for l in g["loads_pf"]}
+    runs.update({(d, c0, l0): None for d in g["d_slews_ns"]})
+    for d, c, l in runs:
+        runs[(d, c, l)] = power_train(s, kit, spec, corner, cell, c, d, l)
+
+    def energy(evs, **want):
+        return _mean([e["energy_pj"] for e in evs if all(e.get(k) == v for k, v in want.items())])
+    power = {"clk": [], "d": [], "q": []}
+    for c in g["clk_slews_ns"]:
+        ev = runs[(d0, c, l0)]
+        power["clk"].append({"clk_slew": c, **{dr: {f"D={v}": energy(ev, pin="clk", dir=dr, q=None, D=v)
+                                                    for v in (0, 1)} for dr in ("rise", "fall")}})
+        for l in g["loads_pf"]:
+            ev = runs[(d0, c, l)]
+            power["q"].append({"clk_slew": c, "load": l, "arcs": {
+                e: {p: energy(ev, pin="clk", edge=e, q=p) for p in POLARITIES} for e in cell.edge_list}})
+    for d in g["d_slews_ns"]:
+        ev = runs[(d, c0, l0)]
+        power["d"].append({"d_slew": d, **{dr: {f"CLK={v}": energy(ev, pin="d", dir=dr, CLK=v)
+                                                  for v in (0, 1)} for dr in ("rise", "fall")}})
+    caps = {}
+    for role, pin in (("data", "d"), ("clock", "clk")):
+        evs = [e for ev in runs.values() for e in ev if e["pin"] == pin]
+        caps[role] = {dr: max(abs(e["charge_pc"]) for e in evs if e["dir"] == dr) / corner.vdd
+                      for dr in ("rise", "fall")}
+    return power, caps

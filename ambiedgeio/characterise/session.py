@@ -129,8 +129,21 @@ class Session:
         bad = [ln for ln in self.log[mark:] if "rror" in ln and "stderr" in ln]
         return "; ".join(b.replace("stderr", "").strip() for b in bad[:3])
 
+    # ngspice now and then gives up on a step shorter than its minimum next to a source's
+    # breakpoint ("Timestep too small"): such a run is repeated this many times at most, each with
+    # a slightly shorter maximum step, which moves the step grid off the breakpoint
+    RETRIES, RETRY_TMAX = 2, 0.93
+
     def tran(self, tstep: float, tstop: float, tmax: float, names: list[str]) -> dict[str, np.ndarray]:
         """Run one transient (seconds) and return the named vectors plus 'time'."""
+        for attempt in range(self.RETRIES + 1):
+            try:
+                return self._tran(tstep, tstop, tmax * self.RETRY_TMAX ** attempt, names)
+            except _StepTooSmall:
+                if attempt == self.RETRIES:
+                    raise
+
+    def _tran(self, tstep: float, tstop: float, tmax: float, names: list[str]) -> dict[str, np.ndarray]:
         t0 = time.monotonic()
         mark = len(self.log)
         self.command(f"tran {tstep:.9g} {tstop:.9g} 0 {tmax:.9g}")
@@ -140,7 +153,8 @@ class Session:
         self.seconds += time.monotonic() - t0
         if out["time"].size < 2 or out["time"][-1] < tstop * (1 - 1e-5):
             self.flush()
-            raise SimError(f"transient stopped at {out['time'][-1]:.4g} s of {tstop:.4g} s "
+            stuck = any("timestep too small" in ln.lower() for ln in self.log[mark:])
+            raise (_StepTooSmall if stuck else SimError)(f"transient stopped at {out['time'][-1]:.4g} s of {tstop:.4g} s "
                            f"({self._errors(mark) or 'see session.out'})")
         return out
 
@@ -156,3 +170,7 @@ class Session:
     def flush(self) -> None:
         (self.run_dir / "session.out").write_text("".join(ln if ln.endswith("\n") else ln + "\n"
                                                           for ln in self.log))
+
+
+class _StepTooSmall(SimError):
+    """ngspice stopped on a step below its minimum (repeated with a shorter maximum step)."""
