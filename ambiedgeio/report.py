@@ -120,9 +120,10 @@ def unmet_md(figs: list[Figure], spec: Spec, cells: list[Cell]) -> str:
                   f"at {ref['load_pf'] * 1e3:g} fF and {ref['input_slew_ns']:g} ns input slew."]
     for c in cells:
         if c.name in measured and c.kind == "sequential":
-            src = "post-layout" if c.stage == "layout" else "schematic"
-            lines.append(f"{c.name} ({src}) against the kit's {c.compare_with.kit_cell} (schematic) at the paper's "
-                         f"bench (spec sequential.bench).")
+            src, kit_src = ("post-layout", "extracted from the kit GDS by the same Magic flow") \
+                if c.stage == "layout" else ("schematic", "schematic")
+            lines.append(f"{c.name} ({src}) against the kit's {c.compare_with.kit_cell} ({kit_src}) at the "
+                         f"paper's bench (spec sequential.bench).")
     lines[-1] += " No release is cut while a row remains."
     if any(f.ours is None for f in rows):
         lines.append("'not measured': the flow cannot measure that cell's figures yet (no layout, or no bench "

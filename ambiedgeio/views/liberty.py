@@ -4,6 +4,12 @@ Conventions (the kit's sg13g2_io libraries): ns, pF, pJ (internal power), pW (le
 at 50 % of each side's own supply, transitions 10-90 %.  Internal energy on the output's supply
 excludes charging the load on a rising output (the tools add the switching energy themselves);
 leakage is given per input state and supply, and cell_leakage_power is the worst state.
+
+A sequential cell (kind 'sequential', characterise/detse.py) is a statetable with its CLK -> Q arcs
+per capturing edge, the four checks on D from the performance-based method, minimum pulse widths,
+internal energy per event and leakage per state (cell_leakage_power: their mean); its tables use
+templates of their own over the spec's sequential grid, added to the library only when it holds
+such a cell (a library of level shifters alone is written as before).
 """
 from __future__ import annotations
 
@@ -101,6 +107,8 @@ def write(path: Path, spec: Spec, corner: Corner, cells: list[tuple[Cell, dict, 
           f"  power_lut_template ({tmpl}) {{",
           "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
           f'    index_1 ("{idx1}");', f'    index_2 ("{idx2}");', "  }"]
+    if any(cell.kind == "sequential" for cell, _, _ in cells):
+        L += sequential_templates(spec)
     for cell, res, area in cells:
         if cell.kind not in CELL_WRITERS:
             raise ValueError(f"{cell.name}: no Liberty writer for kind '{cell.kind}' yet")
@@ -188,4 +196,209 @@ def _shifter_output(cell: Cell, pin: Pin, res: dict[str, Result], spec: Spec, tm
     return L
 
 
-CELL_WRITERS = {"levelshifter": _levelshifter}     # kind -> the cell group's writer
+# --- sequential cells (characterise/detse.py results: the performance-based method) -----------------
+EDGE_OF = {"rising_edge": "rising", "falling_edge": "falling"}     # timing_type -> setup_<x>/hold_<x>
+OTHER = {"rise": "fall", "fall": "rise"}
+SEQ_RESULTS = ("liberty", "power", "leakage_pw", "min_pulse_width", "pin_capacitance_pf")   # what the group needs
+
+
+def _seq_grid(spec: Spec) -> dict:
+    return spec.data["sequential"]["liberty_grid"]
+
+
+def _seq_templates(spec: Spec) -> dict[str, str]:
+    g = _seq_grid(spec)
+    nd, nc, nl = len(g["d_slews_ns"]), len(g["clk_slews_ns"]), len(g["loads_pf"])
+    return {"delay": f"aeio_seq_delay_{nc}x{nl}", "check": f"aeio_seq_check_{nd}x{nc}",
+            "power": f"aeio_seq_power_{nc}x{nl}", "clk_power": f"aeio_seq_clk_power_{nc}",
+            "d_power": f"aeio_seq_d_power_{nd}"}
+
+
+def sequential_templates(spec: Spec) -> list[str]:
+    """Tables of a sequential cell: CLK -> Q over CLK slew x load, checks over D slew x CLK slew,
+    input power over the pin's own slew (the grid of spec sequential.liberty_grid)."""
+    g, t = _seq_grid(spec), _seq_templates(spec)
+    d, c, l = _row(g["d_slews_ns"]), _row(g["clk_slews_ns"]), _row(g["loads_pf"])
+    return [f"  lu_table_template ({t['delay']}) {{",
+            "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{c}");', f'    index_2 ("{l}");', "  }",
+            f"  lu_table_template ({t['check']}) {{",
+            "    variable_1 : constrained_pin_transition;", "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{d}");', f'    index_2 ("{c}");', "  }",
+            f"  power_lut_template ({t['power']}) {{",
+            "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{c}");', f'    index_2 ("{l}");', "  }",
+            f"  power_lut_template ({t['clk_power']}) {{",
+            "    variable_1 : input_transition_time;", f'    index_1 ("{c}");', "  }",
+            f"  power_lut_template ({t['d_power']}) {{",
+            "    variable_1 : input_transition_time;", f'    index_1 ("{d}");', "  }"]
+
+
+def _table1(name: str, tmpl: str, vals: list[float], ind: str) -> list[str]:
+    return [f"{ind}{name} ({tmpl}) {{", f'{ind}  values ("{_row(vals)}");', f"{ind}}}"]
+
+
+def _grid_table(res: dict, spec: Spec, rows: str, cols: str, over: str, value) -> list[list[float]]:
+    """A table over two grid axes (rows x cols, spec order) of value(arcs), reduced over the third
+    axis `over` by the max: every Liberty entry is the worst the grid measured there."""
+    g = _seq_grid(spec)
+    axes = {"d_slew": g["d_slews_ns"], "clk_slew": g["clk_slews_ns"], "load": g["loads_pf"]}
+    out = []
+    for r in axes[rows]:
+        row = []
+        for c in axes[cols]:
+            pts = [e for e in res["liberty"] if e[rows] == r and e[cols] == c]
+            if len(pts) != len(axes[over]):
+                raise ValueError(f"{res['cell']} ({res['corner']}): the grid lacks {rows} {r} x {cols} {c}")
+            row.append(max(value(e["arcs"]) for e in pts))
+        out.append(row)
+    return out
+
+
+def sequential_tables(res: dict, spec: Spec) -> dict:
+    """Every table of a sequential cell's group from its results, keyed as the Liberty names them:
+    ('rising_edge', 'cell_rise'), ('setup_rising', 'rise_constraint'), ... .
+
+    CLK -> Q (index_1 CLK slew, index_2 load): the clock-to-Q at each characteristic's setup point
+    (the method: setup + clock-to-Q is the minimum D-to-Q), the max over the grid's D slews (the
+    D slew moves where the setup lies, barely the clock-to-Q there: the max keeps it safe).
+    Checks (index_1 D slew, index_2 CLK slew): performance-based setup and strict hold, the max
+    over the loads (a load moves the clock-to-Q the setup is traded against: pessimistic).
+    A constraint's rise/fall is the direction of D's edge it constrains: setup rise_constraint is
+    D rising before the edge (the characteristic that captures high), hold rise_constraint D
+    rising after it, i.e. the hold of the characteristic that captured low (its data changing
+    back up)."""
+    edges = list(res["liberty"][0]["arcs"])
+    out = {}
+    for e in edges:
+        for pol in ("rise", "fall"):
+            out[(e, f"cell_{pol}")] = _grid_table(res, spec, "clk_slew", "load", "d_slew",
+                                                  lambda a, e=e, p=pol: a[e][p]["t_cq"])
+            out[(e, f"{pol}_transition")] = _grid_table(res, spec, "clk_slew", "load", "d_slew",
+                                                        lambda a, e=e, p=pol: a[e][p]["t_q_slew"])
+            out[(f"setup_{EDGE_OF[e]}", f"{pol}_constraint")] = _grid_table(
+                res, spec, "d_slew", "clk_slew", "load", lambda a, e=e, p=pol: a[e][p]["setup"])
+            out[(f"hold_{EDGE_OF[e]}", f"{pol}_constraint")] = _grid_table(
+                res, spec, "d_slew", "clk_slew", "load", lambda a, e=e, p=OTHER[pol]: a[e][p]["hold"])
+    return out
+
+
+def _seq_pins(cell: Cell) -> dict[str, Pin]:
+    return {p.role: p for p in cell.pins.values()}
+
+
+def statetable(cell: Cell) -> list[str]:
+    """Q takes D at each capturing edge of CLK, holds otherwise (a statetable, not an ff group:
+    yosys dfflibmap reads an ff clocked_on CLK as a plain rising-edge flop)."""
+    pins = _seq_pins(cell)
+    ck, d = pins["clock"].name, pins["data"].name
+    (state,) = cell.state
+    cap = ["R", "F"] if cell.edges == "dual" else ["R"]
+    rows = [f"{e} L : - : L" for e in cap] + [f"{e} H : - : H" for e in cap]
+    rows += [f"{lv} - : - : N" for lv in (["L", "H"] if cell.edges == "dual" else ["L", "H", "F"])]
+    body = ", \\\n".join(f"               {r}" for r in rows).lstrip()
+    return [f'    statetable ("{ck} {d}", "{state}") {{', f'      table : "{body}";', "    }"]
+
+
+def _when(**levels: int) -> str:
+    return " & ".join(n if v else f"!{n}" for n, v in levels.items())
+
+
+def _seq_leakage(cell: Cell, res: dict) -> list[str]:
+    pins = _seq_pins(cell)
+    ck, d, q = pins["clock"].name, pins["data"].name, pins["output"].name
+    L = []
+    for st in res["leakage_pw"]["states"]:            # the stored state IQ is what Q shows
+        L += ["    leakage_power () {", f'      when : "{_when(**{ck: st["CLK"], d: st["D"], q: st["IQ"]})}";',
+              f"      related_pg_pin : {pins['output'].domain};", f"      value : {st['pw']:.5g};", "    }"]
+    return L + [f"    cell_leakage_power : {res['leakage_pw']['mean']:.5g};"]
+
+
+def _pin_head(pin: Pin, direction: str) -> list[str]:
+    return [f"    pin ({pin.name}) {{", f"      direction : {direction};",
+            f"      related_power_pin : {pin.domain};", f"      related_ground_pin : {pin.ground};"]
+
+
+def _caps(res: dict, role: str) -> list[str]:
+    c = res["pin_capacitance_pf"][role]
+    return [f"      capacitance : {max(c['rise'], c['fall']):.5g};",
+            f"      rise_capacitance : {c['rise']:.5g};", f"      fall_capacitance : {c['fall']:.5g};"]
+
+
+def _input_power(res: dict, key: str, when: dict[str, str], tmpl: str, pg: str) -> list[str]:
+    """internal_power of an input pin's own edges (drawn from pg), one group per state of `when`
+    (state key -> the Liberty condition), rise_power / fall_power over the pin's slew."""
+    rows = res["power"][key]
+    L = []
+    for st, cond in when.items():
+        L += ["      internal_power () {", f'        when : "{cond}";', f"        related_pg_pin : {pg};"]
+        for e in ("rise", "fall"):
+            L += _table1(f"{e}_power", tmpl, [r[e][st] for r in rows], "        ")
+        L.append("      }")
+    return L
+
+
+def _arc_power(res: dict, spec: Spec, ck: str, tmpl: str, pg: str) -> list[str]:
+    """Q's internal_power related to CLK: the energy of a clock edge that switches Q, by Q's
+    direction, over CLK slew x load; the mean of the two clock edges (each captures every other
+    bit: the mean is the expected energy of a Q transition)."""
+    rows = res["power"]["q"]
+    g = _seq_grid(spec)
+
+    def tab(pol: str) -> list[list[float]]:
+        at = {(r["clk_slew"], r["load"]): r["arcs"] for r in rows}
+        return [[sum(a[pol] for a in at[(c, l)].values()) / len(at[(c, l)]) for l in g["loads_pf"]]
+                for c in g["clk_slews_ns"]]
+    L = ["      internal_power () {", f'        related_pin : "{ck}";', f"        related_pg_pin : {pg};"]
+    L += _table("rise_power", tmpl, tab("rise"), "        ") + _table("fall_power", tmpl, tab("fall"), "        ")
+    return L + ["      }"]
+
+
+def _sequential(cell: Cell, res: dict, area: float, spec: Spec, corner: Corner, tmpl: str, rng) -> list[str]:
+    """A flip-flop: a statetable, CLK -> Q arcs per capturing edge, the four checks on D, minimum
+    pulse widths, pin capacitances, internal power and leakage per state, from its results."""
+    missing = [k for k in SEQ_RESULTS if not res.get(k)] + \
+        (["t_q_slew"] if res.get("liberty") and "t_q_slew" not in next(iter(res["liberty"][0]["arcs"].values()))["rise"]
+         else [])
+    if missing:
+        raise ValueError(f"{cell.name} ({res.get('corner')}): results without {', '.join(missing)}: "
+                         f"characterise it again (make char CELL={cell.name})")
+    pins = _seq_pins(cell)
+    ck, d, q = pins["clock"], pins["data"], pins["output"]
+    t, tab = _seq_templates(spec), sequential_tables(res, spec)
+    g = _seq_grid(spec)
+    max_tr = max(g["d_slews_ns"] + g["clk_slews_ns"])      # the tables reach no further
+    (state,) = cell.state
+    L = [f"  cell ({cell.name}) {{", f"    area : {area:g};", "    dont_use : true;", "    dont_touch : true;"]
+    L += _pg_pins(cell) + _seq_leakage(cell, res) + statetable(cell)
+    # Q
+    L += _pin_head(q, "output") + [f'      function : "{q.function}";', f'      internal_node : "{state}";',
+                                   f"      max_capacitance : {max(g['loads_pf']):g};",
+                                   f"      max_transition : {max_tr:g};"]
+    for arc in (a for a in cell.arcs if a.sink == q.name):
+        L += ["      timing () {", f'        related_pin : "{arc.source}";', f"        timing_type : {arc.type};"]
+        for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            L += _table(k, t["delay"], tab[(arc.type, k)], "        ")
+        L.append("      }")
+    L += _arc_power(res, spec, ck.name, t["power"], q.domain) + ["    }"]
+    # D
+    L += _pin_head(d, "input") + ["      nextstate_type : data;"] + _caps(res, "data") + \
+        [f"      max_transition : {max_tr:g};"]
+    for arc in (a for a in cell.arcs if a.source == d.name):
+        L += ["      timing () {", f'        related_pin : "{arc.sink}";', f"        timing_type : {arc.type};"]
+        for k in ("rise_constraint", "fall_constraint"):
+            L += _table(k, t["check"], tab[(arc.type, k)], "        ")
+        L.append("      }")
+    L += _input_power(res, "d", {"CLK=0": f"!{ck.name}", "CLK=1": ck.name}, t["d_power"], d.domain) + ["    }"]
+    # CLK
+    L += _pin_head(ck, "input") + ["      clock : true;"] + _caps(res, "clock") + \
+        [f"      max_transition : {max_tr:g};"]
+    mpw = res["min_pulse_width"]
+    L += ["      min_pulse_width () {", f"        constraint_high : {mpw['high']:.5g};",
+          f"        constraint_low : {mpw['low']:.5g};", "      }"]
+    L += _input_power(res, "clk", {"D=0": f"!{d.name} & !{q.name}", "D=1": f"{d.name} & {q.name}"},
+                      t["clk_power"], ck.domain) + ["    }", "  }"]
+    return L
+
+
+CELL_WRITERS = {"levelshifter": _levelshifter, "sequential": _sequential}   # kind -> the cell group's writer
