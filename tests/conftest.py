@@ -82,13 +82,26 @@ def built(flow):
 
 
 @pytest.fixture(scope="session")
-def characterised(flow, built):
-    """name -> post-layout characterisation at every spec corner, {corner: {arc: Result}}."""
+def characterised(flow, built, spec):
+    """name -> post-layout characterisation at every spec corner, {corner: {arc: Result}}: run
+    now for a level shifter; a sequential cell's committed results (its whole characterisation
+    takes some 6 CPU minutes), put where the flow keeps its own: every entry of the Liberty
+    written from them is re-simulated on the extraction built here by the independent bench
+    (test_independent_liberty_sequential.py), and its paper bench and Liberty-bench figures
+    are run again by test_detse.py and test_liberty_sequential.py."""
     memo = {}
 
     def get(name: str):
         if name not in memo:
-            memo[name] = flow.characterise(name, built(name)[1].netlist)
+            c = cells.get(name)
+            netlist = built(name)[1].netlist
+            if c.kind != "sequential":
+                memo[name] = flow.characterise(name, netlist)
+            else:
+                for cn in spec.corners:
+                    src = c.folder / "results" / f"pex_{cn}.json"
+                    (flow.dir(name, "char", "pex") / f"{cn}.json").write_text(src.read_text())
+                memo[name] = flow.results(name)
         return memo[name]
     return get
 

@@ -145,32 +145,94 @@ def committed(folder: Path, spec) -> dict:
     return out
 
 
-@pytest.mark.parametrize("cell", SEQ, ids=[c.name for c in SEQ])
-def test_reports_are_today_s(cell, spec, fo4s):
+def own_tag(cell) -> str:
+    """The netlist a cell's targets are judged on: its extraction once drawn, else its schematic."""
+    return "pex" if cell.stage == "layout" else "sch"
+
+
+@pytest.fixture(scope="module")
+def geometry(kit, layers, built):
+    """cell -> {figure: (unit, ours, kit)} of a drawn sequential cell, by the independent
+    geometry code (test_independent_report.py) on the GDS built here and the kit's."""
+    from .test_independent_report import front_end_box, footprint, gate_area_netlist
+
+    def get(cell) -> dict:
+        if cell.stage != "layout":
+            return {}
+        gds, k = built(cell.name)[0], cell.compare_with.kit_cell
+        ours, theirs = front_end_box(gds, cell.name, layers), front_end_box(kit.stdcell_gds, k, layers)
+        fp = footprint(gds, cell.name, layers)
+        return {"device region": ("um2", ours.width() * ours.height(), theirs.width() * theirs.height()),
+                "box": (ours.width(), ours.height()), "footprint": (fp.width(), fp.height()),
+                "gate area": (gate_area_netlist(cell.schematic, cell.name)[0],
+                              gate_area_netlist(kit.stdcell_spice, k)[0])}
+    return get
+
+
+def target_figures(cell, spec, geo: dict) -> list:
     k = cell.compare_with.kit_cell
     ours, kit = committed(cell.folder, spec), committed(rs.REFERENCES / k, spec)
-    figs = rs.figures(cell, ours["sch"], kit["sch"], spec)
-    assert (cell.folder / "report.md").read_text() == \
-        rs.report_md(cell.name, cell.title, ours, fo4s, spec, figs, k, kit["sch"])
+    tag = own_tag(cell)
+    layout = {"device region": geo["device region"]} if geo else None
+    return rs.figures(cell, ours[tag], kit[tag], spec, layout)
+
+
+def layout_section(text: str) -> list[str]:
+    """A drawn cell's sign-off and area lines as committed (the sign-off is the flow's run,
+    checked by the DRC and LVS tests; the areas below): from '## Sign-off' to the first plot."""
+    lines = text.splitlines()
+    a = lines.index("## Sign-off")
+    b = next(i for i, ln in enumerate(lines) if ln.startswith("![") and "timing" in ln)
+    return lines[a:b]
+
+
+@pytest.mark.parametrize("cell", SEQ, ids=[c.name for c in SEQ])
+def test_reports_are_today_s(cell, spec, fo4s, geometry):
+    k = cell.compare_with.kit_cell
+    ours, kit = committed(cell.folder, spec), committed(rs.REFERENCES / k, spec)
+    geo = geometry(cell)
+    figs = target_figures(cell, spec, geo)
+    text = (cell.folder / "report.md").read_text()
+    extra = layout_section(text) if cell.stage == "layout" else None
+    shown = kit if cell.stage == "layout" else {"sch": kit["sch"]}
+    assert text == rs.report_md(cell.name, cell.title, ours, fo4s, spec, figs, k, shown, extra)
     assert (rs.REFERENCES / k / "report.md").read_text() == \
         rs.report_md(k, rs.reference_title(k, cell.name), kit, fo4s, spec, [], None, None)
     for folder, per in ((cell.folder, ours), (rs.REFERENCES / k, kit)):
         for tag in per:
             for cn in spec.corners:
                 assert (folder / f"timing_{tag}_{cn}.png").stat().st_size > 20_000
+    if cell.stage == "layout":
+        assert (cell.folder / "layout.png").stat().st_size > 20_000
+        _check_area_lines(extra, geo, k)
+
+
+def _check_area_lines(lines: list[str], geo: dict, kit_cell: str) -> None:
+    """The area lines of the report against the independent geometry (the last digit printed)."""
+    import re
+    text = "\n".join(lines)
+    (w, d), (bw, bh) = geo["footprint"], geo["box"]
+    assert f"- ring footprint: {w:g} x {d:g} um = {w * d:g} um2" in text
+    m = re.search(r"device region .*: ([\d.]+) x ([\d.]+) um = ([\d.]+) um2; " + kit_cell + r": ([\d.]+) um2", text)
+    assert m, text
+    _, ours, theirs = geo["device region"]
+    got = [float(v) for v in m.groups()]
+    assert got == pytest.approx([bw, bh, ours, theirs], abs=0.051), (got, geo)
+    m = re.search(r"gate area .*: ([\d.]+) um2; " + kit_cell + r": ([\d.]+) um2", text)
+    assert m and [float(v) for v in m.groups()] == pytest.approx(list(geo["gate area"]), abs=0.0006)
 
 
 @pytest.mark.parametrize("cell", SEQ, ids=[c.name for c in SEQ])
-def test_unmet_rows_are_today_s(cell, spec):
-    k = cell.compare_with.kit_cell
-    figs = rs.figures(cell, committed(cell.folder, spec)["sch"], committed(rs.REFERENCES / k, spec)["sch"], spec)
+def test_unmet_rows_are_today_s(cell, spec, geometry):
+    figs = target_figures(cell, spec, geometry(cell))
     text = (ROOT / "UNMET.md").read_text()
     for f in figs:
         row = f"| {f.cell} | {f.corner} | {f.name} |"
         assert (row in text) is (not f.met), row
         if not f.met:
             assert f"{f.today_text()} | #{f.target.issue} |" in text
-    assert len(figs) == len(cell.targets) * len(spec.corners)
+    ratio = [t for t in cell.targets if t.figure not in rs.LAYOUT_FIGURES]
+    assert len(figs) == len(ratio) * len(spec.corners) + len(cell.targets) - len(ratio)
 
 
 @pytest.mark.parametrize("factor,met", [(1.001, False), (0.999, True)], ids=["just-outside", "just-inside"])

@@ -3,12 +3,13 @@ Magic-extracted layout: our own decks (tests/independent/bench.py: one deck per 
 input, .measure in the netlist), our own Liberty reader and our own comparison.  Nothing from
 the characteriser, the view writer or the report is imported.
 
-Per corner the bench runs the spec's reference point (mid grid), the slowest input with the
-largest load (corner of the transition tables) and the slowest input with the lightest load
-(the input charge peaks at the slowest ramp, where the output's swing couples back into i), all
-grid points, so nothing is interpolated.  The same comparison must catch: each entry scaled by 2
-and by 0.5, rise and fall swapped, the arc made negative_unate, a min taken for a max, and a
-value just outside its band (and pass one just inside)."""
+Per corner the bench runs every point of the characterisation grid (every input slew with every
+load), so every entry of every table is re-simulated and nothing is interpolated; the pin
+capacitances (the worst case over the grid) and the leakages come from the same runs and a DC
+deck.  The same comparison must catch: each entry scaled by 2 and by 0.5 (each table whole,
+and each single entry at every grid point, found at that entry), rise and fall swapped, the
+arc made negative_unate, a min taken for a max, and a value just outside its band (and pass
+one just inside), at every grid point."""
 from __future__ import annotations
 
 import re
@@ -22,8 +23,8 @@ from .independent import bench, check, liberty
 
 SPEC = Spec()
 CORNERS = list(SPEC.corners)
-MID = (SPEC.reference["input_slew_ns"], SPEC.reference["load_pf"])
-POINTS = (MID, (SPEC.input_slews[-1], SPEC.loads[-1]), (SPEC.input_slews[-1], SPEC.loads[0]))
+# every grid point (the spec's reference point is one of them)
+POINTS = tuple((slew, load) for slew in SPEC.input_slews for load in SPEC.loads)
 
 pytestmark = [pytest.mark.xdist_group("char"), over(SHIFTERS)]
 
@@ -99,6 +100,19 @@ def test_views_match_independent_bench(cell, committed_liberty, simulated, work,
         "\n".join(map(str, bad))
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bench_covers_every_grid_point(cell, committed_liberty, simulated, corner):
+    """Every entry of every table the view holds was compared: the bench's points are the whole
+    grid of each table, read from the Liberty's own index (a grid grown without the bench fails)."""
+    view = liberty.read_cell(liberty_text(committed_liberty, corner), cell.name)
+    findings = check.compare(view, simulated(corner))
+    assert set(view.tables) == set(check.TABLES)
+    for name, t in view.tables.items():
+        grid = {(x1, x2) for x1 in t.index_1 for x2 in t.index_2}
+        seen = [f.point for f in findings if f.kind == name]
+        assert sorted(seen) == sorted(grid), f"{name}: compared at {sorted(seen)}, grid {sorted(grid)}"
+
+
 # --- corruptions the same comparison must catch -------------------------------------------------
 def _scale(name: str, k: float):
     def corrupt(view: liberty.CellView) -> None:
@@ -115,17 +129,6 @@ def _swap(*pairs: tuple[str, str]):
         for a, b in pairs:
             d = view.tables if a in view.tables else view.scalars
             d[a], d[b] = d[b], d[a]
-    return corrupt
-
-
-def _move_one(name: str, k: float):
-    """Move a single value: a table's entry at the reference point, or a scalar."""
-    def corrupt(view: liberty.CellView) -> None:
-        if name in view.tables:
-            t = view.tables[name]
-            t.values[t.index_1.index(MID[0])][t.index_2.index(MID[1])] *= k
-        else:
-            view.scalars[name] *= k
     return corrupt
 
 
@@ -160,31 +163,69 @@ def test_corrupted_view_is_caught(cell, committed_liberty, simulated, corner, ca
     assert found == kinds, f"expected a mismatch in exactly {kinds}, got {found or 'none'}"
 
 
-def _sub_once(pattern: str, repl: str, text: str) -> str:
-    out, n = re.subn(pattern, repl, text)
+def _move_at(name: str, point: tuple[float, float], k: float):
+    """Scale a single table entry, at `point`."""
+    def corrupt(view: liberty.CellView) -> None:
+        t = view.tables[name]
+        t.values[t.index_1.index(point[0])][t.index_2.index(point[1])] *= k
+    return corrupt
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("k", [2.0, 0.5])
+@pytest.mark.parametrize("name", check.TABLES)
+def test_single_entry_scaled_is_caught_at_every_point(cell, committed_liberty, simulated, corner,
+                                                      name, k):
+    """One entry x2 (x0.5), at each grid point in turn, is reported at that entry and nowhere
+    else: no entry of any table rests on the characteriser's own staleness check."""
+    text = liberty_text(committed_liberty, corner)
+    sim = simulated(corner)
+    for point in POINTS:
+        view = liberty.read_cell(text, cell.name)
+        _move_at(name, point, k)(view)
+        found = [(f.kind, f.point) for f in check.mismatches(view, sim)]
+        assert found == [(name, point)], f"{name} x{k:g} at {point}: reported {found or 'nothing'}"
+
+
+def _sub_once(pattern: str, repl: str, text: str, cell: str | None = None) -> str:
+    """The one match of pattern replaced: in the library's own attributes, or inside the group of
+    `cell` (the library holds other cells too)."""
+    a, b = _group_span(text, cell) if cell else (0, len(text))
+    out, n = re.subn(pattern, repl, text[a:b])
     assert n == 1, f"corruption pattern {pattern!r} matched {n} times"
-    return out
+    return text[:a] + out + text[b:]
+
+
+def _group_span(text: str, cell: str) -> tuple[int, int]:
+    """Where `cell (name) { ... }` lies in the text (braces counted)."""
+    m = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text)
+    assert m, f"no cell group {cell}"
+    depth, i = 1, m.end()
+    while depth:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        i += 1
+    return m.start(), i
 
 
 # text edits of the committed Liberty: (id, pattern, replacement, entry types that must be reported)
 TEXT_CASES = [
-    # the bench sees o follow i: an arc written negative_unate must be reported
+    # the bench sees o follow i: an arc written negative_unate must be reported (in the cell's group)
     ("negative_unate", r"timing_sense\s*:\s*positive_unate", "timing_sense : negative_unate",
-     {"timing_sense"}),
-    ("function-inverted", r'function\s*:\s*"i"', 'function : "!i"', {"function"}),
-    ("time_unit-ps", r'time_unit\s*:\s*"1ns"', 'time_unit : "1ps"', {"time_unit"}),
+     {"timing_sense"}, True),
+    ("function-inverted", r'function\s*:\s*"i"', 'function : "!i"', {"function"}, True),
+    ("time_unit-ps", r'time_unit\s*:\s*"1ns"', 'time_unit : "1ps"', {"time_unit"}, False),
     ("slew_lower-20pct", r"slew_lower_threshold_pct_rise\s*:\s*10\b",
-     "slew_lower_threshold_pct_rise : 20", {"slew_lower_threshold_pct_rise"}),
+     "slew_lower_threshold_pct_rise : 20", {"slew_lower_threshold_pct_rise"}, False),
     ("output_threshold-40pct", r"output_threshold_pct_fall\s*:\s*50\b",
-     "output_threshold_pct_fall : 40", {"output_threshold_pct_fall"}),
+     "output_threshold_pct_fall : 40", {"output_threshold_pct_fall"}, False),
 ]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("case", TEXT_CASES, ids=[c[0] for c in TEXT_CASES])
 def test_edited_text_is_caught(cell, committed_liberty, simulated, corner, case):
-    _, pattern, repl, kinds = case
-    text = _sub_once(pattern, repl, liberty_text(committed_liberty, corner))
+    _, pattern, repl, kinds, in_cell = case
+    text = _sub_once(pattern, repl, liberty_text(committed_liberty, corner), cell.name if in_cell else None)
     found = {f.kind for f in check.mismatches(liberty.read_cell(text, cell.name), simulated(corner))}
     assert found == kinds, f"expected a mismatch in exactly {kinds}, got {found or 'none'}"
 
@@ -201,7 +242,7 @@ def test_min_for_max_leakage_is_caught(cell, committed_liberty, simulated, corne
     # the case means something only if the states differ by more than the band
     assert (hi - lo) / hi > check.TOLERANCE["cell_leakage_power"]
     text = _sub_once(r"(?<![\w])cell_leakage_power\s*:\s*[^;]+;",
-                     f"cell_leakage_power : {lo:.5g};", text)
+                     f"cell_leakage_power : {lo:.5g};", text, cell.name)
     found = {f.kind for f in check.mismatches(liberty.read_cell(text, cell.name), simulated(corner))}
     assert found == {"cell_leakage_power"}
 
@@ -215,7 +256,7 @@ def test_min_for_max_capacitance_is_caught(cell, committed_liberty, simulated, c
     rise, fall = view.scalars["rise_capacitance"], view.scalars["fall_capacitance"]
     assert abs(rise - fall) / max(rise, fall) > check.TOLERANCE["capacitance"]
     text = _sub_once(r"(?<![\w])capacitance\s*:\s*[^;]+;",
-                     f"capacitance : {min(rise, fall):.5g};", text)
+                     f"capacitance : {min(rise, fall):.5g};", text, cell.name)
     found = {f.kind for f in check.mismatches(liberty.read_cell(text, cell.name), simulated(corner))}
     assert found == {"capacitance"}
 
@@ -228,8 +269,22 @@ BAND = [(n, side, reach) for n in ENTRIES for side in (+1, -1) for reach in (0.5
 @pytest.mark.parametrize("name,side,reach", BAND,
                          ids=[f"{n}{'+' if s > 0 else '-'}{r:g}tol" for n, s, r in BAND])
 def test_band_edge(cell, committed_liberty, simulated, corner, name, side, reach):
-    """A value moved by 1.5 x its band must fail, one moved by 0.5 x its band must pass."""
-    view = liberty.read_cell(liberty_text(committed_liberty, corner), cell.name)
-    _move_one(name, 1 + side * reach * check.TOLERANCE[_kind(name)])(view)
-    found = {f.kind for f in check.mismatches(view, simulated(corner))}
-    assert found == ({_kind(name)} if reach > 1 else set())
+    """A value moved by 1.5 x its band from the simulated one must fail, one moved by 0.5 x its
+    band must pass: a table's entry at every grid point in turn, or a scalar."""
+    text = liberty_text(committed_liberty, corner)
+    sim = simulated(corner)
+    kind = _kind(name)
+    for point in POINTS if name in check.TABLES else [None]:
+        view = liberty.read_cell(text, cell.name)
+        f = next(f for f in check.compare(view, sim) if f.kind == kind and f.point == point
+                 and (point is not None or f.entry == name))
+        # from the simulated value, so that the case does not lean on today's small deviation
+        value = f.sim + side * reach * f.tol * abs(f.sim)
+        if point is None:
+            view.scalars[name] = value
+        else:
+            t = view.tables[name]
+            t.values[t.index_1.index(point[0])][t.index_2.index(point[1])] = value
+        found = [(g.kind, g.point) for g in check.mismatches(view, sim)]
+        assert found == ([(kind, point)] if reach > 1 else []), \
+            f"{name} at {point} moved {side * reach:+g} x its band: reported {found or 'nothing'}"

@@ -353,7 +353,9 @@ def front_end_box(gds: Path, cell: str, layers) -> db.DBox:
     for name in FRONT_END:
         li = ly.find_layer(*layers[f"{name}.drawing"])
         region = db.Region(top.begin_shapes_rec(li)) if li is not None else db.Region()
-        assert not region.is_empty(), f"{cell}: no {name} shapes (layer map?)"
+        # every cell has these; pSD, NWell and ThickGateOx only where it has such devices
+        assert not region.is_empty() or name not in ("Activ", "GatPoly", "Cont"), \
+            f"{cell}: no {name} shapes (layer map?)"
         box += region.bbox()
     return box.to_dtype(ly.dbu)
 

@@ -59,11 +59,12 @@ def lib_checked(spec, kit, work, request):
     def get(path: Path) -> LibChecked:
         if path not in memo:
             folder = work / "independent_sequential_liberty" / ident(path)
+            folder.mkdir(parents=True, exist_ok=True)    # the bench may be another test's (shared_bench)
             result = read(path)
             netlist, subckt = source(path, kit, folder, request)
             dut = bench.read_subckt(netlist, subckt, spec.pre_layout)
             edges, corner = expected_edges(path), path.stem.split("_", 1)[1]
-            b = lib.Bench(kit, lib.setup_from_spec(spec, corner, edges), dut, folder / "points")
+            b = lib.shared_bench(kit, lib.setup_from_spec(spec, corner, edges), dut, folder / "points")
             sim = lib.simulate(b, lib.plan(result, edges))
             memo[path] = LibChecked(path, result, edges, b, sim, folder)
         return memo[path]

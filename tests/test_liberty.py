@@ -24,13 +24,30 @@ def _f(v) -> float:
 
 def own_supplies(cell: cells.Cell) -> dict[str, tuple[set, set]]:
     """pin -> (powers, grounds) of the transistors whose gate (an input) or drain (an output) is
-    the pin, read from the cell's schematic: the sources of its pmos and its nmos."""
+    the pin, read from the cell's schematic: the rails their pmos and nmos sources reach, through
+    the series devices of a stack (a clocked inverter's data device sits on its clock device)."""
     devices = read_cdl(cell.schematic).devices
     out = {}
     for p in cell.pins.values():
         touch = [m for m in devices if (m.g if p.direction == "input" else m.d) == p.name]
-        out[p.name] = ({m.s for m in touch if m.pol == "p"}, {m.s for m in touch if m.pol == "n"})
+        out[p.name] = tuple(_rails({m.s for m in touch if m.pol == pol}, devices, pol, set(cell.supplies))
+                            for pol in ("p", "n"))
     return out
+
+
+def _rails(nets: set, devices, pol: str, supplies: set) -> set:
+    """The supplies reached from nets along the channels of pol devices, stopping at a supply."""
+    seen, todo, rails = set(), list(nets), set()
+    while todo:
+        n = todo.pop()
+        if n in seen:
+            continue
+        seen.add(n)
+        if n in supplies:
+            rails.add(n)
+            continue
+        todo += [m.s if m.d == n else m.d for m in devices if m.pol == pol and n in (m.d, m.s)]
+    return rails
 
 
 def check_library(lib: Group, spec, corner: str) -> list[str]:
@@ -60,7 +77,11 @@ def check_library(lib: Group, spec, corner: str) -> list[str]:
     lim = spec.limits
     eq("default_max_transition", lib.attrs["default_max_transition"], lim["max_transition_ns"])
     eq("default_max_capacitance", lib.attrs["default_max_capacitance"], lim["max_capacitance_pf"])
+    # the templates of the combinational cells' tables span the spec's grid; a sequential cell's
+    # (its own grid, spec sequential.liberty_grid) are held by test_liberty_sequential.py
     for tmpl in lib.find("lu_table_template") + lib.find("power_lut_template"):
+        if tmpl.args[0] not in combinational_templates(lib):
+            continue
         i1 = [float(v) for v in tmpl.complex["index_1"][0][0].split(",")]
         i2 = [float(v) for v in tmpl.complex["index_2"][0][0].split(",")]
         if i1 != spec.input_slews or i2 != spec.loads:
@@ -72,6 +93,26 @@ def check_library(lib: Group, spec, corner: str) -> list[str]:
         if g.args[0] in LAYOUT:
             bad += check_cell(g, cells.get(g.args[0]), spec, lim)
     return bad
+
+
+def cell_limits(man: cells.Cell, spec, lim) -> tuple[float, float]:
+    """(max_transition, max_capacitance) of a cell's pins: as far as its tables reach, the spec's
+    limits for a cell on the main grid, the ends of the sequential grid for a sequential one."""
+    if man.kind != "sequential":
+        return lim["max_transition_ns"], lim["max_capacitance_pf"]
+    g = spec.data["sequential"]["liberty_grid"]
+    return max(g["d_slews_ns"] + g["clk_slews_ns"]), max(g["loads_pf"])
+
+
+def combinational_templates(lib: Group) -> set[str]:
+    """The templates that the tables of the library's non-sequential cells use (every one of them
+    is one; a template no cell uses is not)."""
+    used = set()
+    for g in lib.find("cell"):
+        if cells.get(g.args[0]).kind != "sequential":
+            used |= {t.args[0] for t in g.walk() if t is not g and t.args and t.kind.endswith(("_rise", "_fall",
+                     "_transition", "_power", "_constraint"))}
+    return used
 
 
 def check_cell(cell: Group, man: cells.Cell, spec, lim) -> list[str]:
@@ -96,10 +137,11 @@ def check_cell(cell: Group, man: cells.Cell, spec, lim) -> list[str]:
                 bad.append(f"pin {name} has no {attr}")
             elif got in pg and {got} != want:        # (no pg_pin at all: reported above)
                 bad.append(f"pin {name}: {attr} {got} is not its own {what} {sorted(want)} (schematic)")
-        if abs(_f(pin.attrs["max_transition"]) - lim["max_transition_ns"]) > 1e-9:
-            bad.append(f"pin {name} max_transition {pin.attrs['max_transition']}")
-        if pin.attrs["direction"] == "output" and abs(_f(pin.attrs["max_capacitance"]) - lim["max_capacitance_pf"]) > 1e-12:
-            bad.append(f"pin {name} max_capacitance {pin.attrs['max_capacitance']}")
+        max_tr, max_cap = cell_limits(man, spec, lim)
+        if abs(_f(pin.attrs["max_transition"]) - max_tr) > 1e-9:
+            bad.append(f"pin {name} max_transition {pin.attrs['max_transition']}, not {max_tr}")
+        if pin.attrs["direction"] == "output" and abs(_f(pin.attrs["max_capacitance"]) - max_cap) > 1e-12:
+            bad.append(f"pin {name} max_capacitance {pin.attrs['max_capacitance']}, not {max_cap}")
     if man.kind == "levelshifter":
         bad += check_level_shifter(cell, man, spec)
     return bad
@@ -183,29 +225,42 @@ def _powers(g: Group) -> list[Group]:
     return [ip for p in _outputs(g) for ip in p.find("internal_power")]
 
 
+OTHER = None       # the edit's value: another pg_pin of the cell, of the attribute's type
 EDITS = [
     ("output power names no pg_pin", _outputs, "related_power_pin", "vddio", "is no pg_pin"),
     ("output ground names no pg_pin", _outputs, "related_ground_pin", "gnd", "is no pg_pin"),
     ("internal power names no pg_pin", _powers, "related_pg_pin", "vcc", "is no pg_pin"),
-    ("output ground is another pin's", _outputs, "related_ground_pin", "iovss", "is not its own ground"),
-    ("input ground is another pin's", _inputs, "related_ground_pin", "iovss", "is not its own ground"),
-    ("input power is another pin's", _inputs, "related_power_pin", "iovdd", "is not its own supply"),
-    ("output power is another pin's", _outputs, "related_power_pin", "vdd", "is not its own supply"),
+    ("output ground is another pin's", _outputs, "related_ground_pin", OTHER, "is not its own ground"),
+    ("input ground is another pin's", _inputs, "related_ground_pin", OTHER, "is not its own ground"),
+    ("input power is another pin's", _inputs, "related_power_pin", OTHER, "is not its own supply"),
+    ("output power is another pin's", _outputs, "related_power_pin", OTHER, "is not its own supply"),
 ]
+PG_TYPE = {"related_power_pin": "primary_power", "related_ground_pin": "primary_ground"}
+
+
+def _others(cell: Group, attr: str, now: str) -> list[str]:
+    """The cell's other pg_pins of the attribute's type (a one-supply cell has none)."""
+    return [g.args[0] for g in cell.find("pg_pin") if g.attrs.get("pg_type") == PG_TYPE[attr] and g.args[0] != now]
 
 
 @pytest.mark.parametrize("edit", EDITS, ids=[e[0] for e in EDITS])
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_related_pin_edited_fails_for_its_reason(libs, spec, corner, edit):
+    """Each pin (power group) of each cell with a layout in turn; "another pin's" takes each other
+    pg_pin of that type the cell has, and must find at least one somewhere in the library."""
     _, where, attr, to, reason = edit
+    cases = 0
     for name in LAYOUT:
-        for k in range(len(where(libs[corner].one("cell", name)))):
-            lib = copy.deepcopy(libs[corner])
-            group = where(lib.one("cell", name))[k]
-            assert group.attrs[attr] != to
-            group.attrs[attr] = to
-            bad = check_library(lib, spec, corner)
-            assert len(bad) == 1 and reason in bad[0], bad
+        for k, group in enumerate(where(libs[corner].one("cell", name))):
+            for value in [to] if to is not OTHER else _others(libs[corner].one("cell", name), attr, group.attrs[attr]):
+                lib = copy.deepcopy(libs[corner])
+                group = where(lib.one("cell", name))[k]
+                assert group.attrs[attr] != value
+                group.attrs[attr] = value
+                bad = check_library(lib, spec, corner)
+                assert len(bad) == 1 and reason in bad[0], (name, bad)
+                cases += 1
+    assert cases, f"no pin of the library to edit for '{edit[0]}'"
 
 
 def test_own_supplies_come_from_the_schematic():

@@ -1,6 +1,8 @@
 """The committed views are what the flow writes today: a fresh extraction and characterisation of
 every layout cell gives the same Liberty (every number within 0.1 %: ngspice repeats to far better
-than that), and the same LEF and Verilog.  The comparison that decides it (`stale`) is the one its
+than that), and the same LEF and Verilog.  A sequential cell's Liberty is written here from its
+committed results (conftest `characterised`), which the independent bench holds to a fresh
+extraction entry by entry.  The comparison that decides it (`stale`) is the one its
 failing cases run: a number 0.2 % off is seen, one 0.05 % off is not, a changed word is."""
 from __future__ import annotations
 

@@ -95,6 +95,7 @@ class Finding:
     lib: float | str
     sim: float | str
     tol: float | None
+    point: tuple[float, float] | None = None    # a table entry's grid point (slew, load)
 
     @property
     def rel(self) -> float | None:
@@ -140,13 +141,15 @@ def compare(view: CellView, sim: SimCorner) -> list[Finding]:
         at = f"{e.slew:g}ns/{e.load:g}pF"
         # unateness and function from what the output did (None: no clean rail-to-rail swing)
         sense = e.sense or "no rail-to-rail output"
-        out.append(Finding("timing_sense", f"timing_sense @ {at}", view.timing_sense, sense, None))
+        out.append(Finding("timing_sense", f"timing_sense @ {at}", view.timing_sense, sense, None,
+                           (e.slew, e.load)))
         function = {"positive_unate": "i", "negative_unate": "!i"}.get(e.sense, sense)
         out.append(Finding("function", f"function @ {at}", view.function.replace(" ", ""),
-                           function, None))
+                           function, None, (e.slew, e.load)))
         for name in TABLES:
             lib = view.tables[name].at(e.slew, e.load) if name in view.tables else float("nan")
-            out.append(Finding(name, f"{name} @ {at}", lib, e.values[name], TOLERANCE[name]))
+            out.append(Finding(name, f"{name} @ {at}", lib, e.values[name], TOLERANCE[name],
+                               (e.slew, e.load)))
     for name, value in sim_scalars(sim).items():
         kind = entry_type(name)
         lib = view.scalars.get(name, float("nan"))

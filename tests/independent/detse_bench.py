@@ -109,6 +109,9 @@ def read_subckt(netlist: Path, subckt: str, pre_layout: int) -> Dut:
 ROLES = {"d": "d", "clk": "clk", "q": "q", "vdd": "vcell", "vss": "0"}
 TIED_HIGH = ("reset_b", "set_b")
 LEFT_OPEN = ("q_n",)
+# the ring's 3.3 V rails, which pass over a 1.2 V cell without touching a device: only their
+# coupling capacitance is in the extraction, and a constant supply is AC ground whatever its level
+AC_GROUND = ("iovdd", "iovss")
 
 
 def connections(dut: Dut, copy: str) -> list[str]:
@@ -120,6 +123,8 @@ def connections(dut: Dut, copy: str) -> list[str]:
             nets.append(r if r in ("0", "vcell") else f"{r}{copy}")
         elif low in TIED_HIGH:
             nets.append("vcell")
+        elif low in AC_GROUND:
+            nets.append("0")
         elif low in LEFT_OPEN:
             nets.append(f"open_{low}{copy}")
         else:
@@ -442,7 +447,7 @@ TRAN = re.compile(rf"^\.tran\s+({NUMBER})p\s+(\S+)\s+0\s+({NUMBER})p$", re.M)
 def run(deck: str, kit, folder: Path, cost: Cost | None = None) -> dict[str, float]:
     """One deck in batch in its own folder, one thread; the measures it printed.  ngspice sometimes
     aborts a transient on a step shorter than its minimum next to a source's breakpoint (exit code
-    0): such a run is repeated with a slightly shorter maximum step, RETRIES times at most."""
+    0, or 1 in a deck with .measure only): such a run is repeated with a slightly shorter maximum step, RETRIES times at most."""
     for attempt in range(RETRIES + 1):
         log = _run_once(deck, kit, folder, cost)
         if not re.search(r"timestep too small|simulation\(s\) aborted", log, re.I):
@@ -469,7 +474,8 @@ def _run_once(deck: str, kit, folder: Path, cost: Cost | None) -> str:
         cost.decks += 1
         cost.seconds += time.monotonic() - t0
         cost.cpu += (r1.children_user - r0.children_user) + (r1.children_system - r0.children_system)
-    if proc.returncode != 0:
+    # an aborted transient may also exit non-zero: run() repeats it with a shorter step
+    if proc.returncode != 0 and not re.search(r"timestep too small", log, re.I):
         raise BenchError(f"ngspice in {folder}: exit {proc.returncode} (see {folder / 'ngspice.out'})")
     return log
 

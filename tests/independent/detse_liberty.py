@@ -68,6 +68,8 @@ class LibSetup:
     t_dc_far: float         # ns, data set-up of the far setup point and of the hold points
     resolution: float       # ns, two t_CQ this close are equal (the hold rule)
     grid: dict              # spec liberty_grid: d_slews_ns, clk_slews_ns, loads_pf
+    slew_lo: float = 0.1    # Q's transition thresholds, share of vdd (the spec's)
+    slew_hi: float = 0.9
 
 
 def setup_from_spec(spec, corner: str, edges: str) -> LibSetup:
@@ -81,7 +83,8 @@ def setup_from_spec(spec, corner: str, edges: str) -> LibSetup:
                     (float(th["slew_upper_pct"]) - float(th["slew_lower_pct"])) / 100,
                     float(g["edge_gap_ns"]), float(seq["sweep"]["t_dc_stop_ns"]),
                     float(seq["sweep"]["t_cq_resolution_ns"]),
-                    {k: [float(v) for v in g[k]] for k in ("d_slews_ns", "clk_slews_ns", "loads_pf")})
+                    {k: [float(v) for v in g[k]] for k in ("d_slews_ns", "clk_slews_ns", "loads_pf")},
+                    float(th["slew_lower_pct"]) / 100, float(th["slew_upper_pct"]) / 100)
 
 
 # --- decks -------------------------------------------------------------------------------------------
@@ -100,6 +103,7 @@ class LMeasured:
     t_h: float | None
     t_cq: float | None      # None: Q did not end at the new value
     q_end: float
+    q_slew: float | None = None   # ns, Q's last transition between the slew thresholds (None: failed)
 
 
 def _ns(t: float) -> str:
@@ -161,6 +165,9 @@ def deck(kit, s: LibSetup, dut: Dut, p: LPoint) -> str:
              f".measure tran tck WHEN v(clk0)={half:g} {ck_dir}=1 TD={_ns(te - ck_ramp)}",
              f".measure tran td WHEN v(d0)={half:g} {d_dir}=1 TD={_ns(te - p.t_dc - d_ramp)}",
              f".measure tran tq WHEN v(q0)={half:g} {d_dir}=LAST TD={_ns(T_FIRST_NS + 0.3)}",
+             # Q's transition: its last crossings of the slew thresholds towards the new value
+             f".measure tran tq_lo WHEN v(q0)={s.slew_lo * v:g} {d_dir}=LAST TD={_ns(T_FIRST_NS + 0.3)}",
+             f".measure tran tq_hi WHEN v(q0)={s.slew_hi * v:g} {d_dir}=LAST TD={_ns(T_FIRST_NS + 0.3)}",
              f".measure tran qo FIND v(q0) AT={_ns(te - ck_ramp / 2)}",
              f".measure tran qe FIND v(q0) AT={_ns(stop - 0.01)}"]
     if p.t_h is not None:
@@ -186,7 +193,9 @@ def read(s: LibSetup, p: LPoint, raw: dict) -> LMeasured:
                          f"sources put them")
     settled = abs(raw["qe"] - new) <= SETTLE_FRAC * v
     t_cq = raw["tq"] * 1e9 - t_ck if settled and "tq" in raw else None
-    return LMeasured(t_dc, t_h, t_cq, raw["qe"])
+    q_slew = abs(raw["tq_hi"] - raw["tq_lo"]) * 1e9 \
+        if t_cq is not None and "tq_hi" in raw and "tq_lo" in raw else None
+    return LMeasured(t_dc, t_h, t_cq, raw["qe"], q_slew)
 
 
 class Bench:
@@ -471,3 +480,16 @@ def _char_findings(result: dict, cs: CharSim, res: float, Finding) -> list:
         out.append(Finding(f"lib.{h}", f"{tag} (abs +-{b.step * 1e3:g} ps)", rep, seen, b.step,
                            b.resolved and inside))
     return out
+
+
+_SHARED: dict = {}
+
+
+def shared_bench(kit, s: LibSetup, dut: Dut, folder: Path) -> Bench:
+    """One Bench per (netlist, corner, kind of cell) in this process, so that two checks of the
+    same cell at the same corner (the results file's grid and the Liberty view's) run a point
+    once (their tests share an xdist_group, and so a worker)."""
+    key = (dut.name, dut.text, s.corner, s.edges)
+    if key not in _SHARED:
+        _SHARED[key] = Bench(kit, s, dut, folder)
+    return _SHARED[key]

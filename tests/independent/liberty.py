@@ -143,3 +143,177 @@ def read_cell(text: str, cell: str, in_pin: str = "i", out_pin: str = "o") -> Ce
                                              lib.complex.get("capacitive_load_unit", ""))
     return CellView(tables, scalars, arc.attrs.get("timing_sense", ""), o.attrs.get("function", ""),
                     library)
+
+
+# --- a sequential cell: every table and scalar, keyed by where it stands ------------------------
+@dataclass
+class Lut:
+    """A lookup table by its variables' meanings: `variables` names each index (Liberty
+    variable_N), `values` maps a tuple of index values (one per variable) to the entry.  A
+    scalar table has no variables and the single key ()."""
+    variables: list[str]
+    index: list[list[float]]
+    values: dict[tuple, float]
+
+    def points(self) -> list[tuple]:
+        return list(self.values)
+
+    def at(self, **by_variable: float) -> float:
+        key = tuple(by_variable[v] for v in self.variables)
+        if key not in self.values:
+            raise LibertyError(f"{key} is not a grid point of this table ({self.variables})")
+        return self.values[key]
+
+
+@dataclass
+class SeqView:
+    """What the sequential check reads from one cell.  Tables are keyed
+    ('timing', pin, related_pin, timing_type, table) and
+    ('internal_power', pin, related_pin, when, related_pg_pin, rise_power|fall_power|power);
+    pin attributes by pin; leakage groups as (when, related_pg_pin, value)."""
+    tables: dict[tuple, Lut]
+    pins: dict[str, dict[str, str]]
+    leakage: list[tuple[str, str, float]]
+    cell: dict[str, str]
+    library: dict[str, str]
+    functions: dict[str, str]          # output pin -> its function (a state variable or an expression)
+    mpw: list[tuple[str, dict[str, str]]] = field(default_factory=list)   # (pin, constraint_high/low)
+
+
+def read_seq_cell(text: str, cell: str) -> SeqView:
+    lib = parse(text).one("library")
+    templates = {g.args: g for k in ("lu_table_template", "power_lut_template") for g in lib.find(k)}
+    c = lib.one("cell", cell)
+
+    def lut(g: Group) -> Lut:
+        t = templates.get(g.args)
+        if t is None and g.args != "scalar":
+            raise LibertyError(f"{g.kind}({g.args}): no such template")
+        variables, index = [], []
+        for n in (1, 2, 3):
+            var = t.attrs.get(f"variable_{n}") if t else None
+            if var is None:
+                break
+            idx = g.complex.get(f"index_{n}") or t.complex.get(f"index_{n}")
+            if idx is None:
+                raise LibertyError(f"{g.kind}({g.args}): no index_{n}")
+            variables.append(var)
+            index.append(numbers(idx))
+        rows = [numbers(r) for r in re.findall(r'"([^"]*)"', g.complex.get("values", ""))]
+        flat = [v for r in rows for v in r]
+        keys = [()]
+        for idx in index:
+            keys = [k + (x,) for k in keys for x in idx]
+        if len(flat) != len(keys):
+            raise LibertyError(f"{g.kind}({g.args}): {len(flat)} values for a "
+                               f"{'x'.join(str(len(i)) for i in index) or 'scalar'} table")
+        return Lut(variables, index, dict(zip(keys, flat)))
+
+    tables: dict[tuple, Lut] = {}
+
+    def put(key: tuple, g: Group) -> None:
+        if key in tables:
+            raise LibertyError(f"{cell}: two tables {key}")
+        tables[key] = lut(g)
+
+    pins, functions, mpw = {}, {}, []
+    for p in c.find("pin"):
+        pins[p.args] = dict(p.attrs)
+        if "function" in p.attrs:
+            functions[p.args] = p.attrs["function"]
+        # a min_pulse_width group, or the older pin attributes min_pulse_width_high / _low
+        for g in p.find("min_pulse_width"):
+            mpw.append((p.args, dict(g.attrs)))
+        old = {f"constraint_{k}": p.attrs[f"min_pulse_width_{k}"] for k in ("high", "low")
+               if f"min_pulse_width_{k}" in p.attrs}
+        if old:
+            mpw.append((p.args, old))
+        for t in p.find("timing"):
+            for g in t.groups:
+                put(("timing", p.args, t.attrs.get("related_pin", ""), t.attrs.get("timing_type", ""),
+                     g.kind), g)
+        for ip in p.find("internal_power"):
+            for g in ip.groups:
+                put(("internal_power", p.args, ip.attrs.get("related_pin", ""), ip.attrs.get("when", ""),
+                     ip.attrs.get("related_pg_pin", ""), g.kind), g)
+    leakage = [(lp.attrs.get("when", ""), lp.attrs.get("related_pg_pin", ""), float(lp.attrs["value"]))
+               for lp in c.find("leakage_power")]
+    library = dict(lib.attrs)
+    library["capacitive_load_unit"] = re.sub(r"\s+", "", lib.complex.get("capacitive_load_unit", ""))
+    return SeqView(tables, pins, leakage, dict(c.attrs), library, functions, mpw)
+
+
+# --- Liberty boolean expressions (when, function) -----------------------------------------------
+_BOOL = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<op>[!&|*+()'^])|(?P<const>[01]))")
+
+
+def evaluate(expr: str, values: dict[str, bool]) -> bool:
+    """A Liberty boolean expression (! and postfix ' for not, & * or juxtaposition for and, | +
+    for or, ^ xor, parentheses) under `values`; an unknown name is an error."""
+    toks, pos = [], 0
+    expr = expr.strip()
+    while pos < len(expr):
+        m = _BOOL.match(expr, pos)
+        if not m or m.end() == pos:
+            raise LibertyError(f"cannot read boolean expression {expr!r} at {expr[pos:]!r}")
+        toks.append(m.group("name") or m.group("op") or m.group("const"))
+        pos = m.end()
+    toks.append(None)
+    k = 0
+
+    def peek():
+        return toks[k]
+
+    def take():
+        nonlocal k
+        k += 1
+        return toks[k - 1]
+
+    def atom() -> bool:
+        t = take()
+        if t == "!":
+            v = not atom()
+        elif t == "(":
+            v = orr()
+            if take() != ")":
+                raise LibertyError(f"unbalanced parenthesis in {expr!r}")
+        elif t in ("0", "1"):
+            v = t == "1"
+        elif t is not None and re.match(r"[A-Za-z_]", t):
+            if t not in values:
+                raise LibertyError(f"{expr!r}: unknown name {t}")
+            v = values[t]
+        else:
+            raise LibertyError(f"cannot read boolean expression {expr!r}")
+        while peek() == "'":
+            take()
+            v = not v
+        return v
+
+    def andd() -> bool:
+        v = atom()
+        while peek() in ("&", "*") or (peek() is not None and (peek() in ("!", "(", "0", "1")
+                                                               or re.match(r"[A-Za-z_]", peek()))):
+            if peek() in ("&", "*"):
+                take()
+            v = atom() and v
+        return v
+
+    def xor() -> bool:
+        v = andd()
+        while peek() == "^":
+            take()
+            v = andd() != v
+        return v
+
+    def orr() -> bool:
+        v = xor()
+        while peek() in ("|", "+"):
+            take()
+            v = xor() or v
+        return v
+
+    v = orr()
+    if peek() is not None:
+        raise LibertyError(f"cannot read boolean expression {expr!r}")
+    return v
