@@ -51,6 +51,285 @@ library (aeio_slow_1p08V_3p00V_125C) {
     index_1 ("0.02, 0.1, 0.4, 1.2");
     index_2 ("0.002, 0.01, 0.04");
   }
+  lu_table_template (aeio_seq_delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.2");
+    index_2 ("0.005, 0.04");
+  }
+  lu_table_template (aeio_seq_check_2x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.02, 0.2");
+    index_2 ("0.02, 0.2");
+  }
+  power_lut_template (aeio_seq_power_2x2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.2");
+    index_2 ("0.005, 0.04");
+  }
+  power_lut_template (aeio_seq_clk_power_2) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.2");
+  }
+  power_lut_template (aeio_seq_d_power_2) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.2");
+  }
+  cell (aeio_dfft_x1) {
+    area : 3420;
+    dont_use : true;
+    dont_touch : true;
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : vdd;
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : vss;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !Q";
+      related_pg_pin : vdd;
+      value : 3261.6;
+    }
+    leakage_power () {
+      when : "!CLK & !D & Q";
+      related_pg_pin : vdd;
+      value : 2582.4;
+    }
+    leakage_power () {
+      when : "!CLK & D & !Q";
+      related_pg_pin : vdd;
+      value : 3477.8;
+    }
+    leakage_power () {
+      when : "!CLK & D & Q";
+      related_pg_pin : vdd;
+      value : 2655.3;
+    }
+    leakage_power () {
+      when : "CLK & !D & !Q";
+      related_pg_pin : vdd;
+      value : 3611.2;
+    }
+    leakage_power () {
+      when : "CLK & !D & Q";
+      related_pg_pin : vdd;
+      value : 2931.9;
+    }
+    leakage_power () {
+      when : "CLK & D & !Q";
+      related_pg_pin : vdd;
+      value : 3827.3;
+    }
+    leakage_power () {
+      when : "CLK & D & Q";
+      related_pg_pin : vdd;
+      value : 3005;
+    }
+    cell_leakage_power : 3169.1;
+    statetable ("CLK D", "IQ") {
+      table : "R L : - : L, \
+               F L : - : L, \
+               R H : - : H, \
+               F H : - : H, \
+               L - : - : N, \
+               H - : - : N";
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      function : "IQ";
+      internal_node : "IQ";
+      max_capacitance : 0.04;
+      max_transition : 0.2;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (aeio_seq_delay_2x2) {
+          values ( \
+            "0.57548, 0.64412", \
+            "0.63139, 0.70013" );
+        }
+        rise_transition (aeio_seq_delay_2x2) {
+          values ( \
+            "0.080464, 0.18313", \
+            "0.080644, 0.18313" );
+        }
+        cell_fall (aeio_seq_delay_2x2) {
+          values ( \
+            "0.46616, 0.52533", \
+            "0.54228, 0.60147" );
+        }
+        fall_transition (aeio_seq_delay_2x2) {
+          values ( \
+            "0.068537, 0.14964", \
+            "0.068773, 0.14995" );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_rise (aeio_seq_delay_2x2) {
+          values ( \
+            "0.52401, 0.59036", \
+            "0.59949, 0.66555" );
+        }
+        rise_transition (aeio_seq_delay_2x2) {
+          values ( \
+            "0.081834, 0.18439", \
+            "0.081612, 0.18419" );
+        }
+        cell_fall (aeio_seq_delay_2x2) {
+          values ( \
+            "0.52908, 0.59383", \
+            "0.59549, 0.65565" );
+        }
+        fall_transition (aeio_seq_delay_2x2) {
+          values ( \
+            "0.06913, 0.14894", \
+            "0.069135, 0.14902" );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : vdd;
+        rise_power (aeio_seq_power_2x2) {
+          values ( \
+            "0.052336, 0.052838", \
+            "0.051614, 0.052114" );
+        }
+        fall_power (aeio_seq_power_2x2) {
+          values ( \
+            "0.054113, 0.054819", \
+            "0.053402, 0.054106" );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      nextstate_type : data;
+      capacitance : 0.013548;
+      rise_capacitance : 0.013548;
+      fall_capacitance : 0.012903;
+      max_transition : 0.2;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "0.25685, 0.20406", \
+            "0.30406, 0.25127" );
+        }
+        fall_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "0.40027, 0.41207", \
+            "0.43846, 0.45306" );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "0.32343, 0.33802", \
+            "0.37621, 0.38802" );
+        }
+        fall_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "0.42463, 0.36282", \
+            "0.47463, 0.41004" );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "-0.01911, 0.02884", \
+            "-0.05017, -0.01643" );
+        }
+        fall_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "-0.16747, 0.2506", \
+            "-0.17919, -0.20248" );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "-0.05043, -0.09838", \
+            "0.01862, -0.05238" );
+        }
+        fall_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "-0.0663, 0.00156", \
+            "-0.07144, -0.05084" );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        related_pg_pin : vdd;
+        rise_power (aeio_seq_d_power_2) {
+          values ("0.010735, 0.010307");
+        }
+        fall_power (aeio_seq_d_power_2) {
+          values ("0.027375, 0.026956");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        related_pg_pin : vdd;
+        rise_power (aeio_seq_d_power_2) {
+          values ("0.015698, 0.015445");
+        }
+        fall_power (aeio_seq_d_power_2) {
+          values ("0.027303, 0.026999");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      clock : true;
+      capacitance : 0.018956;
+      rise_capacitance : 0.018467;
+      fall_capacitance : 0.018956;
+      max_transition : 0.2;
+      min_pulse_width () {
+        constraint_high : 0.49502;
+        constraint_low : 0.41003;
+      }
+      internal_power () {
+        when : "!D & !Q";
+        related_pg_pin : vdd;
+        rise_power (aeio_seq_clk_power_2) {
+          values ("-0.0028952, -0.0032546");
+        }
+        fall_power (aeio_seq_clk_power_2) {
+          values ("0.020244, 0.019877");
+        }
+      }
+      internal_power () {
+        when : "D & Q";
+        related_pg_pin : vdd;
+        rise_power (aeio_seq_clk_power_2) {
+          values ("-0.0015938, -0.0020544");
+        }
+        fall_power (aeio_seq_clk_power_2) {
+          values ("0.019057, 0.018731");
+        }
+      }
+    }
+  }
   cell (aeio_lsup_x1) {
     area : 1980;
     is_level_shifter : true;

@@ -51,6 +51,285 @@ library (aeio_typ_1p20V_3p30V_25C) {
     index_1 ("0.02, 0.1, 0.4, 1.2");
     index_2 ("0.002, 0.01, 0.04");
   }
+  lu_table_template (aeio_seq_delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.2");
+    index_2 ("0.005, 0.04");
+  }
+  lu_table_template (aeio_seq_check_2x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.02, 0.2");
+    index_2 ("0.02, 0.2");
+  }
+  power_lut_template (aeio_seq_power_2x2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.2");
+    index_2 ("0.005, 0.04");
+  }
+  power_lut_template (aeio_seq_clk_power_2) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.2");
+  }
+  power_lut_template (aeio_seq_d_power_2) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.2");
+  }
+  cell (aeio_dfft_x1) {
+    area : 3420;
+    dont_use : true;
+    dont_touch : true;
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : vdd;
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : vss;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !Q";
+      related_pg_pin : vdd;
+      value : 714.5;
+    }
+    leakage_power () {
+      when : "!CLK & !D & Q";
+      related_pg_pin : vdd;
+      value : 584.69;
+    }
+    leakage_power () {
+      when : "!CLK & D & !Q";
+      related_pg_pin : vdd;
+      value : 655.14;
+    }
+    leakage_power () {
+      when : "!CLK & D & Q";
+      related_pg_pin : vdd;
+      value : 602.26;
+    }
+    leakage_power () {
+      when : "CLK & !D & !Q";
+      related_pg_pin : vdd;
+      value : 690.44;
+    }
+    leakage_power () {
+      when : "CLK & !D & Q";
+      related_pg_pin : vdd;
+      value : 560.07;
+    }
+    leakage_power () {
+      when : "CLK & D & !Q";
+      related_pg_pin : vdd;
+      value : 630.52;
+    }
+    leakage_power () {
+      when : "CLK & D & Q";
+      related_pg_pin : vdd;
+      value : 578.18;
+    }
+    cell_leakage_power : 626.98;
+    statetable ("CLK D", "IQ") {
+      table : "R L : - : L, \
+               F L : - : L, \
+               R H : - : H, \
+               F H : - : H, \
+               L - : - : N, \
+               H - : - : N";
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      function : "IQ";
+      internal_node : "IQ";
+      max_capacitance : 0.04;
+      max_transition : 0.2;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (aeio_seq_delay_2x2) {
+          values ( \
+            "0.36818, 0.40935", \
+            "0.41068, 0.45633" );
+        }
+        rise_transition (aeio_seq_delay_2x2) {
+          values ( \
+            "0.052048, 0.11878", \
+            "0.052019, 0.11878" );
+        }
+        cell_fall (aeio_seq_delay_2x2) {
+          values ( \
+            "0.29545, 0.33123", \
+            "0.36151, 0.39726" );
+        }
+        fall_transition (aeio_seq_delay_2x2) {
+          values ( \
+            "0.043578, 0.093383", \
+            "0.043746, 0.093605" );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_rise (aeio_seq_delay_2x2) {
+          values ( \
+            "0.33765, 0.37853", \
+            "0.39909, 0.44005" );
+        }
+        rise_transition (aeio_seq_delay_2x2) {
+          values ( \
+            "0.052617, 0.11941", \
+            "0.052521, 0.11932" );
+        }
+        cell_fall (aeio_seq_delay_2x2) {
+          values ( \
+            "0.33744, 0.37592", \
+            "0.39037, 0.42931" );
+        }
+        fall_transition (aeio_seq_delay_2x2) {
+          values ( \
+            "0.043803, 0.09311", \
+            "0.043753, 0.093117" );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : vdd;
+        rise_power (aeio_seq_power_2x2) {
+          values ( \
+            "0.065576, 0.066158", \
+            "0.064562, 0.065143" );
+        }
+        fall_power (aeio_seq_power_2x2) {
+          values ( \
+            "0.068033, 0.068929", \
+            "0.06697, 0.067859" );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      nextstate_type : data;
+      capacitance : 0.013794;
+      rise_capacitance : 0.013794;
+      fall_capacitance : 0.013126;
+      max_transition : 0.2;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "0.14921, 0.11101", \
+            "0.19921, 0.16101" );
+        }
+        fall_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "0.25305, 0.26764", \
+            "0.29404, 0.31142" );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "0.19552, 0.22192", \
+            "0.24832, 0.27472" );
+        }
+        fall_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "0.26044, 0.21323", \
+            "0.31044, 0.26044" );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "-0.03243, 0.00961", \
+            "-0.08257, -0.04654" );
+        }
+        fall_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "-0.14346, -0.12852", \
+            "-0.19419, 0.22085" );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "-0.08367, -0.13186", \
+            "-0.11248, -0.1514" );
+        }
+        fall_constraint (aeio_seq_check_2x2) {
+          values ( \
+            "-0.05986, 0.00059", \
+            "-0.09902, -0.05814" );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        related_pg_pin : vdd;
+        rise_power (aeio_seq_d_power_2) {
+          values ("0.013281, 0.012613");
+        }
+        fall_power (aeio_seq_d_power_2) {
+          values ("0.03415, 0.033561");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        related_pg_pin : vdd;
+        rise_power (aeio_seq_d_power_2) {
+          values ("0.019341, 0.018944");
+        }
+        fall_power (aeio_seq_d_power_2) {
+          values ("0.03404, 0.033619");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      clock : true;
+      capacitance : 0.019425;
+      rise_capacitance : 0.01895;
+      fall_capacitance : 0.019425;
+      max_transition : 0.2;
+      min_pulse_width () {
+        constraint_high : 0.31064;
+        constraint_low : 0.25915;
+      }
+      internal_power () {
+        when : "!D & !Q";
+        related_pg_pin : vdd;
+        rise_power (aeio_seq_clk_power_2) {
+          values ("-0.0038429, -0.0042437");
+        }
+        fall_power (aeio_seq_clk_power_2) {
+          values ("0.025391, 0.025051");
+        }
+      }
+      internal_power () {
+        when : "D & Q";
+        related_pg_pin : vdd;
+        rise_power (aeio_seq_clk_power_2) {
+          values ("-0.0022752, -0.0027794");
+        }
+        fall_power (aeio_seq_clk_power_2) {
+          values ("0.023929, 0.023635");
+        }
+      }
+    }
+  }
   cell (aeio_lsup_x1) {
     area : 1980;
     is_level_shifter : true;

@@ -1,0 +1,24 @@
+// ambiedgeio blackbox stubs: ports only (models in the library's .v, timing in its Liberty)
+
+// aeio_dfft_x1: Q = IQ
+(* blackbox *)
+module aeio_dfft_x1 (
+`ifdef USE_POWER_PINS
+    inout vdd, vss,
+`endif
+    input  D,
+    input  CLK,
+    output Q
+);
+endmodule
+
+// aeio_lsup_x1: o = i, level-shifted from vdd to iovdd
+(* blackbox *)
+module aeio_lsup_x1 (
+`ifdef USE_POWER_PINS
+    inout vdd, vss, iovdd, iovss,
+`endif
+    input  i,
+    output o
+);
+endmodule

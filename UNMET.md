@@ -3,10 +3,21 @@
 Written by `make report` from the post-layout characterisation; CI prints it on every run.
 Comparisons with the kit's sg13g2_LevelUp (extracted from the kit GDS by the same Magic flow)
 at 10 fF and 0.1 ns input slew.
-aeio_dfft_x1 (schematic) against the kit's sg13g2_dfrbp_1 (schematic) at the paper's bench (spec sequential.bench). No release is cut while a row remains.
+aeio_dfft_x1 (post-layout) against the kit's sg13g2_dfrbp_1 (extracted from the kit GDS by the same Magic flow) at the paper's bench (spec sequential.bench). No release is cut while a row remains.
 
 | cell | corner | figure | target | today | issue |
 |---|---|---|---|---|---|
+| aeio_dfft_x1 | tt | worse-edge minimum D-to-Q | <= 1 x kit (0.5346 ns) | 0.6652 ns (1.24 x) | #6 |
+| aeio_dfft_x1 | ss | worse-edge minimum D-to-Q | <= 1 x kit (0.8528 ns) | 1.06 ns (1.24 x) | #6 |
+| aeio_dfft_x1 | tt | energy per bit | <= 0.7 x kit (0.03987 pJ) | 0.05842 pJ (1.03 x) | #6 |
+| aeio_dfft_x1 | ss | energy per bit | <= 0.7 x kit (0.03158 pJ) | 0.04622 pJ (1.02 x) | #6 |
+| aeio_dfft_x1 | tt | clock-driver energy per bit | <= 0.5 x kit (0.004857 pJ) | 0.01538 pJ (1.58 x) | #6 |
+| aeio_dfft_x1 | ss | clock-driver energy per bit | <= 0.5 x kit (0.003882 pJ) | 0.01222 pJ (1.57 x) | #6 |
+| aeio_dfft_x1 | tt | C_CLK | <= 1 x kit (0.004406 pF) | 0.01868 pF (4.24 x) | #6 |
+| aeio_dfft_x1 | ss | C_CLK | <= 1 x kit (0.004216 pF) | 0.01812 pF (4.30 x) | #6 |
+| aeio_dfft_x1 | tt | internal race immunity | >= 0.05 ns | -0.09935 ns | #6 |
+| aeio_dfft_x1 | ss | internal race immunity | >= 0.05 ns | -0.1323 ns | #6 |
+| aeio_dfft_x1 | - | device region | <= 60 um2 | 171 um2 | #6 |
 | aeio_lsup_x1 | tt | rise delay | <= 0.5 x kit (0.3389 ns) | 0.428 ns (0.63 x) | #2 |
 | aeio_lsup_x1 | tt | fall delay | <= 0.5 x kit (0.3952 ns) | 0.5629 ns (0.71 x) | #2 |
 | aeio_lsup_x1 | tt | energy per cycle | <= 0.35 x kit (0.3463 pJ) | 0.6365 pJ (0.64 x) | #2 |

@@ -11,8 +11,8 @@ capacitance) in ngspice with the kit models, pre_layout=1 for ours and the kit's
 
 ## Sign-off
 
-- DRC (main + extra + antenna, no density): DRC clean (893 rule categories checked, 10.2 s)
-- LVS (kit run_lvs.py against the CDL): LVS match (2.8 s)
+- DRC (main + extra + antenna, no density): DRC clean (893 rule categories checked, 14.5 s)
+- LVS (kit run_lvs.py against the CDL): LVS match (4.2 s)
 - extraction (Magic): 13 transistor fingers, 0.3 s
 
 ## Area

@@ -27,12 +27,12 @@ Times at the cell's pins, 50 % to 50 %; t_DC > 0: data before the clock.  FO4: s
 | worse-edge minimum D-to-Q (slower polarity) | 437.7 ps | 9.15 | 534.6 ps | 11.18 |
 | setup (minimum D-to-Q, slower polarity) | 115.0 ps | 2.40 | 170.1 ps | 3.56 |
 | overhead per cycle (D-to-Q) | 437.7 ps | 9.15 | 534.6 ps | 11.18 |
-| hold, rising CLK, Q rising (every later change) | -18.8 ps | -0.39 | -43.8 ps | -0.91 |
-| hold, rising CLK, Q rising, first crossing | -18.8 ps | -0.39 | -43.8 ps | -0.91 |
-| hold, rising CLK, Q falling (every later change) | -38.1 ps | -0.80 | -19.0 ps | -0.40 |
-| hold, rising CLK, Q falling, first crossing | -38.1 ps | -0.80 | -19.0 ps | -0.40 |
-| internal race immunity, rising CLK | 275.7 ps | 5.76 | 316.0 ps | 6.61 |
-| internal race immunity, worse edge | 275.7 ps | 5.76 | 316.0 ps | 6.61 |
+| hold, rising CLK, Q rising (every later change) | -18.0 ps | -0.38 | -43.7 ps | -0.91 |
+| hold, rising CLK, Q rising, first crossing | -18.0 ps | -0.38 | -43.7 ps | -0.91 |
+| hold, rising CLK, Q falling (every later change) | -38.2 ps | -0.80 | -19.2 ps | -0.40 |
+| hold, rising CLK, Q falling, first crossing | -38.2 ps | -0.80 | -19.2 ps | -0.40 |
+| internal race immunity, rising CLK | 274.9 ps | 5.75 | 316.2 ps | 6.61 |
+| internal race immunity, worse edge | 274.9 ps | 5.75 | 316.2 ps | 6.61 |
 | 10 % push-out setup, rising CLK, Q rising (comparison) | 106.9 ps | 2.23 | 172.2 ps | 3.60 |
 | glitch setup (Q 10 % of vdd), rising CLK, Q rising (comparison) | 90.3 ps | 1.89 | 132.1 ps | 2.76 |
 | 10 % push-out setup, rising CLK, Q falling (comparison) | 108.9 ps | 2.28 | 163.8 ps | 3.42 |
@@ -61,12 +61,12 @@ Times at the cell's pins, 50 % to 50 %; t_DC > 0: data before the clock.  FO4: s
 | worse-edge minimum D-to-Q (slower polarity) | 693.6 ps | 9.38 | 852.8 ps | 11.53 |
 | setup (minimum D-to-Q, slower polarity) | 196.7 ps | 2.66 | 291.5 ps | 3.94 |
 | overhead per cycle (D-to-Q) | 693.6 ps | 9.38 | 852.8 ps | 11.53 |
-| hold, rising CLK, Q rising (every later change) | -25.5 ps | -0.34 | -56.8 ps | -0.77 |
-| hold, rising CLK, Q rising, first crossing | -25.5 ps | -0.34 | -56.8 ps | -0.77 |
-| hold, rising CLK, Q falling (every later change) | -23.8 ps | -0.32 | 34.8 ps | 0.47 |
-| hold, rising CLK, Q falling, first crossing | -23.8 ps | -0.32 | 34.8 ps | 0.47 |
-| internal race immunity, rising CLK | 429.9 ps | 5.81 | 438.3 ps | 5.93 |
-| internal race immunity, worse edge | 429.9 ps | 5.81 | 438.3 ps | 5.93 |
+| hold, rising CLK, Q rising (every later change) | -25.9 ps | -0.35 | -56.6 ps | -0.77 |
+| hold, rising CLK, Q rising, first crossing | -25.9 ps | -0.35 | -56.6 ps | -0.77 |
+| hold, rising CLK, Q falling (every later change) | -23.6 ps | -0.32 | 35.3 ps | 0.48 |
+| hold, rising CLK, Q falling, first crossing | -23.6 ps | -0.32 | 35.3 ps | 0.48 |
+| internal race immunity, rising CLK | 429.8 ps | 5.81 | 437.8 ps | 5.92 |
+| internal race immunity, worse edge | 429.8 ps | 5.81 | 437.8 ps | 5.92 |
 | 10 % push-out setup, rising CLK, Q rising (comparison) | 185.7 ps | 2.51 | 294.1 ps | 3.98 |
 | glitch setup (Q 10 % of vdd), rising CLK, Q rising (comparison) | 150.5 ps | 2.04 | 204.3 ps | 2.76 |
 | 10 % push-out setup, rising CLK, Q falling (comparison) | 180.6 ps | 2.44 | 269.1 ps | 3.64 |
@@ -86,7 +86,7 @@ Times at the cell's pins, 50 % to 50 %; t_DC > 0: data before the clock.  FO4: s
 
 | source | corner | sweep points | seconds | per point |
 |---|---|---|---|---|
-| schematic | tt | 448 | 53 s | 116 ms |
-| schematic | ss | 452 | 52 s | 113 ms |
-| extracted (Magic) | tt | 449 | 53 s | 116 ms |
-| extracted (Magic) | ss | 453 | 54 s | 117 ms |
+| schematic | tt | 614 | 96 s | 154 ms |
+| schematic | ss | 619 | 96 s | 152 ms |
+| extracted (Magic) | tt | 616 | 102 s | 163 ms |
+| extracted (Magic) | ss | 620 | 95 s | 150 ms |
