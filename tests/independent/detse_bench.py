@@ -29,7 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import BenchError, _logical_lines  # noqa: F401 (BenchError: this bench's too)
+from .bench import BenchError, _logical_lines, parse_measures  # noqa: F401 (BenchError: this bench's too)
 
 KIT_MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$", re.I)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -219,14 +219,19 @@ def _edge_time(s: Setup) -> float:
 
 
 def _clock_points(s: Setup, edge: str) -> list[tuple[float, float]]:
-    v, r, t0, te = s.vdd, s.ramp, T_FIRST_NS, _edge_time(s)
-    if s.edges == "dual":
+    return capture_clock(s.vdd, s.edges, edge, T_FIRST_NS, _edge_time(s), s.ramp)
+
+
+def capture_clock(v: float, edges: str, edge: str, t0: float, te: float, ramp: float) -> list[tuple[float, float]]:
+    """The clock of one sweep point: an edge at t0 captures the old value, the edge of interest
+    at te (a single-edge cell rises at both, falling half-way between)."""
+    if edges == "dual":
         a, b = (v, 0.0) if edge == "rising_edge" else (0.0, v)     # the first edge: the opposite
-        return [(0.0, a), *_ramp(t0, a, b, r), *_ramp(te, b, a, r)]
+        return [(0.0, a), *_ramp(t0, a, b, ramp), *_ramp(te, b, a, ramp)]
     if edge != "rising_edge":
         raise BenchError("a single-edge cell has no falling capture edge")
     mid = (t0 + te) / 2
-    return [(0.0, 0.0), *_ramp(t0, 0.0, v, r), *_ramp(mid, v, 0.0, r), *_ramp(te, 0.0, v, r)]
+    return [(0.0, 0.0), *_ramp(t0, 0.0, v, ramp), *_ramp(mid, v, 0.0, ramp), *_ramp(te, 0.0, v, ramp)]
 
 
 def _data_points(s: Setup, c: _Copy) -> list[tuple[float, float]]:
@@ -478,10 +483,3 @@ def _run_once(deck: str, kit, folder: Path, cost: Cost | None) -> str:
     if proc.returncode != 0 and not re.search(r"timestep too small", log, re.I):
         raise BenchError(f"ngspice in {folder}: exit {proc.returncode} (see {folder / 'ngspice.out'})")
     return log
-
-
-def parse_measures(log: str) -> dict[str, float]:
-    out: dict[str, float] = {}
-    for m in re.finditer(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})", log, re.M | re.I):
-        out.setdefault(m.group(1).lower(), float(m.group(2)))
-    return out

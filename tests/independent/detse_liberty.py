@@ -34,7 +34,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .detse_bench import (EDGES, POLARITIES, BenchError, Cost, Dut, connections, run)
+from .detse_bench import (EDGES, POLARITIES, BenchError, Cost, Dut, _ns, _pwl, _ramp, capture_clock,
+                          connections, run)
 
 # --- the bench's own choices -----------------------------------------------------------------------
 # Maximum time step: against a 1 ps step, 4 ps moved t_CQ at the setup points of six files by
@@ -106,31 +107,12 @@ class LMeasured:
     q_slew: float | None = None   # ns, Q's last transition between the slew thresholds (None: failed)
 
 
-def _ns(t: float) -> str:
-    return f"{t:.7g}n"
-
-
-def _pwl(points) -> str:
-    return " ".join(f"{_ns(t)} {v:.6g}" for t, v in points)
-
-
-def _ramp(t: float, a: float, b: float, ramp: float):
-    return [(t - ramp / 2, a), (t + ramp / 2, b)]
-
-
 def edge_time(s: LibSetup) -> float:
     return T_FIRST_NS + s.gap
 
 
 def clock_points(s: LibSetup, edge: str, ramp: float):
-    v, t0, te = s.vdd, T_FIRST_NS, edge_time(s)
-    if s.edges == "dual":
-        a, b = (v, 0.0) if edge == "rising_edge" else (0.0, v)     # the first edge: the opposite
-        return [(0.0, a), *_ramp(t0, a, b, ramp), *_ramp(te, b, a, ramp)]
-    if edge != "rising_edge":
-        raise BenchError("a single-edge cell has no falling capture edge")
-    mid = (t0 + te) / 2
-    return [(0.0, 0.0), *_ramp(t0, 0.0, v, ramp), *_ramp(mid, v, 0.0, ramp), *_ramp(te, 0.0, v, ramp)]
+    return capture_clock(s.vdd, s.edges, edge, T_FIRST_NS, edge_time(s), ramp)
 
 
 def data_points(s: LibSetup, p: LPoint, ramp: float):

@@ -23,7 +23,7 @@ import klayout.db as db
 from ...devices import channel as chmod
 from ...devices import route
 from ...devices import rows as rowmod
-from ...devices.canvas import Canvas
+from ...devices.canvas import Canvas, known_faults
 from ...devices.schematic import read_cdl
 from ...devices.taps import draw_ring, tap_width
 from ...layers import Layers
@@ -60,10 +60,7 @@ LVS_FAULTS = ("swap_clock_phases",)
 def build(kit, rules: Rules | None = None, faults: frozenset | set = frozenset(),
           schematic: Path = SCHEMATIC) -> db.Layout:
     rules = rules or Rules()
-    unknown = set(faults) - set(FAULTS)
-    if unknown:
-        raise ValueError(f"unknown fault(s) {sorted(unknown)}; known: {sorted(FAULTS)}")
-    faults = frozenset(faults)
+    faults = known_faults(faults, FAULTS)
     sch = read_cdl(schematic)
     dev = {m.name: m for m in sch.devices}
     if "swap_clock_phases" in faults:

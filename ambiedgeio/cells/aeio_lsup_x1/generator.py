@@ -17,7 +17,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ...devices import route
-from ...devices.canvas import Canvas
+from ...devices.canvas import Canvas, known_faults
 from ...devices.domain import DomainPlan, gap_between_domains, place_domain, x_plan
 from ...devices.schematic import read_cdl
 from ...layers import Layers
@@ -46,10 +46,7 @@ def build(kit, rules: Rules | None = None, faults: frozenset | set = frozenset()
           schematic: Path = SCHEMATIC) -> db.Layout:
     """The cell's layout; `schematic` is its CDL (device sizes and fingers are read from it)."""
     rules = rules or Rules()
-    unknown = set(faults) - set(FAULTS)
-    if unknown:
-        raise ValueError(f"unknown fault(s) {sorted(unknown)}; known: {sorted(FAULTS)}")
-    faults = frozenset(faults)
+    faults = known_faults(faults, FAULTS)
     layers = Layers(kit)
     sch = read_cdl(schematic)
     dev = {m.name: m for m in sch.devices}
