@@ -8,7 +8,7 @@ from __future__ import annotations
 import argparse
 import sys
 
-from . import cells as cellreg
+from . import manifest as cellreg
 from .kit import KitError
 from .spec import Spec
 

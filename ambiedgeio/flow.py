@@ -14,8 +14,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells as cellreg
-from .cells import Cell
+from . import manifest as cellreg
+from .manifest import Cell
 from .characterise import kitref, levelshifter, ngspice, soa
 from .kit import Kit
 from .rules import Rules

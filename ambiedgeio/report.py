@@ -6,7 +6,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from .cells import Cell, Target
+from .manifest import Cell, Target
 from .characterise.levelshifter import Result
 from .spec import Spec
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from ambiedgeio import cells
+from ambiedgeio import manifest
 from ambiedgeio.flow import ROOT, Flow
 from ambiedgeio.layers import Layers
 from ambiedgeio.rules import Rules
@@ -21,9 +21,9 @@ from ambiedgeio.spec import Spec
 
 VIEWS = ROOT / "views"
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
-LAYOUT = [c.name for c in cells.select(stage="layout")]                         # drawn and signed off
+LAYOUT = [c.name for c in manifest.select(stage="layout")]                         # drawn and signed off
 # ... and combinational between the domains: level shifters and isolation cells (which shift too)
-SHIFTERS = [c.name for c in cells.select(stage="layout") if c.kind in ("levelshifter", "isolation")]
+SHIFTERS = [c.name for c in manifest.select(stage="layout") if c.kind in ("levelshifter", "isolation")]
 
 
 def over(names: list[str]):
@@ -32,8 +32,8 @@ def over(names: list[str]):
 
 
 @pytest.fixture(scope="session")
-def cell(request) -> cells.Cell:
-    return cells.get(request.param)
+def cell(request) -> manifest.Cell:
+    return manifest.get(request.param)
 
 
 @pytest.fixture(scope="session")
@@ -94,7 +94,7 @@ def characterised(flow, built, spec):
 
     def get(name: str):
         if name not in memo:
-            c = cells.get(name)
+            c = manifest.get(name)
             netlist = built(name)[1].netlist
             if c.kind != "sequential":
                 memo[name] = flow.characterise(name, netlist)

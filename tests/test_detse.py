@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from ambiedgeio import cells as cellreg
+from ambiedgeio import manifest as cellreg
 from ambiedgeio import report, report_sequential as rs
 from ambiedgeio.characterise import detse, fo4, method
 from ambiedgeio.flow import ROOT, _seq_edges, _seq_pins

@@ -25,7 +25,7 @@ import re
 
 import pytest
 
-from ambiedgeio import cells
+from ambiedgeio import manifest
 from ambiedgeio.flow import Flow
 from ambiedgeio.spec import Spec
 
@@ -36,8 +36,8 @@ CORNERS = list(SPEC.corners)
 # every grid point (the spec's reference point is one of them)
 POINTS = tuple((slew, load) for slew in SPEC.input_slews for load in SPEC.loads)
 # every drawn combinational cell, by its manifest
-COMBINATIONAL = [c.name for kind in ("levelshifter", "isolation") for c in cells.select(stage="layout", kind=kind)]
-PLANS = {name: bench.plan(cells.get(name)) for name in COMBINATIONAL}
+COMBINATIONAL = [c.name for kind in ("levelshifter", "isolation") for c in manifest.select(stage="layout", kind=kind)]
+PLANS = {name: bench.plan(manifest.get(name)) for name in COMBINATIONAL}
 
 
 def _group(name: str):
@@ -58,8 +58,8 @@ def per_cell(argnames: str = "", values=lambda name, plan: [()], ids=lambda plan
 def test_every_combinational_cell_is_benched():
     """Every drawn cell is benched here or is sequential (benched by the sequential files): a new
     kind with a Liberty group of its own cannot slip past; and both combinational kinds are here."""
-    assert {c.name for c in cells.select(stage="layout") if c.kind != "sequential"} == set(COMBINATIONAL)
-    assert {cells.get(n).kind for n in COMBINATIONAL} == {"levelshifter", "isolation"}
+    assert {c.name for c in manifest.select(stage="layout") if c.kind != "sequential"} == set(COMBINATIONAL)
+    assert {manifest.get(n).kind for n in COMBINATIONAL} == {"levelshifter", "isolation"}
 
 
 # --- fixtures: the plan, the netlist, the simulations, the views --------------------------------

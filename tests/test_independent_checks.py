@@ -31,7 +31,7 @@ from pathlib import Path
 
 import pytest
 
-from ambiedgeio import cells
+from ambiedgeio import manifest
 from ambiedgeio.spec import Spec
 
 from .independent import bench, check, clamp, docs, figures, soa
@@ -41,8 +41,8 @@ SPEC = Spec()
 CORNERS = list(SPEC.corners)
 POINTS = tuple((slew, load) for slew in SPEC.input_slews for load in SPEC.loads)   # as test_independent.py
 REF = (SPEC.reference["input_slew_ns"], SPEC.reference["load_pf"])
-COMBINATIONAL = [c.name for kind in ("levelshifter", "isolation") for c in cells.select(stage="layout", kind=kind)]
-PLANS = {name: bench.plan(cells.get(name)) for name in COMBINATIONAL}
+COMBINATIONAL = [c.name for kind in ("levelshifter", "isolation") for c in manifest.select(stage="layout", kind=kind)]
+PLANS = {name: bench.plan(manifest.get(name)) for name in COMBINATIONAL}
 LIMITS = {k: float(v["max_v"]) for k, v in SPEC.data["soa"].items()}
 
 FIGURES = figures.CHECK_FIGURES       # figure -> the unit the documents print it in
@@ -50,11 +50,11 @@ CLAMP_FIGURES = ("clamped output", "clamped vdd current above leakage")
 
 
 def targets_of(name: str, figure: str) -> list:
-    return [t for t in cells.get(name).targets if t.figure == figure]
+    return [t for t in manifest.get(name).targets if t.figure == figure]
 
 
 SOA_CELLS = [n for n in COMBINATIONAL if targets_of(n, "SOA margin")]
-CLAMPED = [n for n in COMBINATIONAL if cells.get(n).kind == "isolation"]        # the flow's clamp runs
+CLAMPED = [n for n in COMBINATIONAL if manifest.get(n).kind == "isolation"]        # the flow's clamp runs
 FUNCTIONAL = [n for n in COMBINATIONAL if targets_of(n, "corners not functional")]
 WORSE_EDGE = [n for n in COMBINATIONAL if targets_of(n, "worse-edge delay")]
 
@@ -156,7 +156,7 @@ def agreement(findings: list[Finding]) -> str:
 
 
 def committed(name: str) -> dict[str, str]:
-    return {"report": (cells.get(name).folder / "report.md").read_text(), "unmet": (ROOT / "UNMET.md").read_text()}
+    return {"report": (manifest.get(name).folder / "report.md").read_text(), "unmet": (ROOT / "UNMET.md").read_text()}
 
 
 def with_today(text: dict[str, str], name: str, corner: str, fig: str, value: float) -> dict[str, str]:
@@ -256,7 +256,7 @@ def test_every_target_is_checked_by_an_independent_bench():
     """Every target of every drawn combinational cell is a ratio against its kit cell
     (test_independent_report.py) or a figure of this file, and each figure here has its cells."""
     for name in COMBINATIONAL:
-        for t in cells.get(name).targets:
+        for t in manifest.get(name).targets:
             assert t.is_ratio or t.figure in FIGURES, f"{name}: target '{t.figure}' is checked nowhere"
     assert SOA_CELLS == COMBINATIONAL and CLAMPED and FUNCTIONAL and WORSE_EDGE
     for name in COMBINATIONAL:

@@ -23,7 +23,7 @@ import math
 
 import pytest
 
-from ambiedgeio import cells
+from ambiedgeio import manifest
 from ambiedgeio.spec import Spec
 
 from .independent import detse_bench as bench
@@ -31,11 +31,11 @@ from .independent import detse_liberty as dl
 from .independent import liberty
 from .independent import seq_liberty as sq
 
-SEQUENTIAL = cells.select(kind="sequential")
+SEQUENTIAL = manifest.select(kind="sequential")
 CORNERS = list(Spec().corners)
 
 
-def _source(c: cells.Cell) -> str:
+def _source(c: manifest.Cell) -> str:
     return "pex" if c.stage == "layout" else "sch"
 
 
@@ -51,7 +51,7 @@ def seq_dut(spec, request):
     """cell -> the bench's netlist of it: the extraction once drawn, else the schematic."""
     memo = {}
 
-    def get(c: cells.Cell) -> bench.Dut:
+    def get(c: manifest.Cell) -> bench.Dut:
         if c.name not in memo:
             if c.stage == "layout":
                 ext = request.getfixturevalue("built")(c.name)[1]
@@ -81,7 +81,7 @@ def seq_checked(spec, kit, work, committed_liberty, seq_dut):
     """(cell, corner) -> Checked: the committed view as read and as simulated, once per worker."""
     memo = {}
 
-    def get(c: cells.Cell, corner: str) -> Checked:
+    def get(c: manifest.Cell, corner: str) -> Checked:
         if (c.name, corner) not in memo:
             view = liberty.read_seq_cell(committed_liberty[corner].read_text(), c.name)
             folder = work / "independent_liberty_sequential" / c.name / corner
@@ -94,7 +94,7 @@ def seq_checked(spec, kit, work, committed_liberty, seq_dut):
 
 
 # --- what the view must hold, and that all of it was compared ---------------------------------------
-def _must_have(c: cells.Cell) -> set[tuple]:
+def _must_have(c: manifest.Cell) -> set[tuple]:
     """The table types of a dual-edge flip-flop's view (the issue's list)."""
     out = set()
     for e in ("rising_edge", "falling_edge"):

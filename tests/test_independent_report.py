@@ -35,7 +35,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ambiedgeio import cells
+from ambiedgeio import manifest
 from ambiedgeio.characterise import kitref
 from ambiedgeio.spec import Spec
 

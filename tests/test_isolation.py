@@ -6,12 +6,12 @@ from __future__ import annotations
 
 import pytest
 
-from ambiedgeio import cells
+from ambiedgeio import manifest
 from ambiedgeio.characterise import isolation, ngspice, soa
 
 from .conftest import over
 
-ISOLATION = [c.name for c in cells.select(stage="layout", kind="isolation")]
+ISOLATION = [c.name for c in manifest.select(stage="layout", kind="isolation")]
 
 
 def _clamp(flow, cell, netlist, tag):
@@ -57,5 +57,5 @@ def test_a_limit_just_past_the_measured_value_fails(spec):
 
 
 def test_the_clamp_level_comes_from_the_function():
-    c = cells.get(ISOLATION[0])
+    c = manifest.get(ISOLATION[0])
     assert isolation.clamp_level(c) == 0

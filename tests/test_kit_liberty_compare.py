@@ -13,7 +13,7 @@ from __future__ import annotations
 
 import pytest
 
-from ambiedgeio import cells as cellreg
+from ambiedgeio import manifest as cellreg
 from ambiedgeio.characterise import detse
 from ambiedgeio.flow import _seq_edges, _seq_pins
 

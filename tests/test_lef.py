@@ -9,7 +9,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from ambiedgeio.cells import GROUNDS
+from ambiedgeio.manifest import GROUNDS
 from ambiedgeio.template.lef_read import rail_segments, read_lef
 from ambiedgeio.views.lef import cell_pins
 

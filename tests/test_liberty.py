@@ -11,7 +11,7 @@ import copy
 
 import pytest
 
-from ambiedgeio import cells
+from ambiedgeio import manifest
 from ambiedgeio.devices.schematic import read_cdl
 
 from .conftest import LAYOUT
@@ -22,7 +22,7 @@ def _f(v) -> float:
     return float(v)
 
 
-def own_supplies(cell: cells.Cell) -> dict[str, tuple[set, set]]:
+def own_supplies(cell: manifest.Cell) -> dict[str, tuple[set, set]]:
     """pin -> (powers, grounds) of the transistors whose gate (an input) or drain (an output) is
     the pin, read from the cell's schematic: the rails their pmos and nmos sources reach, through
     the series devices of a stack (a clocked inverter's data device sits on its clock device)."""
@@ -95,11 +95,11 @@ def check_library(lib: Group, spec, corner: str) -> list[str]:
         bad.append(f"cells {names} are not the library's cells with a layout {LAYOUT}")
     for g in lib.find("cell"):
         if g.args[0] in LAYOUT:
-            bad += check_cell(g, cells.get(g.args[0]), spec, lim)
+            bad += check_cell(g, manifest.get(g.args[0]), spec, lim)
     return bad
 
 
-def cell_limits(man: cells.Cell, spec, lim) -> tuple[float, float]:
+def cell_limits(man: manifest.Cell, spec, lim) -> tuple[float, float]:
     """(max_transition, max_capacitance) of a cell's pins: as far as its tables reach, the spec's
     limits for a cell on the main grid, the ends of the sequential grid for a sequential one."""
     if man.kind != "sequential":
@@ -113,13 +113,13 @@ def combinational_templates(lib: Group) -> set[str]:
     is one; a template no cell uses is not)."""
     used = set()
     for g in lib.find("cell"):
-        if cells.get(g.args[0]).kind != "sequential":
+        if manifest.get(g.args[0]).kind != "sequential":
             used |= {t.args[0] for t in g.walk() if t is not g and t.args and t.kind.endswith(("_rise", "_fall",
                      "_transition", "_power", "_constraint"))}
     return used
 
 
-def check_cell(cell: Group, man: cells.Cell, spec, lim) -> list[str]:
+def check_cell(cell: Group, man: manifest.Cell, spec, lim) -> list[str]:
     bad = []
     pg = {g.args[0]: g.attrs for g in cell.find("pg_pin")}
     if list(pg) != list(man.supplies):
@@ -151,7 +151,7 @@ def check_cell(cell: Group, man: cells.Cell, spec, lim) -> list[str]:
     return bad
 
 
-def check_level_shifter(cell: Group, man: cells.Cell, spec) -> list[str]:
+def check_level_shifter(cell: Group, man: manifest.Cell, spec) -> list[str]:
     bad = []
     data = [p for p in man.inputs if p.role == "data"]
     out = man.outputs[0].domain
@@ -269,7 +269,7 @@ def test_related_pin_edited_fails_for_its_reason(libs, spec, corner, edit):
 
 def test_own_supplies_come_from_the_schematic():
     """The reference itself: the up-shifter's i sits on vdd/vss, its o on iovdd/vss."""
-    for c in cells.select(stage="layout", kind="levelshifter"):
+    for c in manifest.select(stage="layout", kind="levelshifter"):
         own = own_supplies(c)
         for p in c.pins.values():
             assert own[p.name] == ({p.domain}, {p.ground}), (c.name, p.name)

@@ -35,8 +35,8 @@ from pathlib import Path
 
 import pytest
 
-from ambiedgeio import cells
-from ambiedgeio.cells import GROUNDS, POWERS
+from ambiedgeio import manifest
+from ambiedgeio.manifest import GROUNDS, POWERS
 from ambiedgeio.devices.schematic import read_cdl
 
 from .liberty_read import parse
@@ -44,7 +44,7 @@ from .liberty_read import parse
 pytestmark = pytest.mark.xdist_group("char")      # fresh_views: once per worker, with test_views_current
 
 BETWEEN = ("levelshifter", "isolation")
-COMBINATIONAL = [c.name for c in cells.select(stage="layout") if c.kind in BETWEEN]
+COMBINATIONAL = [c.name for c in manifest.select(stage="layout") if c.kind in BETWEEN]
 CORNERS = ["tt", "ss"]
 LEVEL = {"vdd": "core", "iovdd": "io"}            # a supply -> its input/output_voltage group
 STEP_V = 0.001                                    # one step of a voltage: 1 mV
@@ -89,31 +89,31 @@ def truth(expr: str, inputs: list[str]) -> tuple[int, ...]:
                  for row in itertools.product((False, True), repeat=len(inputs)))
 
 
-def crossing_arcs(man: cells.Cell) -> list:
+def crossing_arcs(man: manifest.Cell) -> list:
     """The arcs from a data pin into an output of another supply (the level-shifting arcs)."""
     return [a for a in man.arcs if man.pins[a.source].role == "data"
             and man.pins[a.source].domain != man.pins[a.sink].domain]
 
 
-def shift_type(man: cells.Cell, volts: dict[str, float]) -> str | None:
+def shift_type(man: manifest.Cell, volts: dict[str, float]) -> str | None:
     kinds = {"LH" if volts[man.pins[a.source].domain] < volts[man.pins[a.sink].domain] else "HL"
              for a in crossing_arcs(man)}
     return None if not kinds else kinds.pop() if len(kinds) == 1 else "HL_LH"
 
 
-def drawn_from(man: cells.Cell) -> set[str]:
+def drawn_from(man: manifest.Cell) -> set[str]:
     """The supplies the cell's transistors (its schematic) have a channel terminal on."""
     nets = {n for m in read_cdl(man.schematic).devices for n in (m.s, m.d)}
     return nets & set(man.supplies)
 
 
-def power_down(man: cells.Cell) -> set[str]:
+def power_down(man: manifest.Cell) -> set[str]:
     used = drawn_from(man)
     return {f"!{s}" for s in used if s in POWERS} | {s for s in used if s in GROUNDS}
 
 
 # --- the check -----------------------------------------------------------------------------------
-def check(text: str, man: cells.Cell, spec, corner: str) -> list[str]:
+def check(text: str, man: manifest.Cell, spec, corner: str) -> list[str]:
     """What the cell's group (and the library's voltage groups) in this Liberty text get wrong."""
     lib = parse(text)
     c = spec.corners[corner]
@@ -330,7 +330,7 @@ EDITS = [
 PDF_VALID = {"power_down_function without iovdd": lambda man: "!iovdd" in power_down(man),
              "power_down_function with iovdd too": lambda man: "!iovdd" not in power_down(man)}
 CASES = [(e, n, t) for e in EDITS for n in COMBINATIONAL
-         if PDF_VALID.get(e[0], lambda m: True)(cells.get(n)) for t in e[1](cells.get(n))]
+         if PDF_VALID.get(e[0], lambda m: True)(manifest.get(n)) for t in e[1](manifest.get(n))]
 
 
 # --- the gate -------------------------------------------------------------------------------------
@@ -338,7 +338,7 @@ CASES = [(e, n, t) for e in EDITS for n in COMBINATIONAL
 @pytest.mark.parametrize("name", COMBINATIONAL)
 def test_domain_attributes_are_the_manifests(request, spec, name, corner):
     path = liberty(request, corner, [name])
-    bad = check(path.read_text(), cells.get(name), spec, corner)
+    bad = check(path.read_text(), manifest.get(name), spec, corner)
     assert bad == [], f"{path}: {len(bad)} problems:\n" + "\n".join(bad)
 
 
@@ -348,7 +348,7 @@ def test_domain_attributes_are_the_manifests(request, spec, name, corner):
 def test_an_edited_attribute_fails(request, spec, edit, name, target, corner):
     """Each edit adds a problem the check names (on top of whatever the unedited text has)."""
     what, _, apply, reason = edit
-    man = cells.get(name)
+    man = manifest.get(name)
     text = liberty(request, corner, [name]).read_text()
     edited = apply(text, man, target)
     assert edited != text, f"{what}: nothing edited"
@@ -368,7 +368,7 @@ def test_the_expectations_themselves():
         truth("A & C", ["A", "B"])
     typ = {"vdd": 1.2, "iovdd": 3.3}
     for name in COMBINATIONAL:
-        man = cells.get(name)
+        man = manifest.get(name)
         data = [p for p in man.inputs if p.role == "data"]
         out = man.outputs[0]
         assert shift_type(man, typ) == ("LH" if data[0].domain == "vdd" else "HL"), name
@@ -417,7 +417,7 @@ def sta_problems(log: str, rc: int) -> list[str]:
     bad += warnings(log)
     got = sta_cells(log)
     for n in COMBINATIONAL:
-        man = cells.get(n)
+        man = manifest.get(n)
         ins = [p.name for p in man.inputs]
         if n not in got:
             bad.append(f"{n}: OpenSTA did not report it")
@@ -452,7 +452,7 @@ def test_opensta_check_fails(request, spec, kit, edit, tmp_path):
     a dont_use removed or a function changed is seen in what OpenSTA reports."""
     corner = CORNERS[0]
     text = liberty(request, corner, COMBINATIONAL).read_text()
-    man = cells.get(next(n for n in COMBINATIONAL if crossing_arcs(cells.get(n))))
+    man = manifest.get(next(n for n in COMBINATIONAL if crossing_arcs(manifest.get(n))))
     where = cell_span(text, man.name)
     edited = {"level_shifter_type : XY": lambda: set_attr(text, where, "level_shifter_type", "XY"),
               "dont_use : yes": lambda: set_attr(text, where, "dont_use", "yes"),
@@ -482,7 +482,7 @@ def yosys_lib_problems(path: Path, tmp: Path) -> list[str]:
         bad.append(f"yosys did not import the {groups} cell groups")
     modules = json.loads((tmp / "lib.json").read_text())["modules"]
     for n in COMBINATIONAL:
-        man = cells.get(n)
+        man = manifest.get(n)
         ports = {k: v["direction"] for k, v in modules.get(n, {}).get("ports", {}).items()}
         if ports != {p.name: p.direction for p in man.pins.values()}:
             bad.append(f"{n}: yosys ports {ports}")
@@ -503,7 +503,7 @@ def yosys_function_problems(text: str, tmp: Path) -> list[str]:
     (tmp / "comb.lib").write_text(only(text, COMBINATIONAL))
     bad = []
     for n in COMBINATIONAL:
-        man = cells.get(n)
+        man = manifest.get(n)
         ins = [p.name for p in man.inputs]
         for p in man.outputs:
             rc, log = yosys(f"read_liberty comb.lib; hierarchy -top {n}; "
@@ -530,7 +530,7 @@ def test_yosys_checks_fail(request, tmp_path):
     """The yosys checks can fail: a pin written twice stops read_liberty -lib; an output without
     its function stops read_liberty; a negated function builds another truth table."""
     text = liberty(request, CORNERS[0], COMBINATIONAL).read_text()
-    man = cells.get(COMBINATIONAL[-1])
+    man = manifest.get(COMBINATIONAL[-1])
     o, i = man.outputs[0].name, man.inputs[0].name
     s, e = cell_span(text, man.name)
     twice = tmp_path / "twice.lib"

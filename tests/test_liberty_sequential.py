@@ -26,7 +26,7 @@ from pathlib import Path
 
 import pytest
 
-from ambiedgeio import cells as cellreg
+from ambiedgeio import manifest as cellreg
 from ambiedgeio import report_sequential as rs
 from ambiedgeio.characterise import detse, method
 from ambiedgeio.characterise.session import Session

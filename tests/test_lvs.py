@@ -9,13 +9,13 @@ import re
 
 import pytest
 
-from ambiedgeio import cells
+from ambiedgeio import manifest
 from ambiedgeio.signoff.lvs import LvsError, read_verdict
 
 from .conftest import LAYOUT, over
 
 pytestmark = pytest.mark.xdist_group("lvs")
-MISSION_FAULTS = [pytest.param(c.name, f, id=f"{c.name}-{f}") for c in cells.select(stage="layout")
+MISSION_FAULTS = [pytest.param(c.name, f, id=f"{c.name}-{f}") for c in manifest.select(stage="layout")
                   for f in c.generator.LVS_FAULTS]
 
 

@@ -9,27 +9,28 @@ from __future__ import annotations
 
 import dataclasses
 import shutil
+from pathlib import Path
 
 import pytest
 import yaml
 
-from ambiedgeio import cells, flow as flowmod
+from ambiedgeio import manifest, flow as flowmod
 from ambiedgeio.flow import Flow, FlowError
 
-BASE = cells.CELLS / "aeio_lsup_x1"
+BASE = manifest.CELLS / "aeio_lsup_x1"
 
 
 def test_every_manifest_of_the_library_loads():
-    lib = cells.library()
+    lib = manifest.library()
     assert "aeio_lsup_x1" in lib
     for name, c in lib.items():
         assert c.name == name == c.folder.name and c.schematic.is_file()
-        assert c.kind in cells.KINDS and c.stage in cells.STAGES
+        assert c.kind in manifest.KINDS and c.stage in manifest.STAGES
         assert all(p.domain in c.supplies and p.ground in c.supplies for p in c.pins.values())
 
 
 def test_the_up_shifter_s_manifest():
-    c = cells.get("aeio_lsup_x1")
+    c = manifest.get("aeio_lsup_x1")
     assert (c.kind, c.stage, c.supplies) == ("levelshifter", "layout", ("vdd", "vss", "iovdd", "iovss"))
     assert [(p.name, p.direction, p.domain, p.ground, p.role) for p in c.pins.values()] == [
         ("i", "input", "vdd", "vss", "data"), ("o", "output", "iovdd", "vss", "output")]
@@ -42,14 +43,14 @@ def test_the_up_shifter_s_manifest():
 
 
 def test_selection_by_stage_and_kind():
-    layout = cells.select(stage="layout")
-    assert all(c.stage == "layout" for c in layout) and cells.get("aeio_lsup_x1") in layout
-    assert {c.name for c in cells.select()} == set(cells.library())
-    assert all(c.kind == "sequential" for c in cells.select(kind="sequential"))
+    layout = manifest.select(stage="layout")
+    assert all(c.stage == "layout" for c in layout) and manifest.get("aeio_lsup_x1") in layout
+    assert {c.name for c in manifest.select()} == set(manifest.library())
+    assert all(c.kind == "sequential" for c in manifest.select(kind="sequential"))
     with pytest.raises(ValueError, match="'built' is none of layout, schematic"):
-        cells.select(stage="built")
+        manifest.select(stage="built")
     with pytest.raises(KeyError, match="unknown cell 'aeio_nope_x1'; cells: .*aeio_lsup_x1"):
-        cells.get("aeio_nope_x1")
+        manifest.get("aeio_nope_x1")
 
 
 # --- a copy of the up-shifter's manifest, one field wrong at a time -------------------------------
@@ -159,12 +160,12 @@ DEFECTS = [
 
 
 def test_the_unmodified_copy_loads(tmp_path):
-    c = cells.load(manifest_copy(tmp_path))
-    assert dataclasses.replace(c, folder=BASE) == cells.get("aeio_lsup_x1")
+    c = manifest.load(manifest_copy(tmp_path))
+    assert dataclasses.replace(c, folder=BASE) == manifest.get("aeio_lsup_x1")
 
 
 def test_a_sequential_cell_loads(tmp_path):
-    c = cells.load(manifest_copy(tmp_path, _sequential(state={"IQ": "D on both edges"})))
+    c = manifest.load(manifest_copy(tmp_path, _sequential(state={"IQ": "D on both edges"})))
     assert (c.kind, c.edges, c.state) == ("sequential", "dual", {"IQ": "D on both edges"})
     assert [a.key for a in c.arcs] == ["CLK->Q rising_edge", "D->CLK setup_rising"]
     assert c.targets[0].met(0.051) and not c.targets[0].met(0.049)
@@ -174,8 +175,8 @@ def test_a_sequential_cell_loads(tmp_path):
 def test_a_defect_is_refused_naming_file_and_field(tmp_path, defect):
     _, edit, field, reason = defect
     path = manifest_copy(tmp_path, edit)
-    with pytest.raises(cells.ManifestError) as exc:
-        cells.load(path)
+    with pytest.raises(manifest.ManifestError) as exc:
+        manifest.load(path)
     msg = str(exc.value)
     assert msg.startswith(f"{path}: {field}: ") and reason in msg, msg
 
@@ -183,27 +184,27 @@ def test_a_defect_is_refused_naming_file_and_field(tmp_path, defect):
 def test_a_cell_without_its_schematic_is_refused(tmp_path):
     path = manifest_copy(tmp_path)
     (path.parent / "aeio_lsup_x1.cdl").unlink()
-    with pytest.raises(cells.ManifestError, match=r"manifest.yaml: cell: no schematic aeio_lsup_x1.cdl"):
-        cells.load(path)
+    with pytest.raises(manifest.ManifestError, match=r"manifest.yaml: cell: no schematic aeio_lsup_x1.cdl"):
+        manifest.load(path)
 
 
 def test_a_layout_cell_without_a_generator_is_refused(tmp_path):
     path = manifest_copy(tmp_path, generator=False)
-    with pytest.raises(cells.ManifestError, match=r"manifest.yaml: stage: 'layout' needs a generator.py"):
-        cells.load(path)
-    assert cells.load(manifest_copy(tmp_path / "s", _set("stage", "schematic"), generator=False)).stage == "schematic"
+    with pytest.raises(manifest.ManifestError, match=r"manifest.yaml: stage: 'layout' needs a generator.py"):
+        manifest.load(path)
+    assert manifest.load(manifest_copy(tmp_path / "s", _set("stage", "schematic"), generator=False)).stage == "schematic"
 
 
 def test_a_manifest_that_is_not_a_mapping_is_refused(tmp_path):
     path = manifest_copy(tmp_path)
     path.write_text("- just\n- a list\n")
-    with pytest.raises(cells.ManifestError, match=r"manifest.yaml: a manifest is a mapping"):
-        cells.load(path)
+    with pytest.raises(manifest.ManifestError, match=r"manifest.yaml: a manifest is a mapping"):
+        manifest.load(path)
 
 
 # --- the flow dispatches on kind and stage ----------------------------------------------------------
-def _cell(tmp_path, edit) -> cells.Cell:
-    return cells.load(manifest_copy(tmp_path, edit))
+def _cell(tmp_path, edit) -> manifest.Cell:
+    return manifest.load(manifest_copy(tmp_path, edit))
 
 
 def test_a_kind_without_a_bench_stops_the_flow(tmp_path, monkeypatch):
@@ -221,7 +222,7 @@ def test_a_bench_the_flow_does_not_run_yet_stops_it(tmp_path, monkeypatch, spec)
     anything is written."""
     c = _cell(tmp_path, _set("kind", "isolation"))
     monkeypatch.delattr(Flow, "_characterise_isolation")
-    monkeypatch.setattr(cells, "library", lambda: {c.name: c})
+    monkeypatch.setattr(manifest, "library", lambda: {c.name: c})
     f = Flow(spec, build=tmp_path / "build", views=tmp_path / "views")
     with pytest.raises(FlowError, match="the flow does not run the 'isolation' bench"):
         f.main_job()
@@ -230,7 +231,7 @@ def test_a_bench_the_flow_does_not_run_yet_stops_it(tmp_path, monkeypatch, spec)
 
 def test_a_layout_step_on_a_schematic_cell_stops(tmp_path, monkeypatch, spec):
     c = _cell(tmp_path, _set("stage", "schematic"))
-    monkeypatch.setattr(cells, "library", lambda: {c.name: c})
+    monkeypatch.setattr(manifest, "library", lambda: {c.name: c})
     f = Flow(spec, build=tmp_path / "build", views=tmp_path / "views")
     for step in (f.gds, f.lvs):
         with pytest.raises(FlowError, match="aeio_lsup_x1 is at stage 'schematic': no layout"):
@@ -244,7 +245,43 @@ def test_the_bench_refuses_an_arc_its_function_does_not_pass(tmp_path, monkeypat
     """An arc declared positive_unate on an output that inverts its input: no side level lets it
     through as declared, and the bench says which arc before it simulates anything."""
     c = _cell(tmp_path, lambda d: d["pins"]["o"].update(function="!i"))
-    monkeypatch.setattr(cells, "library", lambda: {c.name: c})
+    monkeypatch.setattr(manifest, "library", lambda: {c.name: c})
     f = Flow(spec, build=tmp_path / "build", views=tmp_path / "views")
     with pytest.raises(Exception, match=r"no level of .* lets i->o through as positive_unate"):
         f.characterise(c.name, c.schematic)
+
+
+FLOORS = ("characterise", "signoff", "views", "devices", "template")
+
+
+def imports_of_cells(pkg: Path) -> list[str]:
+    """file:line of every import, in the floors below the cells, of ambiedgeio/cells."""
+    import ast
+    bad = []
+    for floor in FLOORS:
+        for f in sorted((pkg / floor).glob("*.py")):
+            for node in ast.walk(ast.parse(f.read_text())):
+                if isinstance(node, ast.Import):
+                    mods = [a.name for a in node.names]
+                elif isinstance(node, ast.ImportFrom):
+                    base = "." * node.level + (node.module or "")
+                    mods = [base] + [f"{base}.{a.name}" for a in node.names]
+                else:
+                    continue
+                if any("cells" in m.lstrip(".").split(".") for m in mods):
+                    bad.append(f"{f.relative_to(pkg)}:{node.lineno}")
+    return bad
+
+
+def test_the_lower_floors_read_manifests_not_the_cells_folder():
+    """characterise/, signoff/, views/ (and devices/, template/) read a cell through
+    ambiedgeio/manifest.py; only the manifest's Cell.generator imports from ambiedgeio/cells."""
+    assert imports_of_cells(Path(manifest.__file__).parent) == []
+
+
+@pytest.mark.parametrize("line", ["from ..cells import Cell", "from .. import cells",
+                                  "import ambiedgeio.cells.aeio_lsup_x1.generator"])
+def test_an_import_of_the_cells_folder_is_found(tmp_path, line):
+    (tmp_path / "views").mkdir()
+    (tmp_path / "views" / "x.py").write_text(f"from ..manifest import Cell\n{line}\n")
+    assert imports_of_cells(tmp_path) == ["views/x.py:2"]

@@ -11,14 +11,14 @@ import re
 import klayout.db as db
 import pytest
 
-from ambiedgeio import cells
+from ambiedgeio import manifest
 from ambiedgeio.devices.schematic import read_cdl
 from ambiedgeio.signoff.oxide import DOMAIN, SUPPLIES, OxideError, check, violations
 
 from .conftest import LAYOUT, over
 
 FAULT = "open_thickgateox"
-THIN = [c.name for c in cells.select(stage="layout") if FAULT in c.generator.FAULTS]
+THIN = [c.name for c in manifest.select(stage="layout") if FAULT in c.generator.FAULTS]
 MISSION = {"aeio_lsup_x1": "MN1", "aeio_lsdn_x1": "MNI", "aeio_isolo_x1": "MNA"}
 
 
@@ -60,7 +60,7 @@ def test_every_gate_on_iovdd_is_thick(cell, drawn, layers):
 
 
 def test_the_mission_s_faults_name_their_devices():
-    assert {c: opened(cells.get(c)) for c in THIN if c in MISSION} == MISSION
+    assert {c: opened(manifest.get(c)) for c in THIN if c in MISSION} == MISSION
 
 
 @over(THIN)
@@ -136,7 +136,7 @@ def _poly_over_device(ly, top, layers, name):
 def test_unreadable_layout_raises(edit, why, drawn, layers, tmp_path):
     """A layout without gates, without its pin labels, with labels off their metal or with a gate
     the extractor drops is never reported clean."""
-    cell = cells.get(THIN[0])
+    cell = manifest.get(THIN[0])
     gds = _rewrite(drawn(cell.name), cell.name, tmp_path / "broken.gds",
                    lambda ly, top: edit(ly, top, layers, opened(cell)))
     with pytest.raises(OxideError, match=why):

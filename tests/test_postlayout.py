@@ -7,14 +7,14 @@ import copy
 
 import pytest
 
-from ambiedgeio import cells
+from ambiedgeio import manifest
 from ambiedgeio.characterise import levelshifter, ngspice
 from ambiedgeio.devices.schematic import read_cdl
 
 from .conftest import LAYOUT, SHIFTERS, over
 
 SWAP = "swap_pulldown_gates"
-SWAPPABLE = [n for n in SHIFTERS if SWAP in cells.get(n).generator.FAULTS]
+SWAPPABLE = [n for n in SHIFTERS if SWAP in manifest.get(n).generator.FAULTS]
 
 
 @over(LAYOUT)

@@ -8,12 +8,12 @@ from __future__ import annotations
 
 import pytest
 
-from ambiedgeio import cells
+from ambiedgeio import manifest
 from ambiedgeio.characterise import sequential_checks as sc
 from ambiedgeio.flow import rail_ties
 from ambiedgeio.spec import Spec
 
-SEQ = [c.name for c in cells.select(stage="layout", kind="sequential")]
+SEQ = [c.name for c in manifest.select(stage="layout", kind="sequential")]
 POINTS = list(sc.function_points(Spec()))
 pytestmark = [pytest.mark.xdist_group("postlayout-seq"), pytest.mark.parametrize("cell", SEQ, indirect=True)]
 

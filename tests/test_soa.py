@@ -9,7 +9,7 @@ import re
 
 import pytest
 
-from ambiedgeio import cells
+from ambiedgeio import manifest
 from ambiedgeio.characterise import levelshifter, ngspice, soa
 
 from .conftest import SHIFTERS, over
@@ -41,7 +41,7 @@ def test_every_run_is_watched(cell, char, spec):
         for r in arcs.values():
             w = soa.from_dict(r.soa)
             assert w.runs == n_states + len(spec.input_slews) * len(spec.loads)
-            assert len(w.devices) >= len(cells.get(cell.name).schematic.read_text().split("\nM")) - 1
+            assert len(w.devices) >= len(manifest.get(cell.name).schematic.read_text().split("\nM")) - 1
         corner = spec.corners[cn]
         seen = worst_of(arcs)
         top = max(getattr(corner, cell.pins[a.source].domain) for a in cell.arcs)
@@ -63,7 +63,7 @@ def test_a_limit_just_below_the_worst_seen_fails(cell, char):
 def test_a_thin_oxide_device_on_the_iovdd_side_fails(kit, spec, tmp_path):
     """The down-shifter's schematic with its input inverter's nmos (gate on A, 0..iovdd) drawn as
     sg13_lv_nmos: one run at the reference point sees iovdd across its gate and source."""
-    c = cells.get("aeio_lsdn_x1")
+    c = manifest.get("aeio_lsdn_x1")
     text = c.schematic.read_text()
     bad = re.sub(r"^(MNI .*?)sg13_hv_nmos", r"\1sg13_lv_nmos", text, flags=re.M)
     assert bad != text
@@ -82,7 +82,7 @@ def test_a_thin_oxide_device_on_the_iovdd_side_fails(kit, spec, tmp_path):
 
 def test_the_flip_flop_s_runs_were_watched(spec):
     """The sequential characteriser watches its own cell too (its committed results)."""
-    for c in cells.select(stage="layout", kind="sequential"):
+    for c in manifest.select(stage="layout", kind="sequential"):
         import json
         for cn in spec.corners:
             res = json.loads((c.folder / "results" / f"pex_{cn}.json").read_text())

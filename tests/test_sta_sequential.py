@@ -13,14 +13,14 @@ from pathlib import Path
 
 import pytest
 
-from ambiedgeio import cells
+from ambiedgeio import manifest
 from ambiedgeio.views import sdc
 
 from .conftest import VIEWS, over
 from .liberty_read import Group, parse, table
 
 # The library's dual-edge sequential cells, by manifest; their Liberty is the flow's, in views/.
-DUAL = [c.name for c in cells.select(kind="sequential") if c.edges == "dual"]
+DUAL = [c.name for c in manifest.select(kind="sequential") if c.edges == "dual"]
 pytestmark = over(DUAL)
 
 OTHER = {"rise": "fall", "fall": "rise"}

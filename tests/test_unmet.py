@@ -8,16 +8,16 @@ import re
 
 import pytest
 
-from ambiedgeio import cells, report
-from ambiedgeio.cells import Target
+from ambiedgeio import manifest, report
+from ambiedgeio.manifest import Target
 from ambiedgeio.flow import ROOT
 
 from .conftest import SHIFTERS, over
 
 ROW = re.compile(r"^\| (\S+) \| (\S+) \| ([^|]+?) \| ((?:<=|>=)[^|]*?) \| ([^|]+?) \| #(\d+) \|$", re.M)
 # a sequential cell's rows are checked against its committed results in tests/test_detse.py
-MEASURED = set(SHIFTERS) | {c.name for c in cells.select(kind="sequential")}
-UNMEASURED = [c.name for c in cells.library().values() if c.name not in MEASURED]
+MEASURED = set(SHIFTERS) | {c.name for c in manifest.select(kind="sequential")}
+UNMEASURED = [c.name for c in manifest.library().values() if c.name not in MEASURED]
 
 
 def unmet_rows(text: str) -> dict[tuple[str, str, str], tuple[str, str, int]]:
@@ -67,7 +67,7 @@ def test_every_row_is_a_target_and_carries_its_issue(spec):
     target as a row, 'not measured'."""
     rows = unmet_rows((ROOT / "UNMET.md").read_text())
     assert rows
-    lib = cells.library()
+    lib = manifest.library()
     for (cell, corner, figure), (_, _, issue) in rows.items():
         assert cell in lib, f"UNMET.md lists {cell}, which is no cell of the library"
         assert issue in {t.issue for t in lib[cell].targets if t.figure == figure}, (cell, figure)
@@ -83,9 +83,9 @@ class _Spec:
     corners = {"tt": None}
 
 
-def _cell(**target) -> cells.Cell:
+def _cell(**target) -> manifest.Cell:
     t = Target(figure="rise delay", issue=7, corner="each", **target)
-    return cells.Cell("c", "", "levelshifter", "layout", 1, "", (), {}, (), cells.KitCell("k", "sg13g2_io"),
+    return manifest.Cell("c", "", "levelshifter", "layout", 1, "", (), {}, (), manifest.KitCell("k", "sg13g2_io"),
                       (t,), ROOT)
 
 

@@ -18,8 +18,8 @@ from pathlib import Path
 
 import pytest
 
-from ambiedgeio import cells
-from ambiedgeio.cells import GROUNDS
+from ambiedgeio import manifest
+from ambiedgeio.manifest import GROUNDS
 from ambiedgeio.characterise import sequential_checks as sc
 from ambiedgeio.characterise.sequential_checks import function_stimulus
 from ambiedgeio.views import verilog
@@ -27,7 +27,7 @@ from ambiedgeio.views import verilog
 from .conftest import VIEWS, over
 from .test_sta_sequential import DUAL
 
-MODELLED = [c.name for c in cells.select(stage="layout") if c.kind in ("levelshifter", "isolation")]
+MODELLED = [c.name for c in manifest.select(stage="layout") if c.kind in ("levelshifter", "isolation")]
 
 
 def evaluate(function: str, values: dict[str, int]) -> int:
@@ -110,7 +110,7 @@ def test_the_function_reader(function, values, want):
 
 
 # --- sequential cells: the SPICE function check's pattern, Q bit by bit ---------------------------
-SEQUENTIAL = [c.name for c in cells.select(kind="sequential")]   # every stage: the writer takes any cell
+SEQUENTIAL = [c.name for c in manifest.select(kind="sequential")]   # every stage: the writer takes any cell
 SAMPLES = (0.25, 0.625, 0.99)      # where Q is read after each edge, as shares of the half period:
                                    # settled, inside a data pulse, just before the next edge
 
@@ -258,7 +258,7 @@ def stub_failures(tmp_path, path: Path, lib: list, power: bool) -> list[str]:
     return bad
 
 
-LIBRARY = list(cells.library().values())      # every cell, at any stage
+LIBRARY = list(manifest.library().values())      # every cell, at any stage
 
 
 @pytest.mark.parametrize("power", [False, True], ids=["signals", "power_pins"])

@@ -19,7 +19,7 @@ import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from ..cells import Cell
+from ..manifest import Cell
 from ..kit import Kit
 from ..spec import Corner, Spec
 from .ngspice import Dut, SimError

@@ -25,7 +25,7 @@ import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from ..cells import Arc, Cell
+from ..manifest import Arc, Cell
 from ..kit import Kit
 from ..spec import Corner, Spec
 from . import ngspice

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..cells import Cell
+from ..manifest import Cell
 from ..layers import Layers
 
 DOMAIN = "iovdd"

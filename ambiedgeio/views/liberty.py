@@ -15,7 +15,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..cells import GROUNDS, Cell, Pin
+from ..manifest import GROUNDS, Cell, Pin
 from ..characterise.levelshifter import Result
 from ..spec import Corner, Spec
 

@@ -9,7 +9,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from ..cells import GROUNDS, Cell
+from ..manifest import GROUNDS, Cell
 
 COMBINATIONAL = ("levelshifter", "isolation")      # kinds whose outputs are their functions
 EVENTS = {"dual": "posedge {c} or negedge {c}", "single": "posedge {c}"}   # edges -> capture event
