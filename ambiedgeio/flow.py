@@ -121,10 +121,10 @@ class Flow:
         return c
 
     # --- layout and sign-off ------------------------------------------------------
-    def gds(self, cell: str, faults=frozenset(), name: str | None = None) -> Path:
+    def gds(self, cell: str, name: str | None = None) -> Path:
         gen = self.laid_out(cell).generator
         t0 = time.monotonic()
-        layout = gen.build(self.kit, self.rules, faults)
+        layout = gen.build(self.kit, self.rules)
         path = self.dir(cell) / f"{name or cell}.gds"
         layout.write(str(path))
         self._timed(f"{cell}.gds", t0)

@@ -109,6 +109,20 @@ def characterised(flow, built, spec):
 
 
 @pytest.fixture(scope="session")
+def planted(work, spec):
+    """A planted fault (tests/planted.py) -> the copy of the project with its patch applied, made
+    once per worker under build/test-<worker>/planted/<patch>; its cells drawn on first use."""
+    from .planted import planted_copy
+    memo = {}
+
+    def get(p):
+        if p.name not in memo:
+            memo[p.name] = planted_copy(p, work / "planted" / p.name, spec)
+        return memo[p.name]
+    return get
+
+
+@pytest.fixture(scope="session")
 def cell_gds(cell, built) -> Path:
     return built(cell.name)[0]
 

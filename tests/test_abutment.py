@@ -10,6 +10,7 @@ import pytest
 
 from ambiedgeio.signoff import abutment
 
+from . import planted as pl
 from .conftest import LAYOUT, over
 
 PAIRS = [pytest.param(a, b, id=f"{a}|{b}") for a in LAYOUT for b in LAYOUT]
@@ -24,13 +25,13 @@ def test_cell_abuts_the_kit_ring(flow, cell, cell_gds, kit):
     assert res.ok, res.summary()
 
 
-@over(LAYOUT)
-@pytest.mark.parametrize("fault", ["rails_up", "rails_down"])
-def test_rails_one_grid_step_off_break_abutment(fault, flow, cell, kit):
-    gds = flow.gds(cell.name, faults={fault}, name=f"{cell.name}_{fault}")
-    res = abutment.gate(kit, gds, cell.name, flow.dir(cell.name, f"abut_{fault}"))
-    assert not res.ok
-    assert sum("do not meet" in p for p in res.problems) == 2 * 5   # both edges, Metal3..TopMetal2
+@pytest.mark.parametrize("fault,name", pl.cases("abutment"))
+def test_planted_fault_breaks_abutment(planted, fault, name, kit):
+    """E.g. every rail one grid step off: ten rails do not meet, both edges, Metal3..TopMetal2."""
+    copy = planted(fault)
+    res = abutment.gate(kit, copy.gds(name), name, copy.flow.dir(name, "abut"))
+    assert not res.ok, f"{fault}: {fault.gates['abutment']}"
+    assert pl.reported(res.problems, fault.said("abutment", name)) == [], res.problems
 
 
 @pytest.mark.parametrize("left,right,expect", [
@@ -79,13 +80,16 @@ def test_a_violation_in_one_pair_fails_the_library_gate(built, flow, kit, rules,
     assert not res.ok and "M1.b" in res.drc.violations(), res.drc.summary()
 
 
-@pytest.mark.parametrize("left,right", PAIRS)
-@pytest.mark.parametrize("fault", ["rails_up", "rails_down"])
-def test_our_pair_with_a_rail_one_step_off_fails(left, right, fault, built, flow, kit):
-    gds = flow.gds(left, faults={fault}, name=f"{left}_{fault}")
-    res = abutment.pair_gate(kit, (gds, left), (built(right)[0], right), flow.dir(left, f"abut_pair_{fault}", right))
-    assert not res.ok
-    assert sum("do not meet" in p for p in res.problems) == 5   # one shared edge, Metal3..TopMetal2
+@pytest.mark.parametrize("right", LAYOUT)
+@pytest.mark.parametrize("fault,left", pl.cases("abutment-pair"))
+def test_planted_fault_left_of_our_cell_fails(planted, fault, left, right, built, kit):
+    """The planted copy's cell on the left, each of our cells as drawn on the right: e.g. a rail
+    one grid step off, five rails that do not meet on the one shared edge."""
+    copy = planted(fault)
+    res = abutment.pair_gate(kit, (copy.gds(left), left), (built(right)[0], right),
+                             copy.flow.dir(left, "abut_pair", right))
+    assert not res.ok, f"{fault}: {fault.gates['abutment-pair']}"
+    assert pl.reported(res.problems, fault.said("abutment-pair", left)) == [], res.problems
 
 
 @pytest.mark.parametrize("left,right", PAIRS)

@@ -1,7 +1,8 @@
 """The clamp of an isolation cell (characterise/isolation.py), post-layout at every spec corner:
 with ISO = 1 the output stays within 5 % of vdd of its clamp level and the vdd current within
 1 nA of the cell's leakage, for the data input swept and ramped over 0..iovdd with iovdd on and
-at 0 V.  Failing case: the mission's fault, ISO cut inside the cell: X follows A."""
+at 0 V.  Failing case: a planted fault naming the gate clamp (a patch applied to a copy: the
+mission's fault, ISO cut inside the cell, so X follows A)."""
 from __future__ import annotations
 
 import pytest
@@ -9,6 +10,7 @@ import pytest
 from ambiedgeio import manifest
 from ambiedgeio.characterise import isolation, ngspice, soa
 
+from . import planted as pl
 from .conftest import over
 
 ISOLATION = [c.name for c in manifest.select(stage="layout", kind="isolation")]
@@ -35,16 +37,19 @@ def test_the_clamp_holds(cell, flow, characterised, spec):
         assert soa.from_dict(res.soa).runs == 1 + len(isolation.RUNS)
 
 
-@pytest.mark.xdist_group("isolation")
 @over(ISOLATION)
-def test_the_enable_cut_fails_the_clamp(cell, flow, spec):
-    assert "cut_iso" in cell.generator.LVS_FAULTS
-    gds = flow.gds(cell.name, faults={"cut_iso"}, name=f"{cell.name}_cut_iso")
-    ext = flow.pex(cell.name, gds)
-    for cn, res in _clamp(flow, cell, ext.netlist, "cut").items():
-        bad = isolation.failures(res, spec)
-        assert any("output" in b for b in bad), bad
-        assert res.runs["dc"]["out_max_v"] > 0.9 * spec.corners[cn].vdd    # X follows A
+def test_every_isolation_cell_has_a_planted_clamp_fault(cell):
+    assert any(c.values[1] == cell.name for c in pl.cases("clamp"))
+
+
+@pytest.mark.xdist_group("isolation")
+@pytest.mark.parametrize("fault,name", pl.cases("clamp"))
+def test_planted_fault_fails_the_clamp(planted, fault, name, spec):
+    cell, copy = manifest.get(name), planted(fault)
+    ext = copy.flow.pex(name, copy.gds(name))
+    bad = [b for res in _clamp(copy.flow, cell, ext.netlist, "planted").values() for b in isolation.failures(res, spec)]
+    assert bad, f"{fault}: {fault.gates['clamp']}"
+    assert pl.reported(bad, fault.said("clamp", name)) == [], bad
 
 
 def test_a_limit_just_past_the_measured_value_fails(spec):

@@ -1,7 +1,8 @@
-"""LVS gate: the kit's run_lvs.py against the cell's CDL matches; the mission's fault of each cell
-(its generator's LVS_FAULTS: the up-shifter's pull-down gates swapped, so the output inverts; the
-flip-flop's two clock phases exchanged at one shared clock pair) and a device width one grid step
-off either way in the CDL do not.  run_lvs.py exits 0 either way: the verdict is
+"""LVS gate: the kit's run_lvs.py against the cell's CDL matches; the mission's faults, planted as
+patches on a copy (tests/faults/*.patch naming the gate lvs: the up-shifter's pull-down gates
+swapped, so the output inverts; ThickGateOx opened over one hv device; the isolation enable cut;
+the flip-flop's two clock phases exchanged at one shared clock pair) and a device width one grid
+step off either way in the CDL do not.  run_lvs.py exits 0 either way: the verdict is
 read from the .lvsdb and the log."""
 from __future__ import annotations
 
@@ -9,14 +10,12 @@ import re
 
 import pytest
 
-from ambiedgeio import manifest
 from ambiedgeio.signoff.lvs import LvsError, read_verdict
 
+from . import planted as pl
 from .conftest import LAYOUT, over
 
 pytestmark = pytest.mark.xdist_group("lvs")
-MISSION_FAULTS = [pytest.param(c.name, f, id=f"{c.name}-{f}") for c in manifest.select(stage="layout")
-                  for f in c.generator.LVS_FAULTS]
 
 
 @over(LAYOUT)
@@ -26,16 +25,17 @@ def test_cell_matches_its_schematic(flow, cell, cell_gds):
 
 
 @over(LAYOUT)
-def test_every_cell_declares_its_mission_fault(cell):
-    assert cell.generator.LVS_FAULTS and set(cell.generator.LVS_FAULTS) <= set(cell.generator.FAULTS)
+def test_every_cell_has_a_planted_mission_fault(cell):
+    assert any(cell.name in p.cells for p in pl.every() if "lvs" in p.gates)
 
 
-@pytest.mark.parametrize("name,fault", MISSION_FAULTS)
-def test_mission_fault_mismatches(flow, name, fault):
-    gds = flow.gds(name, faults={fault}, name=f"{name}_{fault}")
-    res = flow.lvs(name, gds)
-    assert not res.match
+@pytest.mark.parametrize("fault,name", pl.cases("lvs"))
+def test_planted_fault_mismatches(planted, fault, name):
+    copy = planted(fault)
+    res = copy.flow.lvs(name, copy.gds(name), cdl=copy.cdl(name))
+    assert not res.match, f"{fault}: {fault.gates['lvs']}"
     assert any("net" in r or "device" in r for r in res.reasons), res.reasons
+    assert pl.reported(res.reasons, fault.said("lvs", name)) == []
 
 
 FIRST_WIDTH = re.compile(r"^(M\S+ .*? W=)([0-9.]+)u", re.M)

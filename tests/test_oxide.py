@@ -1,12 +1,11 @@
 """Thick oxide where 3.3 V reaches (our own design-intent check, signoff/oxide.py): every gate of a
 device on the iovdd domain (iovdd, the iovdd-domain pins, and every net a channel joins to them)
-lies inside ThickGateOx.  Every drawn cell is clean; each generator's `open_thickgateox` fault is
-caught as one line naming exactly the device it opened, through the terminals the schematic puts
-on the domain (the up-shifter's MN1 through its drain alone); a gate one grid step out of the
-oxide is caught and one flush with its edge is not; a layout that cannot be read raises."""
+lies inside ThickGateOx.  Every drawn cell is clean; the planted oxide fault (a patch naming the
+gate oxide, applied to a copy: ThickGateOx opened over one hv device) is caught as one line naming
+exactly the device it opened, through the terminals the schematic puts on the domain (the
+up-shifter's MN1 through its drain alone); a gate one grid step out of the oxide is caught and one
+flush with its edge is not; a layout that cannot be read raises."""
 from __future__ import annotations
-
-import re
 
 import klayout.db as db
 import pytest
@@ -15,29 +14,35 @@ from ambiedgeio import manifest
 from ambiedgeio.devices.schematic import read_cdl
 from ambiedgeio.signoff.oxide import DOMAIN, SUPPLIES, OxideError, check, violations
 
+from . import planted as pl
 from .conftest import LAYOUT, over
 
-FAULT = "open_thickgateox"
-THIN = [c.name for c in manifest.select(stage="layout") if FAULT in c.generator.FAULTS]
-MISSION = {"aeio_lsup_x1": "MN1", "aeio_lsdn_x1": "MNI", "aeio_isolo_x1": "MNA"}
+# the drawn cells with a thick-oxide device
+THICK = [c.name for c in manifest.select(stage="layout") if any(m.hv for m in read_cdl(c.schematic).devices)]
+PLANTED = pl.cases("oxide")
 
 
 @pytest.fixture(scope="module")
 def drawn(flow):
-    """(cell, fault or None) -> GDS, drawn once per worker under names of this module's own."""
+    """cell -> its GDS, drawn once per worker under a name of this module's own."""
     memo = {}
 
-    def get(name: str, fault: str | None = None):
-        if (name, fault) not in memo:
-            faults = {fault} if fault else frozenset()
-            memo[(name, fault)] = flow.gds(name, faults=faults, name=f"{name}_oxide_{fault or 'ok'}")
-        return memo[(name, fault)]
+    def get(name: str):
+        if name not in memo:
+            memo[name] = flow.gds(name, name=f"{name}_oxide_ok")
+        return memo[name]
     return get
 
 
-def opened(cell) -> str:
-    """The device the generator's fault leaves thin, as its FAULTS text names it: '(MN1...'."""
-    return re.search(r"\((M\w+)", cell.generator.FAULTS[FAULT]).group(1)
+def first_hv(cell) -> str:
+    """The cell's first sg13_hv device in its CDL: the one the notch cases cut into."""
+    return next(m.name for m in read_cdl(cell.schematic).devices if m.hv)
+
+
+def opened(fault, name: str) -> str:
+    """The device a planted oxide fault leaves thin in `name`, as its header says."""
+    ((_, device),) = fault.said("oxide", name)
+    return device
 
 
 def domain_terminals(cell, device: str) -> set[str]:
@@ -59,25 +64,26 @@ def test_every_gate_on_iovdd_is_thick(cell, drawn, layers):
     assert check(drawn(cell.name), cell, layers) == []
 
 
-def test_the_mission_s_faults_name_their_devices():
-    assert {c: opened(manifest.get(c)) for c in THIN if c in MISSION} == MISSION
+def test_every_thick_oxide_cell_has_a_planted_oxide_fault():
+    assert sorted({name for _, name in (c.values for c in PLANTED)}) == sorted(THICK)
 
 
-@over(THIN)
-def test_open_thickgateox_names_exactly_the_opened_device(cell, drawn, layers):
-    name = opened(cell)
-    assert read_cdl(cell.schematic).device(name).hv
-    found = violations(drawn(cell.name, FAULT), cell, layers)
-    assert [v.name for v in found] == [name], [str(v) for v in found]
-    assert set(found[0].nets) == domain_terminals(cell, name), str(found[0])
+@pytest.mark.parametrize("fault,name", PLANTED)
+def test_planted_oxide_fault_names_exactly_the_opened_device(planted, fault, name, layers):
+    cell, device = manifest.get(name), opened(fault, name)
+    assert read_cdl(cell.schematic).device(device).hv
+    found = violations(planted(fault).gds(name), cell, layers)
+    assert [v.name for v in found] == [device], [str(v) for v in found]
+    assert set(found[0].nets) == domain_terminals(cell, device), str(found[0])
 
 
-@over(["aeio_lsup_x1"])
-def test_up_shifter_mn1_is_caught_through_its_drain(cell, drawn, layers):
+@pytest.mark.parametrize("fault,name", [c for c in PLANTED if c.values[1] == "aeio_lsup_x1"])
+def test_up_shifter_mn1_is_caught_through_its_drain(planted, fault, name, layers):
     """MN1's gate is the vdd-domain input i; only its drain, the unlabelled node a, sees iovdd
     (through MP1): without the walk along channels it would pass."""
-    assert cell.pins["i"].domain == "vdd"
-    (v,) = violations(drawn(cell.name, FAULT), cell, layers)
+    cell = manifest.get(name)
+    assert cell.pins["i"].domain == "vdd" and opened(fault, name) == "MN1"
+    (v,) = violations(planted(fault).gds(name), cell, layers)
     assert v.name == "MN1" and list(v.nets) == ["source/drain"], str(v)
     assert "through MP1" in v.nets["source/drain"], str(v)
 
@@ -99,12 +105,12 @@ def _gate_of(ly, top, layers, name) -> db.Box:
     return next(p.bbox() for p in gates.each() if p.inside(label))
 
 
-@over(THIN)
+@over(THICK)
 @pytest.mark.parametrize("steps,caught", [(0, False), (1, True)])
 def test_oxide_notch_at_the_gate_edge(cell, drawn, layers, rules, tmp_path, steps, caught):
-    """ThickGateOx notched from the left up to the opened device's first gate edge (clean), or one
-    grid step into the gate (caught, naming it)."""
-    into, name = steps * rules.nm("grid"), opened(cell)
+    """ThickGateOx notched from the left up to the first hv device's first gate edge (clean), or
+    one grid step into the gate (caught, naming it)."""
+    into, name = steps * rules.nm("grid"), first_hv(cell)
 
     def notch(ly, top):
         g, li = _gate_of(ly, top, layers, name), layers.li(ly, "ThickGateOx.drawing")
@@ -136,8 +142,8 @@ def _poly_over_device(ly, top, layers, name):
 def test_unreadable_layout_raises(edit, why, drawn, layers, tmp_path):
     """A layout without gates, without its pin labels, with labels off their metal or with a gate
     the extractor drops is never reported clean."""
-    cell = manifest.get(THIN[0])
+    cell = manifest.get(THICK[0])
     gds = _rewrite(drawn(cell.name), cell.name, tmp_path / "broken.gds",
-                   lambda ly, top: edit(ly, top, layers, opened(cell)))
+                   lambda ly, top: edit(ly, top, layers, first_hv(cell)))
     with pytest.raises(OxideError, match=why):
         check(gds, cell, layers)

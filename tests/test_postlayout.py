@@ -1,6 +1,7 @@
 """Extraction and post-layout simulation: the Magic netlist of the signed-off layout simulates at
 every spec corner, and the output follows the input with a full iovdd swing at every grid point
-of every arc; the swapped-gate fault fails that check."""
+of every arc; a planted fault naming the gate function (a patch applied to a copy, e.g. the
+up-shifter's pull-down gates swapped) fails that check."""
 from __future__ import annotations
 
 import copy
@@ -11,10 +12,8 @@ from ambiedgeio import manifest
 from ambiedgeio.characterise import levelshifter, ngspice
 from ambiedgeio.devices.schematic import read_cdl
 
+from . import planted as pl
 from .conftest import LAYOUT, SHIFTERS, over
-
-SWAP = "swap_pulldown_gates"
-SWAPPABLE = [n for n in SHIFTERS if SWAP in manifest.get(n).generator.FAULTS]
 
 
 @over(LAYOUT)
@@ -59,15 +58,18 @@ def test_swing_check_catches_a_weak_output(cell, char, spec, corner):
 
 
 @pytest.mark.xdist_group("lvs")
-@over(SWAPPABLE)
-def test_swapped_gates_fail_post_layout(cell, flow, spec, work):
-    gds = flow.gds(cell.name, faults={SWAP}, name=f"{cell.name}_swapped")
-    ext = flow.pex(cell.name, gds)
-    dut = ngspice.dut_from_file(ext.netlist, cell.name, spec.pre_layout)
+@pytest.mark.parametrize("fault,name", [c for c in pl.cases("function") if c.values[1] in SHIFTERS])
+def test_planted_fault_fails_post_layout(planted, fault, name, spec):
+    """At tt, the reference input slew and load: every arc of the extracted copy must fail."""
+    cell, planted_copy = manifest.get(name), planted(fault)
+    ext = planted_copy.flow.pex(name, planted_copy.gds(name))
+    dut = ngspice.dut_from_file(ext.netlist, name, spec.pre_layout)
     one = copy.copy(spec)
     one.input_slews, one.loads = [spec.reference["input_slew_ns"]], [spec.reference["load_pf"]]
-    results, _ = levelshifter.characterise(flow.kit, one, spec.corners["tt"], dut,
-                                           work / "swapped_sim" / cell.name, cell, list(cell.arcs))
+    results, _ = levelshifter.characterise(planted_copy.flow.kit, one, spec.corners["tt"], dut,
+                                           planted_copy.flow.dir(name, "function"), cell, list(cell.arcs))
+    assert set(results) == {a.key for a in cell.arcs}
     for res in results.values():
         bad = levelshifter.functional_failures(res, one)
-        assert any("output high only" in b for b in bad) and any("output low still" in b for b in bad), bad
+        assert bad, f"{fault}: {fault.gates['function']}"
+        assert pl.reported(bad, fault.said("function", name)) == [], bad

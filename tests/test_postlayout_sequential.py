@@ -1,8 +1,8 @@
 """Function and static hold of every drawn sequential cell on its Magic extraction: the 32-bit
 pattern captured on the cell's edges at every function point of the spec, and the stopped clock
-holding Q within the supply-current limit at every corner.  The mission's fault of the cell (its
-generator's LVS_FAULTS, for the flip-flop the two clock phases exchanged at one shared clock
-pair), drawn and extracted, must fail the function check.  One ngspice run per check, each in its
+holding Q within the supply-current limit at every corner.  A planted fault naming the gate
+function (a patch applied to a copy; for the flip-flop the two clock phases exchanged at one
+shared clock pair), drawn by the copy and extracted, must fail the function check.  One ngspice run per check, each in its
 own folder under build/test-<worker>/postlayout_sequential."""
 from __future__ import annotations
 
@@ -13,9 +13,12 @@ from ambiedgeio.characterise import sequential_checks as sc
 from ambiedgeio.flow import rail_ties
 from ambiedgeio.spec import Spec
 
+from . import planted as pl
+from .conftest import over
+
 SEQ = [c.name for c in manifest.select(stage="layout", kind="sequential")]
 POINTS = list(sc.function_points(Spec()))
-pytestmark = [pytest.mark.xdist_group("postlayout-seq"), pytest.mark.parametrize("cell", SEQ, indirect=True)]
+pytestmark = pytest.mark.xdist_group("postlayout-seq")
 
 
 def _load(cell, ext, spec, tag: str) -> sc.SeqCell:
@@ -30,6 +33,7 @@ def seq(cell, extracted, spec) -> sc.SeqCell:
     return _load(cell, extracted, spec, f"{cell.name}-pex")
 
 
+@over(SEQ)
 @pytest.mark.parametrize("point", POINTS)
 def test_function_post_layout(cell, seq, spec, kit, work, point):
     res = sc.function(kit, spec, seq, point, work / "postlayout_sequential")
@@ -37,6 +41,7 @@ def test_function_post_layout(cell, seq, spec, kit, work, point):
     assert res.failures == [], res.failures[:3]
 
 
+@over(SEQ)
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_static_hold_post_layout(cell, seq, spec, kit, work, corner):
     res = sc.static_hold(kit, spec, seq, corner, work / "postlayout_sequential")
@@ -44,10 +49,11 @@ def test_static_hold_post_layout(cell, seq, spec, kit, work, corner):
     assert 0 < res.values["current_max_na"] < 1e3 * spec.data["sequential"]["static_hold"]["max_supply_current_ua"]
 
 
-def test_mission_fault_fails_the_function_check(cell, flow, spec, kit, work):
-    for fault in cell.generator.LVS_FAULTS:
-        gds = flow.gds(cell.name, faults={fault}, name=f"{cell.name}_{fault}")
-        ext = flow.pex(cell.name, gds)
-        bad = _load(cell, ext, spec, f"{cell.name}-{fault}")
-        res = sc.function(kit, spec, bad, "tt", work / "postlayout_sequential")
-        assert res.failures, f"{fault}: the function check passed"
+@pytest.mark.parametrize("fault,name", [c for c in pl.cases("function") if c.values[1] in SEQ])
+def test_planted_fault_fails_the_function_check(planted, fault, name, spec, kit):
+    cell, copy = manifest.get(name), planted(fault)
+    ext = copy.flow.pex(name, copy.gds(name))
+    bad = _load(cell, ext, spec, f"{name}-{fault}")
+    res = sc.function(kit, spec, bad, "tt", copy.flow.dir(name, "function"))
+    assert res.failures, f"{fault}: {fault.gates['function']}"
+    assert pl.reported(res.failures, fault.said("function", name)) == [], res.failures[:3]

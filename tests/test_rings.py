@@ -1,27 +1,24 @@
 """Tap rings, checked as geometry (LVS does not prove local ties): closed, contacted, ptap under
-pSD, ntap inside its NWell, every device inside its domain's rings.  Each named fault, drawn by the
-generator, must be caught."""
+pSD, ntap inside its NWell, every device inside its domain's rings.  Each planted ring fault (a
+patch naming the gate rings, applied to a copy: a ptap ring opened, a ptap ring without pSD, an
+NWell short of its ntap ring) must be caught in every cell it touches, with what its header says."""
 from __future__ import annotations
 
 import pytest
 
 from ambiedgeio.signoff.rings import check
 
+from . import planted as pl
 from .conftest import LAYOUT, over
 
-pytestmark = over(LAYOUT)
 
-
+@over(LAYOUT)
 def test_every_domain_is_ringed(cell, cell_gds, layers):
     assert check(cell_gds, cell.name, layers) == []
 
 
-@pytest.mark.parametrize("fault,expect", [
-    ("open_ptap_ring", "not inside a closed ptap ring"),
-    ("ptap_without_psd", "neither ptap"),
-    ("ntap_outside_nwell", "not inside a closed ntap ring"),
-])
-def test_broken_ring_is_caught(fault, expect, cell, flow, layers):
-    gds = flow.gds(cell.name, faults={fault}, name=f"{cell.name}_{fault}")
-    problems = check(gds, cell.name, layers)
-    assert any(expect in p for p in problems), problems
+@pytest.mark.parametrize("fault,name", pl.cases("rings"))
+def test_planted_ring_fault_is_caught(planted, fault, name, layers):
+    problems = check(planted(fault).gds(name), name, layers)
+    assert problems, f"{fault}: {fault.gates['rings']}"
+    assert pl.reported(problems, fault.said("rings", name)) == [], problems

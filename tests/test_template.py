@@ -6,6 +6,7 @@ import pytest
 
 from ambiedgeio.template.ring import LOW_VOLTAGE, Frame, check_cell, keepout
 
+from . import planted as pl
 from .conftest import LAYOUT, over
 from .test_rules import moved_table, table_with
 
@@ -15,13 +16,12 @@ def test_cell_keeps_the_template(cell, cell_gds, kit, layers, rules):
     assert check_cell(cell_gds, cell.name, kit, layers, rules) == []
 
 
-@over(LAYOUT)
-@pytest.mark.parametrize("fault", ["rails_up", "rails_down"])
-def test_rails_one_grid_step_off_fail(fault, cell, flow, kit, layers, rules):
-    gds = flow.gds(cell.name, faults={fault}, name=f"{cell.name}_{fault}")
-    problems = check_cell(gds, cell.name, kit, layers, rules)
-    assert problems and all("rails differ from the kit LEF" in p for p in problems)
-    assert len(problems) == 5  # Metal3, Metal4, Metal5, TopMetal1, TopMetal2
+@pytest.mark.parametrize("fault,name", pl.cases("template"))
+def test_planted_template_fault_fails(planted, fault, name, kit, layers, rules):
+    """E.g. every rail one grid step up or down: five problems, Metal3 to TopMetal2."""
+    problems = check_cell(planted(fault).gds(name), name, kit, layers, rules)
+    assert problems, f"{fault}: {fault.gates['template']}"
+    assert pl.reported(problems, fault.said("template", name)) == [], problems
 
 
 @over(LAYOUT)

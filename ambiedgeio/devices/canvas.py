@@ -86,11 +86,3 @@ def _fit(lo: int, hi: int, size: int, space: int, grid: int) -> list[int]:
     start = lo + snap_down((hi - lo - used) // 2, grid)
     return [start + i * (size + space) for i in range(n)]
 
-
-def known_faults(faults, known: dict) -> frozenset:
-    """A generator's injected faults (tests only), each one it knows by name: a misspelt fault
-    must not draw a clean cell that a failing case then passes."""
-    unknown = set(faults) - set(known)
-    if unknown:
-        raise ValueError(f"unknown fault(s) {sorted(unknown)}; known: {sorted(known)}")
-    return frozenset(faults)

@@ -14,25 +14,23 @@ from .canvas import Canvas
 from .domain import DomainPlan, gap_between_domains, place_domain, x_plan
 
 
-def draw(kit, rules: Rules, faults: frozenset, name: str, plans: list[DomainPlan], tracks: list[str],
-         pins: dict[str, str], tied: dict[str, int] | None = None) -> db.Layout:
+def draw(kit, rules: Rules, name: str, plans: list[DomainPlan], tracks: list[str],
+         pins: dict[str, str]) -> db.Layout:
     """The cell `name`: `plans` top to bottom (a core domain over a thick-oxide one), `tracks` the
-    Metal2 track nets left to right, `pins` net -> label.  `tied` (faults only): a net whose track
-    runs onto the ptap ring of domain k instead of up to its pin."""
+    Metal2 track nets left to right, `pins` net -> label."""
     site = rules.nm("io_site_width")
     xp = x_plan(rules, plans, tracks, Frame(rules, 1).keepout, site)
     frame = Frame(rules, xp.width // site)
     layout = db.Layout()
     layout.dbu = 0.001
     cv = Canvas(layout, layout.create_cell(name), Layers(kit), rules)
-    frame.draw(cv, shift=rules.grid * (("rails_up" in faults) - ("rails_down" in faults)))
+    frame.draw(cv)
     top = frame.depth - frame.keepout.core - rules.nm("psd_enc_pactiv_pwell_min")
     domains = []
     for k, plan in enumerate(plans):
         if k:
             top = domains[-1].bottom - gap_between_domains(rules, plans[k - 1], plan)
-        domains.append(place_domain(cv, plan, top, xp, faults))
-    rings = {net: domains[k].ptap for net, k in (tied or {}).items()}
-    route.column_signals(cv, xp, domains, frame.depth, pins, rings)
+        domains.append(place_domain(cv, plan, top, xp))
+    route.column_signals(cv, xp, domains, frame.depth, pins)
     route.supplies_core_over_io(cv, frame, *domains)
     return layout

@@ -115,7 +115,7 @@ class Domain:
         return self.ptap.outer.bottom
 
 
-def place_domain(cv: Canvas, plan: DomainPlan, top: int, xp: XPlan, faults: frozenset) -> Domain:
+def place_domain(cv: Canvas, plan: DomainPlan, top: int, xp: XPlan) -> Domain:
     """Draw the domain with its ptap ring's outer top edge at `top`."""
     r = cv.rules
     hv = plan.hv
@@ -155,23 +155,17 @@ def place_domain(cv: Canvas, plan: DomainPlan, top: int, xp: XPlan, faults: froz
             prev = "p"
     y -= RING_TO_DEVICE if prev == "n" else nw_f
     ptap_outer = db.Box(xp.ptap_left, y - w, xp.ptap_right, top)
-    ptap = draw_ring(cv, "ptap", plan.ptap_net, ptap_outer, faults)
+    ptap = draw_ring(cv, "ptap", plan.ptap_net, ptap_outer)
     ntap = None
     if ntap_outer is not None:
-        ntap = draw_ring(cv, "ntap", plan.ntap_net, ntap_outer, faults)
-        if "ntap_outside_nwell" in faults:
-            # the NWell stops short of the ring's top side: that side is no longer a tie
-            nwell = db.Box(nwell.left, nwell.bottom, nwell.right, ntap_outer.top - w - nw_e)
+        ntap = draw_ring(cv, "ntap", plan.ntap_net, ntap_outer)
+        assert nwell_around(cv, ntap, hv) == nwell
         cv.box("NWell", nwell.left, nwell.bottom, nwell.right, nwell.top)
-        assert nwell_around(cv, ntap, hv) == nwell or "ntap_outside_nwell" in faults
     if hv:
+        # one ThickGateOx over the whole domain: drawn around the hv gates alone it fails TGO rules
         tgo = r.nm("tgo_ext_activ_min")
         o = ptap_outer
-        oxide = db.Region(db.Box(o.left - tgo, o.bottom - tgo, o.right + tgo, o.top + tgo))
-        if "open_thickgateox" in faults:
-            # the mission's fault: one sg13_hv device (the domain's first) left thin-oxide
-            oxide -= db.Region(placed[plan.devices()[0].name].activ.enlarged(tgo, tgo))
-        cv.polygon("ThickGateOx.drawing", oxide)
+        cv.box("ThickGateOx", o.left - tgo, o.bottom - tgo, o.right + tgo, o.top + tgo)
     return Domain(plan, ptap, ntap, nwell, placed)
 
 

@@ -122,13 +122,10 @@ def rows_to_ring(cv: Canvas, p: Placed, ring: Ring) -> None:
             cv.box("Metal1", ring.inner.left - ring.width // 2, y - half, m1.left + half, y + half)
 
 
-def column_signals(cv: Canvas, xp, domains, depth: int, pins: dict[str, str],
-                   tied: dict[str, Ring] | None = None) -> None:
+def column_signals(cv: Canvas, xp, domains, depth: int, pins: dict[str, str]) -> None:
     """Route a column cell (devices/domain.py): rows on their ring's net into the ring, every
     other S/D row and every gate onto its net's Metal2 track; pin tracks run up to the core edge
-    (`depth`) and end in a Metal2 pin labelled pins[net].  `tied` (faults only): nets whose
-    track runs down onto a ring's bottom side instead, their pin left as a lone stub."""
-    tied = tied or {}
+    (`depth`) and end in a Metal2 pin labelled pins[net]."""
     vias: dict[str, list[int]] = {n: [] for n in xp.tracks}
     for d in domains:
         for p in d.placed.values():
@@ -138,13 +135,8 @@ def column_signals(cv: Canvas, xp, domains, depth: int, pins: dict[str, str],
                 vias[net] += rows_to_track(cv, p, net, xp.tracks[net])
             vias[p.mos.g].append(gate_to_track(cv, p, xp.tracks[p.mos.g]))
     for net, ys in vias.items():
-        if net in tied:
-            ring = tied[net]
-            y = ring.outer.bottom + ring.width // 2
-            via1(cv, xp.tracks[net], y)
-            ys = ys + [y]
         if ys:
-            track(cv, xp.tracks[net], ys, top=depth if net in pins and net not in tied else None)
+            track(cv, xp.tracks[net], ys, top=depth if net in pins else None)
     for net, text in pins.items():
         pin(cv, xp.tracks[net], depth, text)
 

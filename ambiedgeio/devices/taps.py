@@ -34,43 +34,36 @@ def _ring_region(outer: db.Box, inner: db.Box) -> db.Region:
     return db.Region(outer) - db.Region(inner)
 
 
-def draw_ring(cv: Canvas, kind: str, net: str, outer: db.Box, faults: frozenset = frozenset()) -> Ring:
-    """Draw a tap ring whose Activ outer edge is `outer`.  `faults` (tests only) break it on purpose."""
+def draw_ring(cv: Canvas, kind: str, net: str, outer: db.Box) -> Ring:
+    """Draw a tap ring whose Activ outer edge is `outer`."""
     r = cv.rules
     w = tap_width(r)
     inner = outer.enlarged(-w, -w)
     activ = _ring_region(outer, inner)
-    if f"open_{kind}_ring" in faults:
-        # a gap across the top side, one Act.b wide: the ring no longer closes
-        gap = r.nm("activ_space_min")
-        xm = (outer.left + outer.right) // 2 // cv.grid * cv.grid
-        activ -= db.Region(db.Box(xm, outer.top - w, xm + gap, outer.top))
     cv.polygon("Activ", activ)
-    m1 = activ.dup()
-    cv.polygon("Metal1", m1)
-    if kind == "ptap" and "ptap_without_psd" not in faults:
+    cv.polygon("Metal1", activ.dup())
+    if kind == "ptap":
         enc = r.nm("psd_enc_pactiv_pwell_min")
         cv.polygon("pSD", _ring_region(outer.enlarged(enc, enc), inner.enlarged(-enc, -enc)))
-    _contacts(cv, outer, inner, w, activ)
+    _contacts(cv, outer, w)
     return Ring(kind, net, outer, inner)
 
 
-def _contacts(cv: Canvas, outer: db.Box, inner: db.Box, w: int, activ: db.Region) -> None:
+def _contacts(cv: Canvas, outer: db.Box, w: int) -> None:
     r = cv.rules
     cnt, sp, enc = r.nm("cont_size"), r.nm("cont_space_min"), r.nm("activ_enc_cont_min")
     # top and bottom rows run corner to corner; side rows stop a contact space short of them
     for y0 in (outer.bottom, outer.top - w):
-        _cuts_in(cv, activ, outer.left, y0, outer.right, y0 + w, cnt, sp, enc)
+        _cuts_in(cv, outer.left, y0, outer.right, y0 + w, cnt, sp, enc)
     clear = w - 2 * enc + sp  # first side cut sits one contact space above the corner cut
     for x0 in (outer.left, outer.right - w):
-        _cuts_in(cv, activ, x0, outer.bottom + clear, x0 + w, outer.top - clear, cnt, sp, enc)
+        _cuts_in(cv, x0, outer.bottom + clear, x0 + w, outer.top - clear, cnt, sp, enc)
 
 
-def _cuts_in(cv, activ, x0, y0, x1, y1, cnt, sp, enc):
-    """Cuts along a ring side, dropped where the side is broken (a fault case)."""
+def _cuts_in(cv, x0, y0, x1, y1, cnt, sp, enc):
+    """Cuts along one side of a ring."""
     for c in _plan(cv, x0, y0, x1, y1, cnt, sp, enc):
-        if db.Region(c.enlarged(enc, enc)).inside(activ).count() == 1:
-            cv.box("Cont", c.left, c.bottom, c.right, c.top)
+        cv.box("Cont", c.left, c.bottom, c.right, c.top)
 
 
 def _plan(cv, x0, y0, x1, y1, cnt, sp, enc):

@@ -62,19 +62,19 @@ class Frame:
     def rail(self, net: str, layer: str) -> list[tuple[int, int]]:
         return self.rails.get((net, layer), [])
 
-    def draw(self, cv: Canvas, shift: int = 0) -> None:
+    def draw(self, cv: Canvas) -> None:
         """Boundary, rails, rail pins.  One label per supply, on its Metal3 segment nearest the
         core edge, the one cells tie to: a cell does not join a rail's layers or segments
         (the ring's pads do), so more labels would name unjoined pieces alike."""
         cv.box("prBoundary.boundary", 0, 0, self.width, self.depth)
         for (net, layer), segs in self.rails.items():
             for y0, y1 in segs:
-                cv.box(layer, 0, y0 + shift, self.width, y1 + shift)
-                cv.box(f"{layer}.pin", 0, y0 + shift, self.width, y1 + shift)
+                cv.box(layer, 0, y0, self.width, y1)
+                cv.box(f"{layer}.pin", 0, y0, self.width, y1)
             if layer == "Metal3":
                 y0, y1 = max(segs)
                 cv.label(layer, net, self.width // 2 // cv.grid * cv.grid,
-                         ((y0 + y1) // 2 + shift) // cv.grid * cv.grid)
+                         (y0 + y1) // 2 // cv.grid * cv.grid)
 
 
 def rail_layers() -> tuple[str, ...]:

@@ -10,8 +10,6 @@ Floorplan (core edge at the top, y = ring depth), the 1.2 V domain only:
   feedthrough columns carried up over the pmos row.
   vdd: the ntap ring's left side -> Via1/Via2 -> the Metal3 vdd rail over it; vss: the ptap
   ring's left side -> a Metal2 strap down to the Metal3 vss rail.  iovdd/iovss pass over.
-
-`faults` (tests only) inject named errors in the drawing, never in the GDS afterwards.
 """
 from __future__ import annotations
 
@@ -23,7 +21,7 @@ import klayout.db as db
 from ...devices import channel as chmod
 from ...devices import route
 from ...devices import rows as rowmod
-from ...devices.canvas import Canvas, known_faults
+from ...devices.canvas import Canvas
 from ...devices.schematic import read_cdl
 from ...devices.taps import draw_ring, tap_width
 from ...layers import Layers
@@ -45,33 +43,19 @@ ISLANDS = [
 # nets whose capacitance sets the charge a data edge shares onto y while their clock pair is off
 CHARGE_SHARING = ("ph", "nh", "pl", "nl", "y")
 RING_TO_NROW = 400      # ptap ring inner edge to nmos Activ (pSD.j 0.30 + margin)
-FAULTS = {
-    "swap_clock_phases": "CLK and clkb exchanged at the shared clock pair ph/nh (MPH, MNH)",
-    "open_ptap_ring": "a gap cut in the ptap ring",
-    "ptap_without_psd": "ptap ring drawn without pSD",
-    "ntap_outside_nwell": "NWell stops short of the ntap ring's top side",
-    "rails_up": "every rail moved up one grid step",
-    "rails_down": "every rail moved down one grid step",
-}
-# the mission's fault of this cell: drawn, it must fail LVS (tests/test_lvs.py)
-LVS_FAULTS = ("swap_clock_phases",)
 
 
-def build(kit, rules: Rules | None = None, faults: frozenset | set = frozenset(),
-          schematic: Path = SCHEMATIC) -> db.Layout:
+def build(kit, rules: Rules | None = None, schematic: Path = SCHEMATIC) -> db.Layout:
     rules = rules or Rules()
-    faults = known_faults(faults, FAULTS)
     sch = read_cdl(schematic)
     dev = {m.name: m for m in sch.devices}
-    if "swap_clock_phases" in faults:
-        dev["MPH"].g, dev["MNH"].g = dev["MNH"].g, dev["MPH"].g
     plan = _planned(schematic.read_text(), tuple((m.name, m.g) for m in sch.devices), rules)
 
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(CELL)
     cv = Canvas(layout, cell, Layers(kit), rules)
-    _draw(cv, plan, rules, faults)
+    _draw(cv, plan, rules)
     return layout
 
 
@@ -98,8 +82,8 @@ _PLANS: dict = {}
 
 
 def _planned(text: str, gates: tuple, rules: Rules) -> Plan:
-    """best_plan, once per schematic and gate wiring (a fault may move a gate); a fresh copy each
-    time, since drawing fills in coordinates."""
+    """best_plan, once per schematic and gate wiring; a fresh copy each time, since drawing fills
+    in coordinates."""
     import copy
     key = (text, gates, id(rules))
     if key not in _PLANS:
@@ -200,7 +184,7 @@ def _feedthroughs(prow: rowmod.Row, nrow: rowmod.Row) -> dict[str, int]:
 
 
 # --- drawing ---------------------------------------------------------------------------------------
-def _draw(cv: Canvas, plan: Plan, rules: Rules, faults: frozenset) -> None:
+def _draw(cv: Canvas, plan: Plan, rules: Rules) -> None:
     r = rules
     w = tap_width(r)
     nw_f, nw_e = r.nm("nwell_ptap_space_lv_min"), r.nm("nwell_enc_ntap_lv_min")
@@ -225,7 +209,7 @@ def _draw(cv: Canvas, plan: Plan, rules: Rules, faults: frozenset) -> None:
     shift = (width - need) // 2 // r.grid * r.grid
     x0, x_ptap0, x_ptap1, nwell_l, nwell_r = (v + shift for v in (x0, x_ptap0, x_ptap1, nwell_l, nwell_r))
     frame = Frame(r, width // site)
-    frame.draw(cv, shift=r.grid * (("rails_up" in faults) - ("rails_down" in faults)))
+    frame.draw(cv)
     for row in (plan.prow, plan.nrow):
         row.x0 = x0
     pch, nch = plan.pch, plan.nch
@@ -260,12 +244,10 @@ def _draw(cv: Canvas, plan: Plan, rules: Rules, faults: frozenset) -> None:
     ptap_bottom = nrow.edge - RING_TO_NROW - w
 
     # rings
-    ptap = draw_ring(cv, "ptap", "vss", db.Box(x_ptap0, ptap_bottom, x_ptap1, top), faults)
+    ptap = draw_ring(cv, "ptap", "vss", db.Box(x_ptap0, ptap_bottom, x_ptap1, top))
     ntap_outer = db.Box(nwell_l + nw_e, ntap_bottom, nwell_r - nw_e, ntap_top)
-    ntap = draw_ring(cv, "ntap", "vdd", ntap_outer, faults)
+    ntap = draw_ring(cv, "ntap", "vdd", ntap_outer)
     nwell = ntap_outer.enlarged(nw_e, nw_e)
-    if "ntap_outside_nwell" in faults:
-        nwell = db.Box(nwell.left, nwell.bottom, nwell.right, ntap_outer.top - w - nw_e)
     cv.box("NWell", nwell.left, nwell.bottom, nwell.right, nwell.top)
 
     # rows, their stubs and terminals, channels
