@@ -258,8 +258,10 @@ def report_md(name, title, results, fo4, spec, figs, kit_cell, kit, extra=None) 
     seq = spec.data["sequential"]
     b = seq["bench"]
     L = [f"# {name}", "", title, "",
-         "Written by `make report`: the performance-based method of Nedovic and Oklobdzija (DETSE, TVLSI",
-         "2005, sec. II-B), ambiedgeio/characterise/detse.py, one ngspice session per corner, kit models with",
+         "Written by `make report`: the performance-based method of Nedovic and Oklobdzija, \"Dual-Edge",
+         "Triggered Storage Elements and Clocking Strategy for Low-Power Systems\" (IEEE Transactions on VLSI",
+         "Systems, 2005), section II-B \"Timing Parameters and Metrics\"; ambiedgeio/characterise/detse.py,",
+         "one ngspice session per corner, kit models with",
          f"pre_layout={spec.pre_layout}.  Bench: CLK and D from a {b['ideal_ramp_ns'] * 1e3:g} ps ideal ramp through a "
          f"{b['predriver']} pre-driver and a {b['driver']} driver,",
          f"Q loaded by {b['load_count']} x {b['load_cell']}; {b['bit_rate_mbps']} Mb/s (dual-edge clock "

@@ -2,7 +2,7 @@
 with ISO = 1 the output stays within 5 % of vdd of its clamp level and the vdd current within
 1 nA of the cell's leakage, for the data input swept and ramped over 0..iovdd with iovdd on and
 at 0 V.  Failing case: a planted fault naming the gate clamp (a patch applied to a copy: the
-mission's fault, ISO cut inside the cell, so X follows A)."""
+isolation enable cut inside the cell, so X follows A)."""
 from __future__ import annotations
 
 import pytest

@@ -1,4 +1,4 @@
-"""LVS gate: the kit's run_lvs.py against the cell's CDL matches; the mission's faults, planted as
+"""LVS gate: the kit's run_lvs.py against the cell's CDL matches; each cell's faults, planted as
 patches on a copy (tests/faults/*.patch naming the gate lvs: the up-shifter's pull-down gates
 swapped, so the output inverts; ThickGateOx opened over one hv device; the isolation enable cut;
 the flip-flop's two clock phases exchanged at one shared clock pair) and a device width one grid
@@ -25,7 +25,7 @@ def test_cell_matches_its_schematic(flow, cell, cell_gds):
 
 
 @over(LAYOUT)
-def test_every_cell_has_a_planted_mission_fault(cell):
+def test_every_cell_has_a_planted_lvs_fault(cell):
     assert any(cell.name in p.cells for p in pl.every() if "lvs" in p.gates)
 
 

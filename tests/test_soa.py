@@ -1,8 +1,9 @@
 """Safe operating area (characterise/soa.py): every run of the characterisation watches the
 largest voltage each transistor sees across any two of its terminals, held to the spec's limit
-of its class (sg13_lv, sg13_hv).  A design-intent check that LVS cannot make.  Failing cases: a
-thin-oxide device put on the iovdd side in the schematic, and a limit moved just below the worst
-value seen."""
+of its class (sg13_lv, sg13_hv), each limit citing the kit's document it comes from by title and
+section.  A design-intent check that LVS cannot make.  Failing cases: a thin-oxide device put on
+the iovdd side in the schematic, a limit moved just below the worst value seen, and a source cited
+by file name, without its sections, or away from its limit."""
 from __future__ import annotations
 
 import re
@@ -27,9 +28,54 @@ def worst_of(results: dict) -> dict[str, dict]:
     return out
 
 
+# Where each class's limit comes from: the kit's SG13G2 Process Specification, cited by its title
+# and by the headings of its sections as the document names them (section 2 "Process Control
+# Parameters", one table per device), never by a file name.
+TITLE = "SG13G2 Process Specification"
+SECTIONS = {"sg13_lv": ('2 "Process Control Parameters"', '2.1 "NMOS"', '2.2 "PMOS"', '2.3 "iNMOS"'),
+            "sg13_hv": ('2 "Process Control Parameters"', '2.4 "HV-NMOS"', '2.5 "HV-PMOS"', '2.6 "HV-iNMOS"')}
+FILE_NAME = re.compile(r"[\w.-]*/[\w./-]*|[\w.-]+\.(?:pdf|txt|md|docx?|html?|xlsx?)\b", re.I)
+
+
+def citation_faults(kind: str, entry: dict) -> list[str]:
+    """What is wrong with how a spec `soa` entry cites its source (empty: nothing)."""
+    src = str(entry.get("source", ""))
+    out = [] if TITLE in src else [f"{kind}: source does not name the {TITLE}"]
+    out += [f"{kind}: source does not name section {s}" for s in SECTIONS[kind] if s not in src]
+    out += [f"{kind}: source names a file ({m.group(0)!r})" for m in FILE_NAME.finditer(src)]
+    if f"{float(entry['max_v']):g} V" not in src:
+        out.append(f"{kind}: limit {entry['max_v']} V is not in its source")
+    return out
+
+
 def test_limits_come_with_their_source(spec):
     assert spec.soa_limits == {"sg13_lv": 1.65, "sg13_hv": 3.6}
-    assert all("SG13G2_os_process_spec.pdf" in v["source"] for v in spec.data["soa"].values())
+    assert spec.data["soa"].keys() == SECTIONS.keys()
+    assert [f for k, v in spec.data["soa"].items() for f in citation_faults(k, v)] == []
+
+
+def _source(text: str):
+    return lambda e, soa: {**e, "source": text}
+
+
+@pytest.mark.parametrize("kind, edit, fault", [
+    ("sg13_lv", _source("SG13G2_os_process_spec.pdf 2.1-2.3: V_GS <= 1.65 V @ 125 C"),
+     "does not name the SG13G2 Process Specification"),
+    ("sg13_lv", _source('SG13G2 Process Specification (libs.doc/doc/SG13G2_os_process_spec.pdf), sec. 2 '
+                        '"Process Control Parameters", 2.1 "NMOS", 2.2 "PMOS", 2.3 "iNMOS": 1.65 V'),
+     "names a file"),
+    ("sg13_lv", _source("SG13G2 Process Specification, 2.1-2.3: V_GS <= 1.65 V @ 125 C"),
+     'does not name section 2.1 "NMOS"'),
+    ("sg13_hv", lambda e, soa: {**e, "source": soa["sg13_lv"]["source"] + "; 3.6 V"},
+     'does not name section 2.6 "HV-iNMOS"'),
+    ("sg13_hv", lambda e, soa: {**e, "max_v": 3.7}, "limit 3.7 V is not in its source"),
+], ids=["file-name-only", "file-name-beside-title", "section-numbers-only", "other-class-sections",
+        "limit-moved-from-its-source"])
+def test_a_source_by_file_name_or_without_its_sections_fails(spec, kind, edit, fault):
+    soa_ = spec.data["soa"]
+    assert citation_faults(kind, soa_[kind]) == []
+    faults = citation_faults(kind, edit(dict(soa_[kind]), soa_))
+    assert any(fault in f for f in faults), faults
 
 
 @over(SHIFTERS)

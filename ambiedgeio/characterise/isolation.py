@@ -119,7 +119,7 @@ def parse(out: str, corner: Corner, cell: Cell, subckt: str, watch: Watch | None
 
 def check(kit: Kit, spec: Spec, corner: Corner, dut: Dut, cell: Cell, run_dir: Path,
           watch: Watch | None = None) -> Clamp:
-    """The clamp alone (a session of its own: a drawn fault's check); the flow runs it at the end
+    """The clamp alone (a session of its own, for a cell on its own: a planted fault's check); the flow runs it at the end
     of each corner's characterisation deck instead."""
     from . import levelshifter
     _, out = levelshifter.characterise(kit, spec, corner, dut, run_dir, cell, [], watch=watch,

@@ -153,7 +153,7 @@ def _bench_diodes(kit: Kit) -> str:
     """The kit's dantenna (diodes.lib) with its three models copied under our names, their transit
     time dropped (tt = 0.7 us on the area and perimeter diodes): ngspice applies tt to the
     soft-breakdown current too, and under a reverse-biased 3.3 V edge the diffusion charge of that
-    current stalls the transient ('timestep too small', KIT-NOTES).  Reverse-biased, the diode
+    current stalls the transient (ngspice: 'Timestep too small').  Reverse-biased, the diode
     stores no minority charge: its junction capacitance and leakage, which the bench measures,
     are unchanged."""
     lib = (kit.model_lib("lv").parent / "diodes.lib").read_text()

@@ -1,6 +1,7 @@
-"""The performance-based timing method of Nedovic and Oklobdzija (DETSE, TVLSI 2005, sec. II-B),
-as arithmetic on swept characteristics; no simulator here, so every rule can be tested on
-synthetic curves.
+"""The performance-based timing method of Nedovic and Oklobdzija, "Dual-Edge Triggered Storage
+Elements and Clocking Strategy for Low-Power Systems" (IEEE Transactions on VLSI Systems, 2005),
+section II-B "Timing Parameters and Metrics", as arithmetic on swept characteristics; no
+simulator here, so every rule can be tested on synthetic curves.
 
 A characteristic is one clock edge with one data polarity: clock-to-Q t_CQ against data-to-clock
 t_DC (data at the pin 50 % to clock at the pin 50 %, positive when data comes first), None where

@@ -41,8 +41,9 @@ class AbutResult:
 
 def assemble(kit, cell_gds: Path, cell: str, out: Path, offset_left: int = 0,
              offset_right: int = 0) -> Path:
-    """Top cell: LEFT pad at x=0, our cell after it, RIGHT filler after ours.  The offsets (nm,
-    tests only) push our cell into (+) or away from (-) a neighbour."""
+    """Top cell: LEFT pad at x=0, our cell after it, RIGHT filler after ours.  The offsets (nm)
+    are where our cell sits against its neighbours, into (+) or away from (-) each: a ring
+    places it at 0, and the gate's failing cases one grid step off."""
     ly = db.Layout()
     ly.read(str(kit.io_gds))
     ours = db.Layout()
@@ -124,7 +125,8 @@ def gate(kit, cell_gds: Path, cell: str, run_dir: Path, offset_left: int = 0,
 def assemble_pair(layers: Layers, left: tuple[Path, str], right: tuple[Path, str], out: Path,
                   offset: int = 0) -> Path:
     """Top cell: our `left` cell at x=0 and our `right` cell (maybe the same cell) after it;
-    `offset` (nm, tests only) pushes the right one into (+) or away from (-) the left."""
+    `offset` (nm) is where the right one sits against the left, into (+) or away from (-) it (a
+    ring places it at 0)."""
     ly = db.Layout()
     ly.dbu = 0.001
     cells = {}

@@ -1,6 +1,7 @@
 """The SDC a block that clocks our cells starts from, and the libraries and RC rules that time each
-corner, from spec.yaml `sta:`.  Board data moves on both clock edges (the mission), so every data
-port carries an input or output delay against the rising and the falling edge of the clock."""
+corner, from spec.yaml `sta:`.  Board data moves on both clock edges (what the library is for), so
+every data port carries an input or output delay against the rising and the falling edge of the
+clock."""
 from __future__ import annotations
 
 from dataclasses import dataclass

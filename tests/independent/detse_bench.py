@@ -1,6 +1,7 @@
-"""Own SPICE bench for the flip-flop characterisation (Nedovic and Oklobdzija, DETSE, TVLSI 2005):
-the paper's bench as spec.yaml `sequential.bench` defines it, written, run and read here.  Nothing
-is imported from the characteriser.
+"""Own SPICE bench for the flip-flop characterisation (Nedovic and Oklobdzija, "Dual-Edge Triggered
+Storage Elements and Clocking Strategy for Low-Power Systems", IEEE Transactions on VLSI Systems,
+2005, section VI "Results"): the paper's bench as spec.yaml `sequential.bench` defines it, written,
+run and read here.  Nothing is imported from the characteriser.
 
 - Timing points: one deck per point: CLK and D ideal ramps (0-100 % in ideal_ramp_ns) through a
   pre-driver and a driver (kit sg13g2_inv_1), the cell, load_count x sg13g2_inv_1 on Q; .measure

@@ -138,12 +138,12 @@ def _row(rnd: int, move: str, r: dict, taken: bool) -> str:
             f"{r['fom'] * 1e6:.3f} | {'yes' if taken else ''} |")
 
 
-POST_LAYOUT = """## Post-layout (issue 6)
+POST_LAYOUT = """## Post-layout
 
 The sizes above were searched on the schematic alone.  Drawn (generator.py) and extracted with
 Magic, the latch, MUX and clock nodes carry 5-10 fF each (wiring, coupling to D and CLK, the
-0.3 um contact regions that a 0.15 um device needs), and the cell failed the function check of
-issue 5: Q settled after the slot began at ss and at slow, and the D edge in the slot kicked the
+0.3 um contact regions that a 0.15 um device needs), and the cell failed its function check:
+Q settled after the slot began at ss and at slow, and the D edge in the slot kicked the
 MUX output (coupling, and the charge of the floating shared clock-pair nodes).  By hand, on the
 extracted layout (failing edges of 34 at ss / fs / slow; tt, ff, sf and fast_cold passed below the
 first row): search sizes 17 / 9 / 21; MUX and shared pairs 0.3 um 17 / 7 / 21, and buffer

@@ -1,83 +1,124 @@
-# ambiedgeio — developers' guide
+# ambiedgeio: contributors' guide
 
-You are a founding engineer of ambiedgeio, a small team of library designers out to make the best open
-I/O-ring cells for IHP SG13G2. Judge every change as a library designer would: a cell is worth something
-when it is clean in the kit's DRC and LVS, works after extraction, abuts the kit's I/O cells, and routes
-in a real block, with area, delay and power that stand beside the kit's own.
+[README.md](README.md) says what the library is, how to set up a machine, where things are and
+how to add a cell.  This guide adds the rules a change must keep.
 
-## The mission
-A test chip on an open shuttle moves board data on both clock edges (clock at half the bit rate). The kit
-has 3.3 V pads and 1.2 V core cells and nothing between them that launches or captures on both edges.
-We build, in Python, at the pad-ring pitch read from the kit's sg13g2_io LEF:
-- Release 1: up-shifter (1.2 to 3.3 V), down-shifter (3.3 to 1.2 V), clamp-low isolation cell,
-  clocked-CMOS latch-MUX dual-edge flop (shared clock transistors), output register (that flop fused
-  with the up-shifter).
-- Release 2: transmission-gate latch-MUX and XOR-pulse dual-edge pulsed latch, dual-edge input capture
-  behind the down-shifter, clamp-high and latching isolation, x2 and x4 shifter drives.
-- Characterisation by the paper's performance-based method (../shared/seeds/001_ee343d3d0b348c1b.txt,
-  Nedovic and Oklobdzija, DETSE, TVLSI 2005), not by glitch thresholds or a fixed clock-to-Q push-out,
-  and never as one edge counted twice: each edge is swept and reported on its own.
-The issues say what each step must show. Where an issue is silent, build what a library's users would
-expect, and give bad input a clear error with nothing lost.
+## How the code is laid out
 
-## Rules of the field (not negotiable)
-- Layout is drawn by our own klayout.db scripts that read one rule table; each row names its kit rule
-  and value. No PCells. No kit cell is copied or renamed; only the processes under $PDK_ROOT are used.
-- Devices: sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos (hv with ThickGateOx); ptap1/ntap1
-  rings around each supply domain. The 3.3 V supply has its own track, never a shared 1.2 V rail.
-- Write as the field does: KLayout Python and Ruby, Magic Tcl, SPICE benches, Makefiles, the kit's
-  layer and device names.
-- Commit sources, small LEF and Liberty files and short reports. Never commit GDS, waveforms or
-  extraction output. .gitignore hides .spef, .def and .log: commit every test fixture anyway
-  (`git add -f`, then check `git status --ignored`).
-- Never waive a rule, loosen a check, widen a tolerance or pass a changed rule file (run_drc.py
-  --drc_json) to get green. If a check cannot pass, the cell is wrong or the issue is blocked: say so.
-- No server. Everything runs as batch commands. The library grows by more cells, drives, corners and
-  views, not by machinery.
-- Ask a registry only for packages that the project imports, never for another project's source or
-  test data. What was refused is not asked for again by another name, route or site.
+The folders follow the flow (README, "Where things are"): the rule table (`rules/sg13g2.csv`),
+the spec (`spec.yaml`), the ring frame (`ambiedgeio/template/`), devices, tap rings and routing
+(`ambiedgeio/devices/`), one folder per cell (`ambiedgeio/cells/<cell>/`), sign-off
+(`ambiedgeio/signoff/`), characterisation (`ambiedgeio/characterise/`), the view writers
+(`ambiedgeio/views/`, written to `views/`) and the reports (`ambiedgeio/report*.py`).  A newcomer
+finds a cell's whole story (manifest, schematic, generator, results, report) in its folder, by its
+name.  Everything runs as batch commands (`make`, `make test`, `make drc CELL=...`); there is no
+server.  The library grows by more cells, drives, corners and views, not by machinery.
 
-## Machine facts
-- Tools are on PATH (klayout, magic, netgen, ngspice, sta, openroad, yosys, iverilog, verilator);
-  the kit is at $PDK_ROOT/ihp-sg13g2; $PYTHON_EXE has the klayout module. The ORFS flow is at $FLOW_HOME.
-- read_slang is built into yosys (no -m slang). Don't compile with -march=native: gcc 12.2 miscompiles
-  under it on some hosts. The flow's `make lvs` fails as installed: call the kit's run_lvs.py yourself.
-- ../shared/ (beside the project's root, also in CI) holds KIT-NOTES.md, facts we measured on this kit
-  (commands, run times, pitfalls: read it), and seeds/, the method paper.
-- A machine may have 2 cores or 8: read `nproc`, never assume.
+To add a cell, follow README, "Adding a cell"; then give each gate the cell must pass its failing
+cases (below) and run `make CELL=<cell>` and `make test`.
 
-## How work gets done
-- Take one issue at a time (`issues` lists them). Stop once `.ci/run` is green on a clean clone:
-  `d=$(mktemp -d) && git clone . $d/p && cd $d/p && HOME=$(mktemp -d) bash .ci/run`. Then say resolved, with a
-  note of what you measured and what you saw but left alone. If you cannot finish, say blocked and why.
-- You have `subagents`. While a flow runs (DRC, LVS, a corner sweep), you and your helpers go on with
-  other parts of the issue; share the cores among runs (`--mp`, make -j) rather than oversubscribing.
-  Give every helper the two registry rules above.
-- `duplicates --change` shows what your change wrote twice. `search` looks up public documentation.
-  The tool library's index (README.md of the library folder) lists what else you have.
+## Rules of the layout
 
-## CI and tests
-- README.md gives two set-up commands on a fresh machine: one runs the main job (build, sign off and
-  characterise the release cells), one runs the tests. `.ci/run` calls that test command, installs all
-  that it uses (apt packages too), and passes with an empty HOME.
-- One list of figures not yet met, UNMET.md at the root, each row with its target, today's value and
-  its issue. CI prints it on every run. Nothing else may be skipped (no skip, no xfail), and no release
-  is cut while the list holds a row.
-- Every gate (DRC, LVS, rule table, LEF template, abutment, timing limits, figure tolerances) has a case
-  just past its limit, for each side and kind, that must fail: a rule value one grid step off either
-  way, a spacing one grid step under, a swapped net, a figure just outside its band.
-- A test compares the SDC, derates, limits and corner/RC pairs that we emit with the values in the spec.
-- Each reported figure and each Liberty entry type is checked against an independent simulation (its
-  own bench, not the characteriser's code) tightly enough to catch a factor of 2, a swapped edge or
-  unateness, and a min taken for a max.
-- A test of an unknown kit calls it `nokit` and expects a clear error.
-- One run folder per worker, one thread per ngspice run (set num_threads=1), fixed seeds, loop limits by
-  count and not by seconds. Tests assert real values; a test that cannot fail is a defect.
+- Every layout is drawn by our own `klayout.db` code from the one rule table.  Each row of
+  `rules/sg13g2.csv` names its kit rule (as the kit's DRC deck names it) or the LEF or GDS fact it
+  was read from, its value and unit, and the kit file that holds it.  A dimension a generator
+  needs is a row there, not a number of its own.
+- No PCells, neither the kit's nor our own; no kit cell is copied or renamed into the library.
+- Devices by the kit's names: `sg13_lv_nmos` and `sg13_lv_pmos` on the 1.2 V side,
+  `sg13_hv_nmos` and `sg13_hv_pmos` on the 3.3 V side, under ThickGateOx over the whole iovdd
+  domain.  Every gate on an iovdd-domain net is thick-oxide (`signoff/oxide.py` checks it).
+  Layers by the kit's names too (Metal2, ThickGateOx, pSD, NWell).
+- Each supply domain sits in its own tap ring: ptap1 (with its pSD) around every domain, ntap1
+  inside the NWell it ties.  The kit's LVS does not prove these local ties, so a test of our own
+  (`tests/test_rings.py`) checks the ring geometry.
+- iovdd (3.3 V) has its own track and its own rails, never a shared 1.2 V rail.
+- The ring frame continues the kit's rails on every layer at the pitch of the kit's I/O LEF, so a
+  cell abuts the kit's pads and fillers and each other (the abutment gate checks both).
+- Sign-off is the kit's own DRC (main deck, extra rules and antenna; density belongs to the filled
+  chip) and LVS, their verdict read from the result databases, never from an exit code or a
+  missing file.  Never waive a rule, pass a changed rule deck, widen a tolerance or loosen a check
+  to get a pass: if a check cannot pass, the cell is wrong, and the report or UNMET.md says so.
+- Only the kit at `$PDK_ROOT/ihp-sg13g2` is used.  A test of an unknown kit calls it `nokit` and
+  expects a clear error before anything is written.
 
-## How we like the code
-- The layout of folders shows the flow: rule table, template, devices, cells, sign-off, characterisation,
-  views. A newcomer finds a cell's whole story (schematic, generator, benches, results) by its name.
+## Failing cases and planted faults
+
+Every gate (DRC, LVS, rule table, ring template, tap rings, abutment, SOA, timing limits, every
+figure's band) has a case just past its limit, on each side and of each kind, that must fail: a
+rule value one grid step off either way, a spacing one grid step under, a swapped net, a figure
+just outside its band.  A test that cannot fail is a defect.
+
+Where the failing case is a wrong drawing or a wrong netlist, it is a planted fault: a patch file
+`tests/faults/<what is wrong>.patch`, a unified diff against the project's sources (as `git diff`
+writes it) under a short header: what is planted, the cells it touches (`drawn`: every drawn
+cell), and for each gate that must fail a `Gate <gate>:` line saying why, with a `Says <gate>:`
+line where the gate's own words are checked:
+
+```
+Planted fault: every rail of the ring frame drawn one grid step up from the kit's I/O LEF, in every cell.
+Cells: drawn
+Gate template: the rails ... no longer lie where the kit LEF puts them.
+Says template: 5 x rails differ from the kit LEF
+```
+
+A test applies the patch to a copy of the project, builds the cells there and runs the gate,
+which must fail and say so.  The product never carries a switch for a fault: no fault argument,
+no test-only branch, nothing a user could turn on.  When the sources move under a patch, the
+patch is made again from the new sources; a patch that no longer applies fails its test.
+
+## Tests
+
+- `make test` runs them all (pytest, one worker per core, `--dist loadgroup`); `.ci/run` runs
+  the same command on a clean clone with an empty HOME.  One test file per gate;
+  `tests/independent/` is a second bench, its own decks and readers with nothing imported from
+  the characteriser, that checks every reported figure and every Liberty entry tightly enough to
+  catch a factor of 2, a swapped edge or unateness, and a min taken for a max.
+- No skip, no xfail, nothing expected to fail; a parametrisation that comes out empty fails at
+  collection.
+- Budget: the whole suite in under 20 minutes on 2 cores (`make test JOBS=2`).  Tests share
+  work through shared pytest fixtures and `xdist_group`s (one characterisation per cell, read by
+  every gate that needs it): a new test reads what is already there before it simulates again.
+- One run folder per worker (`build/test-<tag><worker>`; `AEIO_TEST_TAG` keeps side-by-side runs
+  of one checkout apart), one thread per ngspice run, fixed seeds, loops limited by count and not
+  by seconds.  Tests assert real values.
+- A test compares the SDC, derates, limits and corner/RC pairs we emit with the spec.
+
+## UNMET.md
+
+The one list of figures not yet met, at the root: each row a cell, corner and figure with its
+target, today's value and the issue its manifest target names.  The flow writes it (`make`,
+from the manifests' targets and the results); nobody edits it by hand, and `tests/test_unmet.py`
+checks that it lists exactly the targets not met today.  CI prints it on every run.  A target not
+met is a row there, never a skipped test; no release is cut while the list holds a row.
+
+## Limits, benches and their sources
+
+Limits, corners, loads, slews and benches are the spec's (`spec.yaml`), each limit with its source
+in the kit's documentation.  Cite a document by its title and section, as the document names
+them, never by a file name: e.g. the safe-operating-area limits come from the SG13G2 Process
+Specification, section 2 "Process Control Parameters"; the flip-flops are characterised by the
+performance-based method of Nedovic and Oklobdzija, "Dual-Edge Triggered Storage Elements and
+Clocking Strategy for Low-Power Systems", IEEE Transactions on VLSI Systems, 2005, section II-B
+"Timing Parameters and Metrics", at the bench of its section VI "Results", each clock edge swept
+and reported on its own.  Kit data the code reads (a Liberty, a LEF, a GDS, a DRC deck) is named
+by its path under `$PDK_ROOT/ihp-sg13g2`.
+
+## Code
+
 - Names say what things are, in the kit's words (Metal2, ThickGateOx, sg13_hv_pmos, iovdd).
-- Small functions, concise comments on why, not what. Makefile targets a designer would guess
-  (`make`, `make test`, `make drc CELL=...`). Reports are short text or PNG plots a person would
-  rather look at (layout pictures, clock-to-Q against data-to-clock curves).
+- Small functions; short comments on why, not what.  Bad input gets a clear error that names
+  what is wrong, with nothing half-written.
+- Reports are short text and pictures a designer would rather look at (layout pictures, delay and
+  clock-to-Q curves).
+
+## Commits
+
+- Commit sources, the rule table, the spec, manifests and schematics, the small views (LEF,
+  Liberty, Verilog), results JSON, short reports and their PNG plots, and UNMET.md, regenerated in
+  the same commit as the change that moves them.
+- Never commit GDS, waveforms, raw simulator output or extraction output; they stay in `build/`.
+  `.gitignore` hides `.spef`, `.def` and `.log`: a test fixture of that kind is added with
+  `git add -f` (check `git status --ignored`).
+- One change per commit; the message's first line says what changed and what was measured
+  (e.g. "Up-shifter: MP2 widened to 0.4 um so its cross-coupled pair clears the 3.6 V hv limit by
+  7 mV on 20 ps input edges").

@@ -20,8 +20,30 @@ edges in OpenSTA (statetable model, dont_use: place it by hand).  Figures not ye
 
 ## On a fresh machine
 
-Needs the tools of the `chip` machines on PATH (klayout, magic, ngspice, sta, openroad, iverilog)
-and the kit at `$PDK_ROOT/ihp-sg13g2`.  Both commands make their own venv (`.venv`) first.
+Needs, on PATH (the versions the project is run with; `.ci/run` stops and names any that is
+missing):
+
+| tool | version | what for |
+|---|---|---|
+| KLayout (`klayout -v`) | 0.30.8 | the kit's DRC and LVS decks (its run scripts call `klayout -b`); our drawing uses the `klayout` Python module of the same version, which the venv installs |
+| Magic (`magic --version`) | 8.3.629 | extraction with the kit's magicrc |
+| ngspice (`ngspice -v`) with its shared library libngspice | 45, with OSDI (the kit's PSP models) | every simulation: batch decks, and for a sequential cell one libngspice session per corner |
+| OpenSTA (`sta -version`) | 3.1.0 | the Liberty views and the SDC timed |
+| OpenROAD (`openroad -version`) | 26Q2 | the LEF views read with the kit's |
+| Yosys (`yosys -V`) | 0.69 | the Liberty views and the Verilog stubs read and synthesised (plain Yosys, no plugin) |
+| Icarus Verilog (`iverilog -V`, `vvp`) | 13.0 | the Verilog model simulated |
+| Verilator (`verilator --version`) with a C++ compiler (`c++`, g++ 12) | 5.046 | the Verilog model simulated a second way (built with `--binary`) |
+| Python with venv and pip | >= 3.11 | the flow and the tests; the venv gets klayout 0.30.8, PyYAML, matplotlib, pytest, pytest-xdist |
+| GNU make, git | 4.4, 2.47 | the two commands below; the clone |
+
+and the IHP SG13G2 open-source kit at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`
+in the Makefile; set it where your kit lives), as its preview release whose changelog's latest
+entry is dated 2024-10-14, with the SG13G2 Process Specification Rev. 1.2.  The flow reads its
+sg13g2_stdcell and sg13g2_io libraries, its ngspice models and OSDI files, its KLayout DRC and
+LVS decks, its Magic set-up and its OpenRCX rules.  Netgen is not needed: LVS is the kit's
+KLayout deck.
+
+Both commands make their own venv (`.venv`) first.
 
 ```sh
 make         # main job: build, sign off (DRC, LVS), extract and characterise the release cells,
@@ -61,13 +83,13 @@ A cell is a folder `ambiedgeio/cells/<cell>/` (named as the cell) holding, writt
   differ, and which of its netlists: extracted, SPICE, SPICE less its pad protection), its
   targets, each with the issue that set it, and how it may be used (`usage`).  Copy
   `aeio_lsup_x1/manifest.yaml` (`aeio_isolo_x1/manifest.yaml` for a cell with an enable); the
-  fields and what is refused are in `ambiedgeio/cells/__init__.py`.
+  fields and what is refused are in `ambiedgeio/manifest.py`.
 - `<cell>.cdl`: the schematic, the LVS reference and the source of the device sizes.
-- `generator.py` (stage `layout`): `build(kit, rules, faults)` returning the layout (a column cell
-  names its domains, tracks and pins to `devices/column.py`), drawn from
-  `rules/sg13g2.csv` in the ring template, with `FAULTS` naming the errors its tests inject (the
-  template, abutment and tap-ring gates draw every layout cell with `rails_up`, `rails_down`,
-  `open_ptap_ring`, `ptap_without_psd` and `ntap_outside_nwell`).
+- `generator.py` (stage `layout`): `build(kit, rules, schematic)` returning the layout (a column
+  cell names its domains, tracks and pins to `devices/column.py`), drawn from `rules/sg13g2.csv`
+  in the ring template.  It has no fault switches: the errors its tests plant are patch files
+  under `tests/faults/` ([DEVELOPERS.md](DEVELOPERS.md), "Failing cases and planted faults"); the
+  template, abutment and tap-ring faults there apply to every drawn cell.
 
 Nothing else: the flow, the views, the reports, UNMET.md and the tests find the folder by its
 manifest and take the cell by its kind and stage.  The flow writes the rest of the folder
@@ -84,4 +106,4 @@ manifest and take the cell by its kind and stage.  The flow writes the rest of t
   core edge; supplies are the ring's rails, labelled on their Metal3 segment nearest the core.
 - An unknown kit (`--kit nokit`) stops every tool with a clear error before anything is written.
 
-Developers: read [DEVELOPERS.md](DEVELOPERS.md) and `../shared/KIT-NOTES.md`.
+Contributors: read [DEVELOPERS.md](DEVELOPERS.md).

@@ -2,8 +2,10 @@
 
 Dual-edge flip-flop, clocked-CMOS latch-MUX with shared clock transistors (Nedovic & Oklobdzija Fig. 5b), 1.2 V core, x1.
 
-Written by `make report`: the performance-based method of Nedovic and Oklobdzija (DETSE, TVLSI
-2005, sec. II-B), ambiedgeio/characterise/detse.py, one ngspice session per corner, kit models with
+Written by `make report`: the performance-based method of Nedovic and Oklobdzija, "Dual-Edge
+Triggered Storage Elements and Clocking Strategy for Low-Power Systems" (IEEE Transactions on VLSI
+Systems, 2005), section II-B "Timing Parameters and Metrics"; ambiedgeio/characterise/detse.py,
+one ngspice session per corner, kit models with
 pre_layout=1.  Bench: CLK and D from a 50 ps ideal ramp through a sg13g2_inv_1 pre-driver and a sg13g2_inv_1 driver,
 Q loaded by 14 x sg13g2_inv_1; 500 Mb/s (dual-edge clock 250 MHz, single-edge 500 MHz); energy at 25 % data activity.
 Times at the cell's pins, 50 % to 50 %; t_DC > 0: data before the clock.  FO4: sg13g2_inv_1 into

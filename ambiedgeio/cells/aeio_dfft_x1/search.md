@@ -190,12 +190,12 @@ Start: the sizes of an earlier search (5 rounds of x1.3 moves from hand sizes, w
 
 Result: worse-edge minimum D-to-Q 354.6 ps, energy per bit 17.71 fJ, FOM 6280.189 ps x fJ.
 
-## Post-layout (issue 6)
+## Post-layout
 
 The sizes above were searched on the schematic alone.  Drawn (generator.py) and extracted with
 Magic, the latch, MUX and clock nodes carry 5-10 fF each (wiring, coupling to D and CLK, the
-0.3 um contact regions that a 0.15 um device needs), and the cell failed the function check of
-issue 5: Q settled after the slot began at ss and at slow, and the D edge in the slot kicked the
+0.3 um contact regions that a 0.15 um device needs), and the cell failed its function check:
+Q settled after the slot began at ss and at slow, and the D edge in the slot kicked the
 MUX output (coupling, and the charge of the floating shared clock-pair nodes).  Sizes tried on the
 extracted layout, each through the function check at its seven points (failing edges of 34; tt,
 ff, sf and fast_cold passed for every row below the first):
