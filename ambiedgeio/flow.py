@@ -59,15 +59,6 @@ def _own_tag(c: Cell) -> str:
     return "pex" if c.stage == "layout" else "sch"
 
 
-def rail_ties(c: Cell, ports) -> dict[str, str]:
-    """The ring rails among an extracted cell's ports that none of its devices use (iovdd, iovss
-    over a 1.2 V cell): each to the ground of the cell's output, an AC ground for their
-    capacitance."""
-    from .template.ring import SUPPLIES
-    ground = next(p.ground for p in c.pins.values() if p.direction == "output")
-    return {p: ground for p in ports if p in SUPPLIES and p not in c.supplies}
-
-
 def _seq_pins(c: Cell, subckt: str, ports: list[str] = ()) -> dict:
     """What the sequential bench connects, for the cell or the kit cell it is compared with.  An
     extracted ring cell also has the ring's rails that only pass over it (iovdd, iovss): they are
@@ -76,7 +67,7 @@ def _seq_pins(c: Cell, subckt: str, ports: list[str] = ()) -> dict:
     out = c.pins[role["output"]]
     ties = tuple((c.compare_with.ties or {}).items()) if subckt != c.name else ()
     if subckt == c.name:
-        ties = tuple(rail_ties(c, ports).items())
+        ties = tuple(c.passing_rails(ports).items())
     return {"data": role["data"], "clock": role["clock"], "output": out.name, "power": out.domain,
             "ground": out.ground, "ties": ties}
 

@@ -149,6 +149,18 @@ class Cell:
     def outputs(self) -> list[Pin]:
         return self.direction("output")
 
+    def passing_rails(self, ports) -> dict[str, str]:
+        """The bench's ties of the ring's rails among `ports` that pass over the cell unused."""
+        return passing_rails(self.supplies, self.outputs[0].ground, ports)
+
+
+def passing_rails(supplies, ground: str, ports) -> dict[str, str]:
+    """The ring's rails among a netlist's `ports` that none of the cell's `supplies` is (iovdd,
+    iovss over a 1.2 V cell: no device on them), each tied to `ground`, the ground of the cell's
+    output: an AC ground for their capacitance.  Every view has them as pins (views/ports.py), so
+    the schematic has them as ports too, and a bench must tie them."""
+    return {p: ground for p in ports if p in POWERS + GROUNDS and p not in supplies}
+
 
 # --- reading and checking a manifest --------------------------------------------------------------
 def load(path: str | Path) -> Cell:

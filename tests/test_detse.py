@@ -14,7 +14,7 @@ import pytest
 
 from ambiedgeio import manifest as cellreg
 from ambiedgeio import report, report_sequential as rs
-from ambiedgeio.characterise import detse, fo4, method
+from ambiedgeio.characterise import detse, fo4, method, ngspice
 from ambiedgeio.flow import ROOT, _seq_edges, _seq_pins
 from ambiedgeio.spec import Spec
 
@@ -248,10 +248,12 @@ def test_a_sequential_figure_at_the_band_edge(factor, met, spec):
 @pytest.mark.xdist_group("detse_rerun")
 @pytest.mark.parametrize("cell", SEQ, ids=[c.name for c in SEQ])
 def test_characteriser_repeats_the_committed_main_bench(cell, spec, kit, work):
-    """Our cell's paper bench at tt, run again now (the Liberty grid is left to the next issue's
-    views check): every figure within 0.1 %, or 0.1 ps where a figure is near zero."""
+    """Our cell's paper bench at tt, run again now (the Liberty grid is left to the views checks,
+    test_liberty_sequential.py): every figure within 0.1 %, or 0.1 ps where a figure is near zero."""
     res = load(cell.folder / "results" / "sch_tt.json")
-    c = detse.load_cell(cell.name, cell.schematic, detse.Pins(**_seq_pins(cell, cell.name)),
+    # the ports as the flow reads them: the ring's rails that only pass over the cell are tied
+    ports = ngspice.dut_from_file(cell.schematic, cell.name, spec.pre_layout).ports
+    c = detse.load_cell(cell.name, cell.schematic, detse.Pins(**_seq_pins(cell, cell.name, ports)),
                         _seq_edges(cell, cell.name), spec.pre_layout)
     now = detse.characterise(kit, spec, spec.corners["tt"], c, work / "detse_rerun", liberty=False)
     flat_a, flat_b = _flat(res["figures"]), _flat(rs.rounded(now.figures))

@@ -10,7 +10,7 @@ each of setup_rising/_falling and hold_rising/_falling as rise_ and fall_constra
 minimum of D-to-Q at every load, the hold bracketed), min_pulse_width high and low, the pin
 capacitances of D and CLK, internal power of CLK (both edges, each `when`), D and Q, leakage per
 state and the cell's.  The same comparison must catch: the rising and falling setups exchanged
-(the mission's fault: the cell's two setups are asserted to differ by more than the bench's band
+(the fault a dual-edge Liberty is most open to: the cell's two setups are asserted to differ by more than the bench's band
 first), each entry type x2 and x0.5, rise and fall swapped, the clock edges swapped, a minimum
 taken for a maximum, and a value just outside its band (one just inside passes).
 
@@ -95,7 +95,8 @@ def seq_checked(spec, kit, work, committed_liberty, seq_dut):
 
 # --- what the view must hold, and that all of it was compared ---------------------------------------
 def _must_have(c: manifest.Cell) -> set[tuple]:
-    """The table types of a dual-edge flip-flop's view (the issue's list)."""
+    """The table types of a dual-edge flip-flop's view: CLK->Q on both edges, D's setup and hold
+    on both."""
     out = set()
     for e in ("rising_edge", "falling_edge"):
         out |= {("timing", "Q", "CLK", e, t) for t in sq.DELAY_TABLES}
@@ -111,7 +112,7 @@ KINDS = {"units", "thresholds", "delay", "transition", "setup", "setup.is_minimu
 
 @over_corners
 def test_bench_covers_every_entry(cell, corner, seq_checked):
-    """Every table the issue names is there, and every entry of every table, every pin
+    """Every table a dual-edge view must hold is there, and every entry of every table, every pin
     capacitance, pulse width, internal power and leakage value of the view was compared."""
     ck = seq_checked(cell, corner)
     v = ck.view
@@ -246,7 +247,7 @@ def _setup_key(edge: str, c: str) -> tuple:
 @over_corners
 @pytest.mark.parametrize("constraint", ["rise_constraint", "fall_constraint"])
 def test_setups_exchanged_is_caught(cell, corner, seq_checked, constraint):
-    """The mission's fault: setup_rising and setup_falling exchanged.  The cell's two setups
+    """The edges' setups exchanged: setup_rising and setup_falling.  The cell's two setups
     differ by more than the bench's location band (one local clock inverter: asymmetric), and
     every entry where they do is reported."""
     ck = seq_checked(cell, corner)

@@ -1,10 +1,12 @@
 """The Liberty views against the spec and the cells: one library per spec corner, its operating
 conditions, voltage_map, thresholds, grid and limits equal to the spec's; it holds exactly the
-library's cells with a layout; every power group's related_pg_pin names a pg_pin of the cell, and
-every pin's related power and ground pin is that pin's own supply and ground, as its cell's CDL
-wires it (the sources of the transistors it drives or is driven by); the level-shifter attributes
-say what the cell is.  A spec value moved just past the Liberty's, either way, must fail, and so
-must a related pin that names no pg_pin or another pin's supply."""
+library's cells with a layout; a cell's pg_pins are the ring's rails (its LEF pins: the manifest's
+supplies, then the rails that only pass over it); every power group's related_pg_pin names a
+pg_pin of the cell, and every pin's related power and ground pin is that pin's own supply and
+ground, as its cell's CDL wires it (the sources of the transistors it drives or is driven by);
+the level-shifter attributes say what the cell is.  A spec value moved just past the Liberty's,
+either way, must fail, and so must a related pin that names no pg_pin or another pin's supply,
+and a cell without one of its pg_pins."""
 from __future__ import annotations
 
 import copy
@@ -13,6 +15,7 @@ import pytest
 
 from ambiedgeio import manifest
 from ambiedgeio.devices.schematic import read_cdl
+from ambiedgeio.template.ring import SUPPLIES as RING_RAILS
 
 from .conftest import LAYOUT
 from .liberty_read import Group, parse
@@ -122,8 +125,9 @@ def combinational_templates(lib: Group) -> set[str]:
 def check_cell(cell: Group, man: manifest.Cell, spec, lim) -> list[str]:
     bad = []
     pg = {g.args[0]: g.attrs for g in cell.find("pg_pin")}
-    if list(pg) != list(man.supplies):
-        bad.append(f"pg_pins {list(pg)} are not the cell's supplies {list(man.supplies)}")
+    rails = [*man.supplies, *(r for r in RING_RAILS if r not in man.supplies)]
+    if list(pg) != rails:
+        bad.append(f"pg_pins {list(pg)} are not the cell's supplies and the ring's other rails {rails}")
     for name, a in pg.items():
         if a.get("pg_type") not in ("primary_power", "primary_ground"):
             bad.append(f"pg_pin {name}: pg_type {a.get('pg_type')}")
@@ -132,7 +136,8 @@ def check_cell(cell: Group, man: manifest.Cell, spec, lim) -> list[str]:
             if attr in g.attrs and g.attrs[attr] not in pg:
                 bad.append(f"{g.kind}({','.join(g.args)}): {attr} {g.attrs[attr]} is no pg_pin")
     own = own_supplies(man)
-    for pin in cell.find("pin"):
+    # its signal pins (a statetable's internal pin is no pin of the cell: test_liberty_sequential.py)
+    for pin in (p for p in cell.find("pin") if p.attrs.get("direction") != "internal"):
         name = pin.args[0]
         powers, grounds = own.get(name, (set(), set()))
         for attr, want, what in (("related_power_pin", powers, "supply"), ("related_ground_pin", grounds, "ground")):
@@ -181,6 +186,19 @@ def test_liberty_equals_the_spec(libs, spec, corner):
     assert set(libs) == set(spec.corners)
     assert [g.args[0] for g in libs[corner].find("cell")] == LAYOUT
     assert check_library(libs[corner], spec, corner) == []
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_a_rail_without_its_pg_pin_fails(libs, spec, corner):
+    """Each cell with a layout in turn, its last pg_pin removed (iovss: it passes over every cell
+    of the library and feeds none)."""
+    for name in LAYOUT:
+        lib = copy.deepcopy(libs[corner])
+        cell = lib.one("cell", name)
+        last = cell.find("pg_pin")[-1]
+        cell.groups.remove(last)
+        bad = check_library(lib, spec, corner)
+        assert len(bad) == 1 and bad[0].startswith("pg_pins"), (name, last.args, bad)
 
 
 MOVES = [("vdd", 0.001), ("iovdd", 0.001), ("temperature", 1.0)]

@@ -9,9 +9,11 @@ results; and, for a cell with a layout, the group in the committed views/ agains
 - every table's values equal the results, reduced as the writer documents (CLK -> Q: max over the
   D slews; checks: max over the loads; Q's internal power: mean of the two clock edges), to the
   5 significant digits the Liberty carries;
-- a statetable and no ff group; both CLK -> Q timing types; the four checks, each with both
-  constraints; min_pulse_width high and low; pg pins, and related power and ground pins on every
-  pin; leakage per state; dont_use and dont_touch;
+- a statetable and no ff group, its state an internal pin (internal_node) that Q's
+  state_function names, and no `function` on Q (yosys stops on a function naming a statetable's
+  node); both CLK -> Q timing types; the four checks, each with both constraints; min_pulse_width
+  high and low; a pg pin for every rail of the ring (the LEF's), and related power and ground
+  pins on every pin; leakage per state; dont_use and dont_touch;
 - OpenSTA and yosys (read_liberty -lib) read the library with no warning;
 - the two setups (rising and falling edge) differ: the cell has one local clock inverter.
 Each check has its failing cases: a spec value (grid index, threshold) moved one step either way,
@@ -28,9 +30,10 @@ import pytest
 
 from ambiedgeio import manifest as cellreg
 from ambiedgeio import report_sequential as rs
-from ambiedgeio.characterise import detse, method
+from ambiedgeio.characterise import detse, method, ngspice
 from ambiedgeio.characterise.session import Session
 from ambiedgeio.flow import _seq_edges, _seq_pins
+from ambiedgeio.template.ring import SUPPLIES as RING_RAILS
 from ambiedgeio.views import liberty
 
 from .conftest import VIEWS
@@ -200,21 +203,25 @@ def check_cell(lib: Group, cell: Group, man: cellreg.Cell, res: dict, spec) -> l
         need = {f"{e} {v} : - : {v}" for e in cap for v in "LH"} | {f"{lv} - : - : N" for lv in hold}
         if st[0].args != [f"{ck} {d}", state] or rows != need:
             bad.append(f"statetable {st[0].args} {sorted(rows)} is not {sorted(need)}")
-    # supplies and related pins
+    # supplies and related pins: every rail of the ring passes over the cell (its LEF pins), the
+    # manifest's supplies first
     pg = {g.args[0]: g.attrs for g in cell.find("pg_pin")}
-    if list(pg) != list(man.supplies):
-        bad.append(f"pg_pins {list(pg)} are not {list(man.supplies)}")
+    rails = [*man.supplies, *(r for r in RING_RAILS if r not in man.supplies)]
+    if list(pg) != rails:
+        bad.append(f"pg_pins {list(pg)} are not {rails}")
     for name, a in pg.items():
         kind = "primary_ground" if name in cellreg.GROUNDS else "primary_power"
         if a.get("pg_type") != kind or a.get("voltage_name") != name:
             bad.append(f"pg_pin {name}: pg_type {a.get('pg_type')}, voltage_name {a.get('voltage_name')}")
-    for pin in cell.find("pin"):
+    signals = [p for p in cell.find("pin") if p.attrs.get("direction") != "internal"]
+    for pin in signals:
         m = man.pins[pin.args[0]]
         for attr, w in (("related_power_pin", m.domain), ("related_ground_pin", m.ground)):
             if pin.attrs.get(attr) != w or w not in pg:
                 bad.append(f"pin {pin.args[0]}: {attr} {pin.attrs.get(attr)}, not the pg_pin {w}")
-    if sorted(p.args[0] for p in cell.find("pin")) != sorted(man.pins):
-        bad.append(f"pins {[p.args[0] for p in cell.find('pin')]} are not {list(man.pins)}")
+    if sorted(p.args[0] for p in signals) != sorted(man.pins):
+        bad.append(f"pins {[p.args[0] for p in signals]} are not {list(man.pins)}")
+    bad += _check_state_pin(cell, state)
     bad += _check_q(lib, cell.one("pin", q), man, state, ck, want, spec)
     bad += _check_d(lib, cell.one("pin", d), ck, want, res, spec)
     bad += _check_clk(lib, cell.one("pin", ck), d, q, want, res, spec)
@@ -229,10 +236,18 @@ def _timings(pin: Group) -> dict[str, Group]:
     return {k: v[0] if len(v) == 1 else v for k, v in out.items()}
 
 
+def _check_state_pin(cell: Group, state: str) -> list[str]:
+    """The statetable's state is one internal pin, bound to it by internal_node."""
+    internal = [(p.args[0], p.attrs.get("internal_node")) for p in cell.find("pin")
+                if p.attrs.get("direction") == "internal"]
+    return [] if internal == [(state, state)] else [f"internal pins {internal}, not [({state}, {state})]"]
+
+
 def _check_q(lib, pin, man, state, ck, want, spec) -> list[str]:
     bad = []
-    if pin.attrs.get("function") != man.pins[pin.args[0]].function or pin.attrs.get("internal_node") != state:
-        bad.append(f"Q: function {pin.attrs.get('function')}, internal_node {pin.attrs.get('internal_node')}")
+    # the manifest's function (its state) as a state_function; a `function` may not name it
+    if pin.attrs.get("state_function") != man.pins[pin.args[0]].function or "function" in pin.attrs:
+        bad.append(f"Q: state_function {pin.attrs.get('state_function')}, function {pin.attrs.get('function')}")
     types = _timings(pin)
     need = [a.type for a in man.arcs if a.sink == pin.args[0]]
     if sorted(types) != sorted(need):
@@ -463,6 +478,14 @@ EDITS = {
     "related_power_pin of D removed": lambda lib: _pin(lib, "data").attrs.pop("related_power_pin"),
     "related_ground_pin of Q names no pg_pin": lambda lib: _pin(lib, "output").attrs.update(related_ground_pin="gnd"),
     "pg_type of vss wrong": lambda lib: _cell(lib).one("pg_pin", "vss").attrs.update(pg_type="primary_power"),
+    "pg_pin of a passing rail removed": lambda lib: _drop(_cell(lib), lambda g: g.kind == "pg_pin" and g.args == ["iovss"]),
+    "Q's function naming the state (the old form)": lambda lib: _pin(lib, "output").attrs.update(
+        function=next(iter(cellreg.get(FIRST[0]).state))),
+    "Q's state_function removed": lambda lib: _pin(lib, "output").attrs.pop("state_function"),
+    "the state's internal pin removed": lambda lib: _drop(
+        _cell(lib), lambda g: g.kind == "pin" and g.attrs.get("direction") == "internal"),
+    "the internal pin bound to another node": lambda lib: next(
+        p for p in _cell(lib).find("pin") if p.attrs.get("direction") == "internal").attrs.update(internal_node="IQN"),
     "dont_use removed": lambda lib: _cell(lib).attrs.pop("dont_use"),
     "a leakage state removed": lambda lib: _cell(lib).groups.remove(_cell(lib).find("leakage_power")[3]),
     "CLK internal power when Q switches": lambda lib: _pin(lib, "clock").find("internal_power")[0].attrs.update(when="!D & Q"),
@@ -583,7 +606,9 @@ def test_liberty_bench_figures_are_today_s(cell, spec, kit, work):
     results at tt, measured again now."""
     res = results(cell.name, "sch", "tt")
     corner = spec.corners["tt"]
-    c = detse.load_cell(cell.name, cell.schematic, detse.Pins(**_seq_pins(cell, cell.name)),
+    # the ports as the flow reads them: the ring's rails that only pass over the cell are tied
+    ports = ngspice.dut_from_file(cell.schematic, cell.name, spec.pre_layout).ports
+    c = detse.load_cell(cell.name, cell.schematic, detse.Pins(**_seq_pins(cell, cell.name, ports)),
                         _seq_edges(cell, cell.name), spec.pre_layout)
     s = Session(kit, work / "liberty_bench_rerun", int(spec.sim["num_threads"]))
     try:

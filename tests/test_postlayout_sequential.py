@@ -10,7 +10,6 @@ import pytest
 
 from ambiedgeio import manifest
 from ambiedgeio.characterise import sequential_checks as sc
-from ambiedgeio.flow import rail_ties
 from ambiedgeio.spec import Spec
 
 from . import planted as pl
@@ -25,7 +24,7 @@ def _load(cell, ext, spec, tag: str) -> sc.SeqCell:
     from ambiedgeio.characterise.ngspice import dut_from_file
     ports = dut_from_file(ext.netlist, ext.subckt, spec.pre_layout).ports
     return sc.load_cell(ext.netlist, spec, subckt=ext.subckt, edges=cell.edges,
-                        ties=rail_ties(cell, ports), tag=tag)
+                        ties=cell.passing_rails(ports), tag=tag)
 
 
 @pytest.fixture(scope="module")

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from ambiedgeio import manifest
 from ambiedgeio.characterise import sequential_checks as sc
-from ambiedgeio.characterise.ngspice import SimError
+from ambiedgeio.characterise.ngspice import SimError, dut_from_file
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "aeio_dfft_x1"
 CDL = ROOT / "ambiedgeio" / "cells" / CELL / f"{CELL}.cdl"
@@ -73,11 +74,29 @@ def test_stimulus_covers_every_capture_and_pulse(spec):
         assert 0 < sc.PULSE[0] < sc.PULSE[1] < 1 and st["values"][j] == st["values"][j - 1]
 
 
+def copy_ties(spec) -> dict[str, str]:
+    """What a copy of the CDL away from its manifest is given: the ring's rails that only pass
+    over the cell, tied as the flow ties them."""
+    return manifest.get(CELL).passing_rails(dut_from_file(CDL, CELL, spec.pre_layout).ports)
+
+
 def test_cell_is_read_from_its_manifest(dfft):
     assert dfft.edges == "dual"
-    assert dfft.dut.ports == ["D", "CLK", "Q", "vdd", "vss"]
+    assert dfft.dut.ports == ["D", "CLK", "Q", "vdd", "vss", "iovdd", "iovss"]
+    # the ring's 3.3 V rails pass over the cell, no device on them: tied to its ground
+    assert dfft.ties == {"iovdd": "vss", "iovss": "vss"}
     assert dfft.instance({"D": "d", "CLK": "c", "Q": "q", "vdd": "v", "vss": "0"}) == \
-        f"Xdut d c q v 0 {CELL}"
+        f"Xdut d c q v 0 0 0 {CELL}"
+
+
+def test_a_copy_away_from_its_manifest_needs_the_rails_tied(spec, runs):
+    """Without the manifest beside it nothing says iovdd and iovss only pass over the cell: the
+    bench refuses to leave them loose, and takes the copy with them tied."""
+    path = runs / f"{CELL}_copy.cdl"
+    path.write_text(CDL.read_text())
+    with pytest.raises(SimError, match=r"pins \['iovdd', 'iovss'\] have no connection"):
+        sc.load_cell(path, spec, edges="dual")
+    assert sc.load_cell(path, spec, edges="dual", ties=copy_ties(spec)).ties == {"iovdd": "vss", "iovss": "vss"}
 
 
 def test_only_lv_devices_on_vdd_vss():
@@ -131,7 +150,7 @@ def test_wrong_share_fails_on_supply_current(spec, kit, runs):
     path = runs / f"{CELL}_wrong_share" / f"{CELL}.cdl"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(wrong_share(CDL.read_text()))
-    bad = sc.load_cell(path, spec, edges="dual")
+    bad = sc.load_cell(path, spec, edges="dual", ties=copy_ties(spec))
     c = sc.static_hold(kit, spec, bad, "tt", runs)
     assert not c.passed
     assert any("vdd current" in f for f in c.failures)
@@ -167,7 +186,7 @@ def test_inverted_q_fails_function(spec, kit, runs):
     assert inv.count("Q y ") == 2
     path = runs / f"{CELL}_inverted_q.cdl"
     path.write_text(inv)
-    c = sc.function(kit, spec, sc.load_cell(path, spec, edges="dual"), "tt", runs)
+    c = sc.function(kit, spec, sc.load_cell(path, spec, edges="dual", ties=copy_ties(spec)), "tt", runs)
     assert not c.passed
     assert len(c.failures) == c.values["edges_checked"]       # wrong after every edge
 

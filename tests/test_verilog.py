@@ -22,6 +22,7 @@ from ambiedgeio import manifest
 from ambiedgeio.manifest import GROUNDS
 from ambiedgeio.characterise import sequential_checks as sc
 from ambiedgeio.characterise.sequential_checks import function_stimulus
+from ambiedgeio.template.ring import SUPPLIES as RING_RAILS
 from ambiedgeio.views import verilog
 
 from .conftest import VIEWS, over
@@ -236,7 +237,8 @@ def yosys(tmp_path, script: str) -> subprocess.CompletedProcess:
 
 def stub_failures(tmp_path, path: Path, lib: list, power: bool) -> list[str]:
     """What yosys reads from the stub file against the manifests: a blackbox per cell, with the
-    cell's pins (and supplies, with USE_POWER_PINS) in their directions, and nothing inside."""
+    cell's pins (and, with USE_POWER_PINS, every rail of the ring, as its LEF has them) in their
+    directions, and nothing inside."""
     proc = yosys(tmp_path, f"read_verilog {'-DUSE_POWER_PINS ' if power else ''}{path}; write_json stub.json")
     assert proc.returncode == 0, proc.stderr
     mods, text = json.loads((tmp_path / "stub.json").read_text())["modules"], path.read_text()
@@ -246,7 +248,8 @@ def stub_failures(tmp_path, path: Path, lib: list, power: bool) -> list[str]:
         if m is None:
             bad.append(f"{c.name}: no stub")
             continue
-        want = {p.name: p.direction for p in c.pins.values()} | ({s: "inout" for s in c.supplies} if power else {})
+        want = {p.name: p.direction for p in c.pins.values()} | \
+            ({s: "inout" for s in (*c.supplies, *RING_RAILS)} if power else {})
         got = {n: p["direction"] for n, p in m["ports"].items()}
         if got != want:
             bad.append(f"{c.name}: ports {got} != {want}")
@@ -347,12 +350,16 @@ def without_dont_use(text: str) -> str:
 
 
 def as_ff(text: str, cell) -> str:
-    """The cell's statetable replaced by an ff group clocked on CLK, as KIT-NOTES warns against."""
+    """The cell's statetable replaced by an ff group clocked on CLK, which yosys dfflibmap takes for a rising-edge flop;
+    the ff's variable is the state, which Q's function names then (no internal pin)."""
     r = pins_by_role(cell)
+    (state,) = cell.state
     new, n = re.subn(r'statetable\s*\(\s*"[^"]*"\s*,\s*"(\w+)"\s*\)\s*\{[^{}]*\}',
                      lambda m: f'ff ({m.group(1)}, {m.group(1)}N) {{ clocked_on : "{r["clock"]}"; '
                                f'next_state : "{r["data"]}"; }}', text)
-    assert n == 1, "one statetable expected"
+    new, pins = re.subn(rf"\n\s*pin \({state}\) \{{[^{{}}]*\}}", "", new)
+    new, functions = re.subn(rf'state_function : "{state}"', f'function : "{state}"', new)
+    assert n == 1 and pins == functions == 1, "one statetable, its internal pin and Q's state_function expected"
     return new
 
 

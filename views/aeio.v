@@ -5,7 +5,7 @@
 `celldefine
 module aeio_dfft_x1 (
 `ifdef USE_POWER_PINS
-    inout vdd, vss,
+    inout vdd, vss, iovdd, iovss,
 `endif
     input  D,
     input  CLK,

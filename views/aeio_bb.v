@@ -4,7 +4,7 @@
 (* blackbox *)
 module aeio_dfft_x1 (
 `ifdef USE_POWER_PINS
-    inout vdd, vss,
+    inout vdd, vss, iovdd, iovss,
 `endif
     input  D,
     input  CLK,

@@ -91,6 +91,14 @@ library (aeio_slow_1p08V_3p00V_125C) {
       pg_type : primary_ground;
       voltage_name : vss;
     }
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : iovdd;
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : iovss;
+    }
     leakage_power () {
       when : "!CLK & !D & !Q";
       related_pg_pin : vdd;
@@ -140,12 +148,15 @@ library (aeio_slow_1p08V_3p00V_125C) {
                L - : - : N, \
                H - : - : N";
     }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
     pin (Q) {
       direction : output;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      function : "IQ";
-      internal_node : "IQ";
+      state_function : "IQ";
       max_capacitance : 0.04;
       max_transition : 0.2;
       timing () {
@@ -231,7 +242,7 @@ library (aeio_slow_1p08V_3p00V_125C) {
         fall_constraint (aeio_seq_check_2x2) {
           values ( \
             "0.40027, 0.41207", \
-            "0.43846, 0.45306" );
+            "0.43846, 0.45305" );
         }
       }
       timing () {
@@ -244,7 +255,7 @@ library (aeio_slow_1p08V_3p00V_125C) {
         }
         fall_constraint (aeio_seq_check_2x2) {
           values ( \
-            "0.42463, 0.36282", \
+            "0.42463, 0.36283", \
             "0.47463, 0.41004" );
         }
       }

@@ -91,6 +91,14 @@ library (aeio_typ_1p20V_3p30V_25C) {
       pg_type : primary_ground;
       voltage_name : vss;
     }
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : iovdd;
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : iovss;
+    }
     leakage_power () {
       when : "!CLK & !D & !Q";
       related_pg_pin : vdd;
@@ -140,12 +148,15 @@ library (aeio_typ_1p20V_3p30V_25C) {
                L - : - : N, \
                H - : - : N";
     }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
     pin (Q) {
       direction : output;
       related_power_pin : vdd;
       related_ground_pin : vss;
-      function : "IQ";
-      internal_node : "IQ";
+      state_function : "IQ";
       max_capacitance : 0.04;
       max_transition : 0.2;
       timing () {

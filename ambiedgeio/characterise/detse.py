@@ -1,5 +1,7 @@
-"""Characterise a flip-flop by the performance-based method (Nedovic and Oklobdzija, DETSE, TVLSI
-2005): one ngspice session per corner runs every sweep of that corner.
+"""Characterise a flip-flop by the performance-based method (Nedovic and Oklobdzija, "Dual-Edge
+Triggered Storage Elements and Clocking Strategy for Low-Power Systems", IEEE Transactions on VLSI
+Systems, 2005, section II-B "Timing Parameters and Metrics"; the bench of section VI "Results"):
+one ngspice session per corner runs every sweep of that corner.
 
 Benches (spec.yaml `sequential`):
 - the paper's bench: CLK and D each from an ideal ramp through a sg13g2_inv_1 pre-driver and a

@@ -1,5 +1,6 @@
 """Function and static-hold checks for sequential cells with pins D, CLK and Q (dual- or single-edge),
-at the bench of spec.yaml `sequential:` (Nedovic and Oklobdzija, sec. VI): CLK and D each from an
+at the bench of spec.yaml `sequential:` (Nedovic and Oklobdzija, "Dual-Edge Triggered Storage
+Elements and Clocking Strategy for Low-Power Systems", section VI "Results"): CLK and D each from an
 ideal ramp through a pre-driver and a driver (kit stdcells), Q loaded by load_count x load_cell.
 The cell has its own vdd source; drivers and loads have theirs.
 
@@ -28,6 +29,7 @@ from pathlib import Path
 import yaml
 
 from ..kit import Kit
+from ..manifest import passing_rails
 from ..spec import Spec
 from . import ngspice
 from .ngspice import Dut, SimError
@@ -88,8 +90,9 @@ class SeqCell:
 def load_cell(cdl: Path, spec: Spec, subckt: str | None = None, edges: str | None = None,
               ties: dict | None = None, tag: str | None = None) -> SeqCell:
     """Read a cell for the checks.  The subckt defaults to the file's only .SUBCKT; edges and the
-    direction of extra pins come from a manifest.yaml beside the file unless given (kit cells:
-    give edges, and ties such as {'RESET_B': 'vdd', 'Q_N': 'open'})."""
+    direction of extra pins come from a manifest.yaml beside the file unless given, and so do the
+    ring's rails that only pass over the cell (kit cells and copies elsewhere: give edges, and ties
+    such as {'RESET_B': 'vdd', 'Q_N': 'open'})."""
     cdl = Path(cdl)
     if not cdl.is_file():
         raise SimError(f"{cdl}: no such netlist")
@@ -109,6 +112,9 @@ def load_cell(cdl: Path, spec: Spec, subckt: str | None = None, edges: str | Non
         raise SimError(f"{subckt}: edges must be 'dual' or 'single' (manifest or argument), not {edges!r}")
     dut = ngspice.dut_from_file(cdl, subckt, spec.pre_layout)
     ports = dut.ports
+    if manifest:
+        ground = next(a["ground"] for a in manifest["pins"].values() if a.get("direction") == "output")
+        ties = {**passing_rails(manifest.get("supplies", ()), ground, ports), **ties}
     for pin in ("D", "CLK", "Q"):
         if pin not in ports:
             raise SimError(f"{subckt}: no pin {pin} among {ports}")

@@ -5,9 +5,10 @@ at 50 % of each side's own supply, transitions 10-90 %.  Internal energy on the 
 excludes charging the load on a rising output (the tools add the switching energy themselves);
 leakage is given per input state and supply, and cell_leakage_power is the worst state.
 
-A sequential cell (kind 'sequential', characterise/detse.py) is a statetable with its CLK -> Q arcs
-per capturing edge, the four checks on D from the performance-based method, minimum pulse widths,
-internal energy per event and leakage per state (cell_leakage_power: their mean); its tables use
+A sequential cell (kind 'sequential', characterise/detse.py) is a statetable (its state an
+internal pin that the output's state_function names) with its CLK -> Q arcs per capturing edge,
+the four checks on D from the performance-based method, minimum pulse widths, internal energy
+per event and leakage per state (cell_leakage_power: their mean); its tables use
 templates of their own over the spec's sequential grid, added to the library only when it holds
 such a cell (a library of level shifters alone is written as before).
 """
@@ -18,6 +19,7 @@ from pathlib import Path
 from ..manifest import GROUNDS, Cell, Pin
 from ..characterise.levelshifter import Result
 from ..spec import Corner, Spec
+from .ports import supply_pins
 
 TEMPLATE = "aeio_{n}x{m}"
 
@@ -123,8 +125,10 @@ def write(path: Path, spec: Spec, corner: Corner, cells: list[tuple[Cell, dict, 
 
 
 def _pg_pins(cell: Cell) -> list[str]:
+    """Every rail the cell's LEF and Verilog have, used or only passing over it: OpenSTA and
+    OpenROAD link a netlist's power connections against these (a missing one: STA-0201)."""
     L = []
-    for pg in cell.supplies:
+    for pg in supply_pins(cell):
         kind = "primary_ground" if pg in GROUNDS else "primary_power"
         L += [f"    pg_pin ({pg}) {{", f"      pg_type : {kind};", f"      voltage_name : {pg};", "    }"]
     return L
@@ -339,6 +343,18 @@ def statetable(cell: Cell) -> list[str]:
     return [f'    statetable ("{ck} {d}", "{state}") {{', f'      table : "{body}";', "    }"]
 
 
+def _state_pin(state: str) -> list[str]:
+    """The statetable's state as an internal pin.  A pin's `function` names the cell's pins (or
+    the variables of an ff or latch group), not a statetable's node: yosys stops on it ("Can't
+    resolve wire name IQ").  The Liberty Reference Manual (pin group: internal_node and
+    state_function attributes; statetable group) ties a statetable's node to a pin by
+    `internal_node`, and an output's `state_function` is written over the inputs and such pins,
+    as the kit's own statetable cell sg13g2_lgcp_1 does (internal pin int_GATE, GCLK's
+    state_function).  Ours: pin IQ, direction internal, and Q's state_function "IQ" (the
+    manifest's function)."""
+    return [f"    pin ({state}) {{", "      direction : internal;", f'      internal_node : "{state}";', "    }"]
+
+
 def _when(**levels: int) -> str:
     return " & ".join(n if v else f"!{n}" for n, v in levels.items())
 
@@ -409,9 +425,9 @@ def _sequential(cell: Cell, res: dict, area: float, spec: Spec, corner: Corner, 
     max_tr = max(g["d_slews_ns"] + g["clk_slews_ns"])      # the tables reach no further
     (state,) = cell.state
     L = [f"  cell ({cell.name}) {{", f"    area : {area:g};", "    dont_use : true;", "    dont_touch : true;"]
-    L += _pg_pins(cell) + _seq_leakage(cell, res) + statetable(cell)
+    L += _pg_pins(cell) + _seq_leakage(cell, res) + statetable(cell) + _state_pin(state)
     # Q
-    L += _pin_head(q, "output") + [f'      function : "{q.function}";', f'      internal_node : "{state}";',
+    L += _pin_head(q, "output") + [f'      state_function : "{q.function}";',
                                    f"      max_capacitance : {max(g['loads_pf']):g};",
                                    f"      max_transition : {max_tr:g};"]
     for arc in (a for a in cell.arcs if a.sink == q.name):

@@ -1,5 +1,6 @@
 """Behavioural Verilog of the library's cells, from their manifests, with optional power pins
-(USE_POWER_PINS): an output is X unless every supply its pins use is up and its grounds are down.
+(USE_POWER_PINS: every rail of the ring, as the LEF has them, views/ports.py): an output is X
+unless every supply its pins use is up and its grounds are down.
 A sequential cell holds its state in a reg named as the manifest's state and captures its data
 pin on the clock edges its manifest gives (dual: both, an always block on posedge and negedge,
 which iverilog and Verilator simulate and yosys refuses).  Beside the models, a blackbox stub of
@@ -10,6 +11,7 @@ import re
 from pathlib import Path
 
 from ..manifest import GROUNDS, Cell
+from .ports import supply_pins
 
 COMBINATIONAL = ("levelshifter", "isolation")      # kinds whose outputs are their functions
 EVENTS = {"dual": "posedge {c} or negedge {c}", "single": "posedge {c}"}   # edges -> capture event
@@ -31,7 +33,7 @@ def _header(cell: Cell) -> str:
     ports = ",\n".join(f"    {p.direction:<6} {p.name}" for p in cell.pins.values())
     return f"""module {cell.name} (
 `ifdef USE_POWER_PINS
-    inout {", ".join(cell.supplies)},
+    inout {", ".join(supply_pins(cell))},
 `endif
 {ports}
 );"""

@@ -1,8 +1,10 @@
 * aeio_dfft_x1: dual-edge flip-flop, 1.2 V core (vdd/vss), drive x1: Q takes D on both edges of CLK.
-* Clocked-CMOS (C2MOS) latch-MUX with shared clock transistors after Nedovic & Oklobdzija (TVLSI
-* 2005) Fig. 5(b).  The LVS reference of its layout (generator.py): keep the device names.
+* Clocked-CMOS (C2MOS) latch-MUX with shared clock transistors after Nedovic and Oklobdzija,
+* "Dual-Edge Triggered Storage Elements and Clocking Strategy for Low-Power Systems" (IEEE
+* Transactions on VLSI Systems, 2005), section IV-A "Latch-MUX", Fig. 5(b).  The LVS reference of
+* its layout (generator.py): keep the device names.
 * Sizes: search.md found them on this netlist alone (no wiring, no junction area); drawn and
-* extracted (issue 6), internal nodes carry 5-10 fF of wiring and the cell missed the function
+* extracted, internal nodes carry 5-10 fF of wiring and the cell missed the function
 * check at ss and at slow (Q late and kicked by D through coupling and shared-node charge).  The
 * latch, MUX and clock-pair devices went to 0.6u (n) / 0.8u (p), the clock inverter to 0.8u/1.2u,
 * the buffer to 0.8u/1.2u and the output to 2u/3u: the smallest of the sizes tried that pass at
@@ -26,7 +28,9 @@
 * (the wrong way, tests/test_sequential_function.py) draws microamps and loses Q in static hold.
 * Feedback taken from y instead (safe while static) races at every capture edge: the new
 * latch's feedback sees the old y.
-.SUBCKT aeio_dfft_x1 D CLK Q vdd vss
+* iovdd, iovss: the ring's 3.3 V rails, which only pass over the cell (no device on them); ports
+* all the same, as in the LEF and the Verilog, so that every view has the same pins.
+.SUBCKT aeio_dfft_x1 D CLK Q vdd vss iovdd iovss
 MNC clkb CLK vss vss sg13_lv_nmos W=0.8u L=0.13u ng=1 m=1
 MPC clkb CLK vdd vdd sg13_lv_pmos W=1.2u L=0.13u ng=1 m=1
 * local clock inverter above; group "CLK high": ph/nh shared by fb_L and mux_L, pfh/nfh for fwd_H

@@ -66,21 +66,26 @@ def evaluate(job: tuple[str, str, str, bool]) -> tuple[str, dict]:
     run.mkdir(parents=True, exist_ok=True)
     (run / CDL.name).write_text(text)
     try:
-        netlist, ties = (_drawn(spec, run, run / CDL.name) if layout else (run / CDL.name, ()))
+        netlist, ties = _drawn(spec, run, run / CDL.name) if layout else (run / CDL.name, _ties(spec, run / CDL.name))
         cell = detse.load_cell(CDL.stem, netlist, detse.Pins(ties=ties), "dual", spec.pre_layout)
         return tag, detse.figure_of_merit(spec.kit(), spec, spec.corners["tt"], cell, run / "sim")
     except (detse.CharError, RuntimeError, ValueError) as exc:
         return tag, {"error": str(exc).splitlines()[0][:120]}
 
 
+def _ties(spec, netlist: Path, subckt: str = CDL.stem) -> tuple:
+    """The bench's ties of the ring's rails that pass over the cell unused (ports of its CDL and
+    of its extraction alike)."""
+    from ambiedgeio import manifest
+    from ambiedgeio.characterise.ngspice import dut_from_file
+    return tuple(manifest.get(CDL.stem).passing_rails(dut_from_file(netlist, subckt, spec.pre_layout).ports).items())
+
+
 def _drawn(spec, run: Path, cdl: Path) -> tuple[Path, tuple]:
     """The candidate laid out, LVS-checked and extracted, and its function post-layout checked:
     (extracted netlist, rail ties for the bench)."""
-    from ambiedgeio import cells
     from ambiedgeio.cells.aeio_dfft_x1 import generator
     from ambiedgeio.characterise import sequential_checks as sc
-    from ambiedgeio.characterise.ngspice import dut_from_file
-    from ambiedgeio.flow import rail_ties
     from ambiedgeio.signoff import lvs, pex
     kit = spec.kit()
     gds = run / f"{CDL.stem}.gds"
@@ -88,13 +93,13 @@ def _drawn(spec, run: Path, cdl: Path) -> tuple[Path, tuple]:
     if not lvs.run_lvs(kit, gds, cdl, CDL.stem, run / "lvs").match:
         raise ValueError("drawn candidate does not match its CDL")
     ext = pex.extract(kit, gds, CDL.stem, run / "pex")
-    ties = rail_ties(cells.get(CDL.stem), dut_from_file(ext.netlist, ext.subckt, spec.pre_layout).ports)
-    seq = sc.load_cell(ext.netlist, spec, subckt=ext.subckt, edges="dual", ties=ties, tag="cand")
+    ties = _ties(spec, ext.netlist, ext.subckt)
+    seq = sc.load_cell(ext.netlist, spec, subckt=ext.subckt, edges="dual", ties=dict(ties), tag="cand")
     for point in FUNCTION_POINTS:
         bad = sc.function(kit, spec, seq, point, run / "function").failures
         if bad:
             raise ValueError(f"function at {point}: {len(bad)} failing edges")
-    return ext.netlist, tuple(ties.items())
+    return ext.netlist, ties
 
 
 def search(rounds: int, jobs: int, build: Path, layout: bool = False) -> list[str]:
