@@ -90,3 +90,10 @@ def parse(text: str) -> Group:
 def table(g: Group) -> list[list[float]]:
     rows = g.complex["values"][0]
     return [[float(v) for v in r.split(",")] for r in rows]
+
+
+def pg_pins_expected(man) -> list[str]:
+    """The pg_pins a cell's Liberty must have, in order: its manifest's supplies, then the ring's
+    rails that only pass over it (every ring cell's LEF has them all)."""
+    from ambiedgeio.template.ring import SUPPLIES
+    return [*man.supplies, *(r for r in SUPPLIES if r not in man.supplies)]

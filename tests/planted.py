@@ -57,11 +57,15 @@ class Planted:
         return self.says.get((gate, cell), self.says.get((gate, None), []))
 
     def files(self) -> list[str]:
-        """The project files the patch changes."""
-        return re.findall(r"^diff --git a/(\S+) b/", self.path.read_text(), re.M)
+        return changed_files(self.path)
 
     def __str__(self) -> str:
         return self.name
+
+
+def changed_files(patch: Path) -> list[str]:
+    """The project files a patch changes."""
+    return re.findall(r"^diff --git a/(\S+) b/", patch.read_text(), re.M)
 
 
 def _select(words: list[str], where: Path) -> tuple[str, ...]:
@@ -179,7 +183,7 @@ def apply(patch: Path, root: Path) -> None:
     run = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=root, env=env, capture_output=True, text=True)
     if run.returncode:
         raise PlantedError(f"{patch.name} no longer applies: {run.stderr.strip()}")
-    files = re.findall(r"^diff --git a/(\S+) b/", patch.read_text(), re.M)
+    files = changed_files(patch)
     same = [f for f in files if (root / f).read_bytes() == (ROOT / f).read_bytes()]
     if not files or same:
         raise PlantedError(f"{patch.name} changed nothing in {', '.join(same) or 'the copy'}")

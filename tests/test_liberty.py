@@ -15,10 +15,9 @@ import pytest
 
 from ambiedgeio import manifest
 from ambiedgeio.devices.schematic import read_cdl
-from ambiedgeio.template.ring import SUPPLIES as RING_RAILS
 
 from .conftest import LAYOUT
-from .liberty_read import Group, parse
+from .liberty_read import Group, parse, pg_pins_expected
 
 
 def _f(v) -> float:
@@ -125,7 +124,7 @@ def combinational_templates(lib: Group) -> set[str]:
 def check_cell(cell: Group, man: manifest.Cell, spec, lim) -> list[str]:
     bad = []
     pg = {g.args[0]: g.attrs for g in cell.find("pg_pin")}
-    rails = [*man.supplies, *(r for r in RING_RAILS if r not in man.supplies)]
+    rails = pg_pins_expected(man)
     if list(pg) != rails:
         bad.append(f"pg_pins {list(pg)} are not the cell's supplies and the ring's other rails {rails}")
     for name, a in pg.items():

@@ -33,11 +33,10 @@ from ambiedgeio import report_sequential as rs
 from ambiedgeio.characterise import detse, method, ngspice
 from ambiedgeio.characterise.session import Session
 from ambiedgeio.flow import _seq_edges, _seq_pins
-from ambiedgeio.template.ring import SUPPLIES as RING_RAILS
 from ambiedgeio.views import liberty
 
 from .conftest import VIEWS
-from .liberty_read import Group, parse, table
+from .liberty_read import Group, parse, pg_pins_expected, table
 
 SEQ = cellreg.select(kind="sequential")
 CORNERS = ["tt", "ss"]
@@ -206,7 +205,7 @@ def check_cell(lib: Group, cell: Group, man: cellreg.Cell, res: dict, spec) -> l
     # supplies and related pins: every rail of the ring passes over the cell (its LEF pins), the
     # manifest's supplies first
     pg = {g.args[0]: g.attrs for g in cell.find("pg_pin")}
-    rails = [*man.supplies, *(r for r in RING_RAILS if r not in man.supplies)]
+    rails = pg_pins_expected(man)
     if list(pg) != rails:
         bad.append(f"pg_pins {list(pg)} are not {rails}")
     for name, a in pg.items():
