@@ -1,13 +1,27 @@
 """The kit's FO4 delay, measured by our flow: the scale on which the sequential benches' delays are
 read (Nedovic and Oklobdzija state their results in FO4).
 
-Bench (kit stdcell SPICE netlist, spec pre_layout):
+FO4 as the field measures it: the delay of an inverter in a chain in which every stage drives four
+copies of itself, so that the measured inverter's input edge is itself an FO4 edge and the
+inverters it drives are loaded as it is.  Bench (kit stdcell SPICE netlist, spec pre_layout), every
+inverter a sg13g2_inv_1:
 
-    ideal ramp -> sg13g2_inv_1 -> sg13g2_inv_1 -> [sg13g2_inv_1] -> 4 x sg13g2_inv_1
-                  (pre-driver)    (driver)        (measured)        (load, outputs open)
+    ideal ramp -> c1 -> c2 -> c3 -> [dut] -> next -> 4 -> 16 (outputs open)
 
-The ideal ramp (0-100 % in sequential.bench.ideal_ramp_ns) is shaped by the two inverters, so the
-measured inverter sees a real edge.  FO4 is the mean of its rise and fall delays, 50 % to 50 %.
+c1, c2, c3 and dut each drive the chain's next stage and three side copies of it; every side copy
+drives four inverters, which drive four (outputs open), as `next` does.  Copies with one input and
+equal loads switch alike, so a node's side copies are one instance of three in parallel (m=3) and
+their loads one of 12, then 48: the bench is the whole tree, not a sample of it.
+
+The depths, measured at tt and ss: three shaping stages hand the measured inverter the chain's own
+edge (a fourth moved FO4 by +0.02 %, two instead of three by -0.4 %, an ideal ramp of 1 ps or
+200 ps instead of the spec's 50 ps by under 0.01 %).  Every copy off the chain is followed by two
+levels of copies: with one (its loads' outputs open) FO4 moved by -0.75 %, since an inverter with
+an open output loads its driver more than one that drives four (its output swings within its
+input's edge, so its gate-drain charge is drawn there); with three, by under 0.01 %.
+
+`fanout` sets every stage's fan-out alike (fanout=3: each stage drives three copies of itself).
+FO4 is the mean of the measured inverter's rise and fall delays, 50 % to 50 %.
 """
 from __future__ import annotations
 
@@ -22,7 +36,9 @@ from .ngspice import SimError
 
 INV = "sg13g2_inv_1"
 SENTINEL = -1.0
-EDGE_NS = 2.0          # time allowed for each edge of the chain to settle
+EDGE_NS = 1.0          # time allowed for each edge to settle (2 ns moved no delay by 0.001 ps)
+SHAPING = 3            # FO-loaded stages between the ideal ramp and the measured inverter
+TAIL = 2               # levels of copies behind every copy off the chain
 
 
 @dataclass
@@ -44,6 +60,31 @@ def _corner(spec: Spec, corner: Corner | str) -> Corner:
     return spec.corners[corner]
 
 
+def chain(fanout: int) -> list[tuple[str, str, str, int]]:
+    """Every instance of the bench as (name, input net, output net, copies in parallel): the
+    chain's own stages (c1.. ahead of the measured `dut`, `next` after it), each chain node's
+    side copies, and the levels of copies behind every copy off the chain."""
+    nodes = ["in"] + [f"s{k}" for k in range(1, SHAPING)] + ["a", "y", "z"]
+    names = [f"c{k}" for k in range(1, SHAPING + 1)] + ["dut", "next"]
+    out = [(name, a, y, 1) for name, a, y in zip(names, nodes, nodes[1:])]
+    sides = fanout - 1
+    if sides:
+        for node in nodes[1:-1]:                 # s1.., a, y: each drives fanout copies of a stage
+            out += [(f"{node}_side", node, f"{node}_s", sides)] + _tail(f"{node}_s", sides, fanout)
+    return out + _tail("z", 1, fanout)
+
+
+def _tail(node: str, copies: int, fanout: int) -> list[tuple[str, str, str, int]]:
+    """What `copies` inverters at `node` drive: fanout copies each, TAIL levels deep, the last
+    level's outputs open."""
+    out, a = [], node
+    for level in range(1, TAIL + 1):
+        copies *= fanout
+        out.append((f"{node}_t{level}", a, f"{node}_{level}", copies))
+        a = f"{node}_{level}"
+    return out
+
+
 def deck(kit: Kit, spec: Spec, corner: Corner, fanout: int = 4,
          slew_pct: tuple[float, float] | None = None) -> str:
     if fanout < 1:
@@ -57,17 +98,19 @@ def deck(kit: Kit, spec: Spec, corner: Corner, fanout: int = 4,
     tstop = t2 + EDGE_NS
     pin = {p: p for p in inv.ports}                      # Y A VDD VSS, by name
 
-    def inst(name: str, a: str, y: str) -> str:
+    # ngspice multiplies every device of an instance by its m: m=4 gave the delays of four separate
+    # instances to the last digit printed (its warning that the kit MOS .subckt line's own m
+    # overrides the hierarchy does not bite here)
+    def inst(name: str, a: str, y: str, copies: int) -> str:
         nets = {**pin, "A": a, "Y": y}
-        return f"X{name} {' '.join(nets[p] for p in inv.ports)} {INV}"
+        return f"X{name} {' '.join(nets[p] for p in inv.ports)} {INV}" + (f" m={copies}" if copies > 1 else "")
 
-    lines = [f"* FO4 of {INV}, corner {corner.name}", ngspice.models(kit, corner).rstrip(),
+    lines = [f"* FO{fanout} chain of {INV}, corner {corner.name}", ngspice.models(kit, corner).rstrip(),
              f".temp {corner.temperature}", inv.text.rstrip(),
              f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
-             f"Vin in 0 PWL(0 0 {t1}n 0 {t1 + ramp}n {vdd} {t2}n {vdd} {t2 + ramp}n 0)",
-             inst("pre", "in", "n1"), inst("drv", "n1", "a"), inst("dut", "a", "y")]
-    lines += [inst(f"load{i}", "y", f"open{i}") for i in range(fanout)]
-    # a rising ramp reaches the measured inverter's input rising (two inversions): its output falls
+             f"Vin in 0 PWL(0 0 {t1}n 0 {t1 + ramp}n {vdd} {t2}n {vdd} {t2 + ramp}n 0)"]
+    lines += [inst(*i) for i in chain(fanout)]
+    # whichever way the measured input moves first, y falls after a rises and rises after a falls
     meas = [f"meas tran tfall trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1",
             f"meas tran trise trig v(a) val={vdd / 2} fall=1 targ v(y) val={vdd / 2} rise=1",
             f"meas tran sa_r trig v(a) val={lo / 100 * vdd} rise=1 targ v(a) val={hi / 100 * vdd} rise=1",
