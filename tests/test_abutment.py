@@ -3,7 +3,9 @@ kit's GDS) is DRC clean with every rail meeting its neighbour's; its rails one g
 way, or the cell one grid step into or away from either neighbour, fail.  Our cells abut each
 other too: every ordered pair of the library's drawn cells (a cell beside itself included) is
 clean (one DRC run over a layout of every pair), and a rail one step off or the right cell one
-step into the left fails, as does a Metal1 space one step under M1.b in one pair."""
+step into the left fails, as does a Metal1 space one step under M1.b in one pair.  One rail of
+one layer one step off (a copy of the cell, every other rail as drawn) fails on that layer and
+that rail alone, beside the kit's cells and beside our own."""
 from __future__ import annotations
 
 import pytest
@@ -12,6 +14,7 @@ from ambiedgeio.signoff import abutment
 
 from . import planted as pl
 from .conftest import LAYOUT, over
+from .test_template import ONE_RAIL, STEPS, one_rail_moved
 
 PAIRS = [pytest.param(a, b, id=f"{a}|{b}") for a in LAYOUT for b in LAYOUT]
 
@@ -32,6 +35,38 @@ def test_planted_fault_breaks_abutment(planted, fault, name, kit):
     res = abutment.gate(kit, copy.gds(name), name, copy.flow.dir(name, "abut"))
     assert not res.ok, f"{fault}: {fault.gates['abutment']}"
     assert pl.reported(res.problems, fault.said("abutment", name)) == [], res.problems
+
+
+def _span(y0: int, y1: int) -> str:
+    return f"[{y0 / 1000:g}-{y1 / 1000:g}]"
+
+
+@over(LAYOUT)
+@STEPS
+@pytest.mark.parametrize("layer", list(ONE_RAIL))
+def test_one_rail_one_grid_step_off_fails_alone(layer, steps, flow, cell, cell_gds, kit, layers, rules):
+    """One rail of one layer moved in a copy of the cell, between the kit's pad and filler: that
+    layer's rail does not meet on either edge, and no other layer or rail is named."""
+    run = flow.dir(cell.name, f"abut_one_rail_{layer}_{steps}")
+    gds, box = one_rail_moved(cell_gds, cell.name, layers, rules, layer, steps, run / f"{cell.name}.gds")
+    res = abutment.gate(kit, gds, cell.name, run)
+    want, moved = _span(box.bottom, box.top), _span(box.bottom + steps * rules.grid, box.top + steps * rules.grid)
+    assert not res.ok and all(p.startswith(f"{layer} rails at x=") for p in res.problems), res.problems
+    assert [p.split(" do not meet: ")[1] for p in res.problems] == [
+        f"{abutment.LEFT} {want} vs {cell.name} {moved}", f"{cell.name} {moved} vs {abutment.RIGHT} {want}"]
+
+
+@over(LAYOUT)
+@STEPS
+@pytest.mark.parametrize("layer", list(ONE_RAIL))
+def test_one_rail_one_grid_step_off_fails_beside_our_cell(layer, steps, flow, cell, cell_gds, kit, layers, rules):
+    """The same copy right of the cell as drawn: one problem, on the shared edge, that rail's."""
+    run = flow.dir(cell.name, f"abut_pair_one_rail_{layer}_{steps}")
+    gds, box = one_rail_moved(cell_gds, cell.name, layers, rules, layer, steps, run / f"{cell.name}.gds")
+    res = abutment.pair_gate(kit, (cell_gds, cell.name), (gds, cell.name), run)
+    want, moved = _span(box.bottom, box.top), _span(box.bottom + steps * rules.grid, box.top + steps * rules.grid)
+    assert not res.ok and len(res.problems) == 1 and res.problems[0].startswith(f"{layer} rails at x="), res.problems
+    assert f"do not meet: {cell.name} {want} vs " in res.problems[0] and res.problems[0].endswith(f" {moved}")
 
 
 @pytest.mark.parametrize("left,right,expect", [

@@ -5,6 +5,7 @@ from __future__ import annotations
 import re
 
 import klayout.db as db
+import pytest
 
 from ambiedgeio.layers import DRAWN
 
@@ -36,9 +37,28 @@ def test_the_cell_uses_only_those_layers(cell, cell_gds, layers):
     assert used and used <= allowed, used - allowed
 
 
-def test_a_wrong_number_is_caught(layers, kit):
-    wrong = {**DRAWN, "Metal2.pin": "metal2_drw", "ThickGateOx.drawing": "nwell_drw"}
-    assert sorted(mismatches(layers, deck_layers(kit), wrong)) == ["Metal2.pin", "ThickGateOx.drawing"]
+# one layer at a time, each of a kind of its own: front end, implant, well, oxide, cut, metal pin, text
+ONE_LAYER = ["Activ.drawing", "pSD.drawing", "NWell.drawing", "ThickGateOx.drawing", "Via1.drawing",
+             "Metal2.pin", "TopMetal2.drawing", "TEXT.drawing"]
+# how its number is wrong: the layer one up or down, the datatype one up
+MOVES = {"layer-up": (1, 0), "layer-down": (-1, 0), "datatype-up": (0, 1)}
+
+
+@pytest.mark.parametrize("move", list(MOVES))
+@pytest.mark.parametrize("name", ONE_LAYER)
+def test_one_wrong_number_is_caught_alone(layers, kit, name, move):
+    """Our number for one layer moved, every other layer's as the kit has it: only it is named."""
+    (dl, dd), (ld, dt) = MOVES[move], layers[name]
+    ours = {**{n: layers[n] for n in DRAWN}, name: (ld + dl, dt + dd)}
+    assert mismatches(ours, deck_layers(kit), DRAWN) == [name]
+
+
+@pytest.mark.parametrize("name", ONE_LAYER)
+def test_one_layer_read_as_another_is_caught_alone(layers, kit, name):
+    """One layer mapped to the deck's name of the next drawn layer: only it is named."""
+    names = list(DRAWN)
+    other = DRAWN[names[(names.index(name) + 1) % len(names)]]
+    assert mismatches(layers, deck_layers(kit), {**DRAWN, name: other}) == [name]
 
 
 @over(LAYOUT)

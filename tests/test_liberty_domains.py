@@ -297,6 +297,8 @@ EDITS = [
      _pin("related_power_pin", lambda p: OTHER_POWER[p.domain]), "related_power_pin"),
     ("related_ground_pin on the other ground", _inputs(), _pin("related_ground_pin", lambda p: OTHER_GROUND[p.ground]),
      "related_ground_pin"),
+    ("output related_ground_pin on the other ground", _outputs,
+     _pin("related_ground_pin", lambda p: OTHER_GROUND[p.ground]), "related_ground_pin"),
     ("input_voltage of the other level", _inputs(), _pin("input_voltage", lambda p: LEVEL[OTHER_POWER[p.domain]]),
      "input_voltage"),
     ("input_signal_level of the other supply", _inputs(), _pin("input_signal_level", lambda p: OTHER_POWER[p.domain]),
@@ -346,7 +348,8 @@ def test_domain_attributes_are_the_manifests(request, spec, name, corner):
 @pytest.mark.parametrize("edit,name,target", CASES,
                          ids=[f"{e[0]}-{n}-{t}" for e, n, t in CASES])
 def test_an_edited_attribute_fails(request, spec, edit, name, target, corner):
-    """Each edit adds a problem the check names (on top of whatever the unedited text has)."""
+    """Each edit, of one pin (the cell, one library group), adds a problem the check names (on top
+    of whatever the unedited text has) for that pin alone, every other pin as written."""
     what, _, apply, reason = edit
     man = manifest.get(name)
     text = liberty(request, corner, [name]).read_text()
@@ -355,6 +358,17 @@ def test_an_edited_attribute_fails(request, spec, edit, name, target, corner):
     before = check(text, man, spec, corner)
     new = [b for b in check(edited, man, spec, corner) if b not in before]
     assert any(reason in b for b in new), f"{what} ({name} {target}) went unnoticed: {new}"
+    assert [b for b in new if not names(b, man, target)] == [], f"{what} ({name} {target}): more named: {new}"
+
+
+def names(problem: str, man: manifest.Cell, target: str) -> bool:
+    """Whether the check's problem is of `target` alone: a pin of the cell, the cell, or one of
+    the library's voltage groups."""
+    if target in man.pins:
+        return problem.startswith(f"{man.name} pin {target}: ")
+    if target == man.name:
+        return problem.startswith(f"{man.name}: ")
+    return problem.startswith("library: ") and f"({target}) " in problem
 
 
 def test_the_expectations_themselves():

@@ -1,7 +1,10 @@
 """The ring template: rails of the kit's I/O LEF edge to edge on every layer, iovdd on its own
-tracks, devices inside the keepouts that the kit's neighbours need."""
+tracks, devices inside the keepouts that the kit's neighbours need.  One rail of one layer one
+grid step up or down (a copy of the drawn cell, every other rail as drawn) is named alone: its
+layer, its net and its LEF span."""
 from __future__ import annotations
 
+import klayout.db as db
 import pytest
 
 from ambiedgeio.template.ring import LOW_VOLTAGE, Frame, check_cell, keepout
@@ -24,8 +27,42 @@ def test_planted_template_fault_fails(planted, fault, name, kit, layers, rules):
     assert pl.reported(problems, fault.said("template", name)) == [], problems
 
 
+# one rail on each rail layer, the four nets in turn (TopMetal2 carries no 1.2 V rail): (net, segment)
+ONE_RAIL = {"Metal3": ("vdd", 0), "Metal4": ("iovss", 2), "Metal5": ("iovdd", 1), "TopMetal1": ("vss", 0),
+            "TopMetal2": ("iovss", 0)}
+STEPS = pytest.mark.parametrize("steps", [+1, -1], ids=["up", "down"])
+
+
+def one_rail_moved(gds, cell: str, layers, rules, layer: str, steps: int, out):
+    """A copy of the drawn cell with ONE_RAIL's rail on `layer` (its drawing and pin boxes) moved
+    `steps` grid steps up, every other rail as drawn; and that rail's box where the LEF has it."""
+    net, seg = ONE_RAIL[layer]
+    y0, y1 = rules.rails()[(net, layer)][seg]
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    box = db.Box(0, y0, c.bbox_per_layer(layers.li(ly, "prBoundary.boundary")).width(), y1)
+    for purpose in ("drawing", "pin"):
+        shapes = c.shapes(layers.li(ly, f"{layer}.{purpose}"))
+        (rail,) = [s for s in shapes.each() if s.bbox() == box]
+        shapes.transform(rail, db.Trans(0, steps * rules.grid))
+    ly.write(str(out))
+    return out, box
+
+
 @over(LAYOUT)
-@pytest.mark.parametrize("steps", [+1, -1], ids=["up", "down"])
+@STEPS
+@pytest.mark.parametrize("layer", list(ONE_RAIL))
+def test_one_rail_one_grid_step_off_is_named_alone(layer, steps, cell, cell_gds, tmp_path, kit, layers, rules):
+    gds, box = one_rail_moved(cell_gds, cell.name, layers, rules, layer, steps, tmp_path / f"{cell.name}.gds")
+    net = ONE_RAIL[layer][0]
+    assert check_cell(gds, cell.name, kit, layers, rules) == [
+        f"{layer}: rails differ from the kit LEF by {2 * rules.grid * box.width()} nm2 "
+        f"({net} at y {box.bottom / 1000:g}-{box.top / 1000:g} um)"]
+
+
+@over(LAYOUT)
+@STEPS
 @pytest.mark.parametrize("key", ["rail.iovdd.Metal3.1.y1", "rail.vss.TopMetal1.0.y0", "rail.iovss.TopMetal2.2.y0"])
 def test_cell_drawn_from_a_moved_table_fails(key, steps, cell, tmp_path, kit, layers, rules):
     moved = moved_table(tmp_path, key, steps, rules["grid"])
@@ -33,8 +70,9 @@ def test_cell_drawn_from_a_moved_table_fails(key, steps, cell, tmp_path, kit, la
     gds = tmp_path / f"{cell.name}.gds"
     layout.write(str(gds))
     problems = check_cell(gds, cell.name, kit, layers, rules)
-    layer = key.split(".")[2]
+    _, net, layer, *_ = key.split(".")
     assert problems == [p for p in problems if p.startswith(layer)] and len(problems) == 1
+    assert f"({net} at y " in problems[0], problems
 
 
 def test_iovdd_has_its_own_tracks(rules):
@@ -68,7 +106,6 @@ def test_keepouts_follow_the_kit_neighbours(rules):
 
 @over(LAYOUT)
 def test_a_device_inside_the_keepout_is_caught(tmp_path, cell, kit, layers, rules, cell_gds):
-    import klayout.db as db
     ly = db.Layout()
     ly.read(str(cell_gds))
     c = ly.cell(cell.name)

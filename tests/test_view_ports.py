@@ -189,13 +189,17 @@ def test_a_view_with_one_port_off_fails(cell, spec, committed_liberty, kit, tmp_
     paths = views(cell.name, spec, committed_liberty)
     if view == "liberty":              # the first corner's
         view = next(v for v in paths if v.startswith("liberty "))
-    paths[view] = copied(paths[view], tmp_path, edit(cell.name))
+    original = paths[view]
+    paths[view] = copied(original, tmp_path, edit(cell.name))
+    if moved is None:      # the CDL's last port, whichever the cell's is: the one the edit took
+        moved = cdl_ports(original, cell.name) - cdl_ports(paths[view], cell.name)
+        assert len(moved) == 1, moved
     bad = mismatches(port_sets(cell.name, paths, kit, tmp_path))
     if view == "lef":      # the LEF is the reference: every other view differs from it
         assert len(bad) == len(paths) - 1 and all(f"{sorted(moved)} fewer" in b for b in bad), bad
     else:
         assert len(bad) == 1 and bad[0].startswith(f"{view}: "), bad
-        assert moved is None or f"{sorted(moved)} fewer" in bad[0], bad
+        assert f"{sorted(moved)} fewer" in bad[0], bad
 
 
 def test_a_liberty_without_a_pg_pin_fails_the_link(cell, spec, committed_liberty, tmp_path):

@@ -11,6 +11,7 @@ A DRC cannot make a misplaced cell pass, so it runs only when the geometry holds
 """
 from __future__ import annotations
 
+import functools
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -44,15 +45,13 @@ def assemble(kit, cell_gds: Path, cell: str, out: Path, offset_left: int = 0,
     """Top cell: LEFT pad at x=0, our cell after it, RIGHT filler after ours.  The offsets (nm)
     are where our cell sits against its neighbours, into (+) or away from (-) each: a ring
     places it at 0, and the gate's failing cases one grid step off."""
-    ly = db.Layout()
-    ly.read(str(kit.io_gds))
     ours = db.Layout()
     ours.read(str(cell_gds))
+    ly = db.Layout()
     ly.dbu = ours.dbu
-    ocell = ly.create_cell(cell)
-    ocell.copy_tree(ours.cell(cell))
+    kit_io = _kit_io(str(kit.io_gds))
+    pad, fill, ocell = _copied(ly, kit_io, LEFT), _copied(ly, kit_io, RIGHT), _copied(ly, ours, cell)
     top = ly.create_cell(f"{cell}_abut")
-    pad, fill = ly.cell(LEFT), ly.cell(RIGHT)
     layers = Layers(kit)
     bl = layers.li(ly, "prBoundary.boundary")
     pw = pad.bbox_per_layer(bl).width()
@@ -60,13 +59,24 @@ def assemble(kit, cell_gds: Path, cell: str, out: Path, offset_left: int = 0,
     top.insert(db.CellInstArray(pad.cell_index(), db.Trans(0, 0)))
     top.insert(db.CellInstArray(ocell.cell_index(), db.Trans(pw - offset_left, 0)))
     top.insert(db.CellInstArray(fill.cell_index(), db.Trans(pw - offset_left + cw + offset_right, 0)))
-    # keep only the assembled tree in the file
     out.parent.mkdir(parents=True, exist_ok=True)
-    opt = db.SaveLayoutOptions()
-    opt.clear_cells()
-    opt.add_cell(top.cell_index())
-    ly.write(str(out), opt)
+    ly.write(str(out))
     return out
+
+
+@functools.lru_cache(maxsize=1)
+def _kit_io(path: str) -> db.Layout:
+    """The kit's I/O GDS, read once per process (some 70 MB: most of an abutment check's time)."""
+    ly = db.Layout()
+    ly.read(path)
+    return ly
+
+
+def _copied(ly: db.Layout, src: db.Layout, name: str) -> db.Cell:
+    """`name` and the cells under it, from `src` into `ly`."""
+    cell = ly.create_cell(name)
+    cell.copy_tree(src.cell(name))
+    return cell
 
 
 def _instances(ly: db.Layout, top: db.Cell) -> list[tuple[db.Cell, db.Trans]]:
@@ -92,9 +102,10 @@ def check_geometry(gds: Path, top_name: str, layers: Layers) -> list[str]:
             li = layers.li(ly, f"{metal}.drawing")
             left = _edge_spans(ca, ta, li, edge, side=-1)
             right = _edge_spans(cb, tb, li, edge, side=+1)
-            if left != right:
+            if left != right:     # the spans one side has and the other not: the rails that miss
                 problems.append(f"{metal} rails at x={edge / 1000:g} um do not meet: "
-                                f"{ca.name} {_fmt(left)} vs {cb.name} {_fmt(right)}")
+                                f"{ca.name} {_fmt(sorted(set(left) - set(right)))} vs "
+                                f"{cb.name} {_fmt(sorted(set(right) - set(left)))}")
     return problems
 
 

@@ -4,7 +4,11 @@
 A ring is an Activ polygon with exactly one hole, contacted, under Metal1.  A ptap ring lies wholly
 under pSD and outside NWell; an ntap ring wholly inside NWell and clear of pSD.  Every nmos gate
 must sit inside a ptap ring, every pmos gate inside an ntap ring whose NWell holds it, and every
-ntap ring inside a ptap ring: one ptap ring per supply domain, with its NWell ringed inside.
+ntap ring inside a ptap ring: one ptap ring per supply domain, with its NWell ringed inside.  Every
+tap (Activ under no gate) is such a ring: an open one ties only part of its domain's edge.
+
+Each problem names its ring, tap or gate by its bounding box (um), so that a fault in one domain
+is told from the others.
 """
 from __future__ import annotations
 
@@ -26,7 +30,24 @@ class TapRing:
         return db.Region(db.Polygon(list(self.polygon.each_point_hole(0))))
 
 
-def check(gds: Path, cell: str, layers: Layers) -> list[str]:
+@dataclass
+class Drawn:
+    """The merged layers the check reads, in database units."""
+    layout: db.Layout     # a region read from a layout may still point into it: kept alive with them
+    dbu: float
+    activ: db.Region
+    poly: db.Region
+    gates: db.Region
+    psd: db.Region
+    nwell: db.Region
+    cont: db.Region
+    metal1: db.Region
+
+    def at(self, box: db.Box) -> str:
+        return f"at {box.to_dtype(self.dbu)}"
+
+
+def read(gds: Path, cell: str, layers: Layers) -> Drawn:
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
@@ -36,48 +57,64 @@ def check(gds: Path, cell: str, layers: Layers) -> list[str]:
         r.merge()
         return r
 
-    activ, poly, psd = reg("Activ.drawing"), reg("GatPoly.drawing"), reg("pSD.drawing")
-    nwell, cont, m1 = reg("NWell.drawing"), reg("Cont.drawing"), reg("Metal1.drawing")
-    problems: list[str] = []
+    activ, poly = reg("Activ.drawing"), reg("GatPoly.drawing")
+    return Drawn(ly, ly.dbu, activ, poly, activ & poly, reg("pSD.drawing"), reg("NWell.drawing"),
+                 reg("Cont.drawing"), reg("Metal1.drawing"))
+
+
+def _kind(r: db.Region, d: Drawn) -> str | None:
+    if (r - d.psd).is_empty() and (r & d.nwell).is_empty():
+        return "ptap"
+    if (r - d.nwell).is_empty() and (r & d.psd).is_empty():
+        return "ntap"
+    return None
+
+
+def tap_rings(d: Drawn) -> tuple[list[TapRing], list[str]]:
+    """The closed, typed tap rings, and what is wrong with every other tap."""
     rings: list[TapRing] = []
-    gates = activ & poly
-    for poly_ in activ.each():
-        if poly_.holes() == 0:
+    problems: list[str] = []
+    for p in d.activ.each():
+        r, where = db.Region(p), d.at(p.bbox())
+        if p.holes() > 1:
+            problems.append(f"ring {where}: {p.holes()} holes, not one closed ring")
             continue
-        where = f"ring at {poly_.bbox().to_dtype(ly.dbu)}"
-        if poly_.holes() > 1:
-            problems.append(f"{where}: {poly_.holes()} holes, not one closed ring")
+        if not (r & d.gates).is_empty():
+            continue  # a transistor's Activ, not a tap
+        kind = _kind(r, d)
+        if p.holes() == 0:
+            problems.append(f"{kind or 'tap'} {where}: open, not a closed ring")
             continue
-        r = db.Region(poly_)
-        if not (r & gates).is_empty():
-            continue  # a transistor's Activ with a hole, not a tap
-        in_psd, in_nw = (r - psd).is_empty(), (r - nwell).is_empty()
-        if in_psd and (r & nwell).is_empty():
-            kind = "ptap"
-        elif in_nw and (r & psd).is_empty():
-            kind = "ntap"
-        else:
-            problems.append(f"{where}: neither ptap (all under pSD, outside NWell) "
+        if kind is None:
+            problems.append(f"ring {where}: neither ptap (all under pSD, outside NWell) "
                             f"nor ntap (all inside NWell, no pSD)")
             continue
-        if (r & cont).is_empty() or not (r - m1).is_empty():
-            problems.append(f"{where}: {kind} ring not contacted under Metal1 all round")
-        rings.append(TapRing(kind, poly_))
+        if (r & d.cont).is_empty() or not (r - d.metal1).is_empty():
+            problems.append(f"ring {where}: {kind} ring not contacted under Metal1 all round")
+        rings.append(TapRing(kind, p))
+    return rings, problems
+
+
+def _inside(r: db.Region, rings: list[TapRing]) -> bool:
+    return any((r - t.hole).is_empty() for t in rings)
+
+
+def check(gds: Path, cell: str, layers: Layers) -> list[str]:
+    d = read(gds, cell, layers)
+    rings, problems = tap_rings(d)
     ptaps = [t for t in rings if t.kind == "ptap"]
     ntaps = [t for t in rings if t.kind == "ntap"]
-    for g in gates.each():
+    for g in d.gates.each():
         gr = db.Region(g)
-        pmos = not (gr & nwell).is_empty()
-        where = f"{'pmos' if pmos else 'nmos'} gate at {g.bbox().to_dtype(ly.dbu)}"
-        if not any((gr - t.hole).is_empty() for t in ptaps):
+        pmos = not (gr & d.nwell).is_empty()
+        where = f"{'pmos' if pmos else 'nmos'} gate {d.at(g.bbox())}"
+        if not _inside(gr, ptaps):
             problems.append(f"{where}: not inside a closed ptap ring")
-        if pmos:
-            wells = [t for t in ntaps if (gr - t.hole).is_empty()]
-            if not wells:
-                problems.append(f"{where}: not inside a closed ntap ring")
+        if pmos and not _inside(gr, ntaps):
+            problems.append(f"{where}: not inside a closed ntap ring")
     for t in ntaps:
-        if not any((db.Region(t.polygon) - p.hole).is_empty() for p in ptaps):
-            problems.append(f"ntap ring at {t.polygon.bbox().to_dtype(ly.dbu)}: not inside a ptap ring")
+        if not _inside(db.Region(t.polygon), ptaps):
+            problems.append(f"ntap ring {d.at(t.polygon.bbox())}: not inside a ptap ring")
     if not ptaps:
         problems.append("no closed ptap ring at all")
     return problems

@@ -81,6 +81,16 @@ def rail_layers() -> tuple[str, ...]:
     return tuple(m for m in METALS if m not in ("Metal1", "Metal2"))
 
 
+def _rails_off(got: db.Region, rails: list[tuple[str, db.Box]], dbu: float) -> list[str]:
+    """Each LEF rail (net and y span, um) whose drawn piece is not exactly it: one grid step off,
+    cut, missing, or grown into more metal."""
+    off = []
+    for net, box in rails:
+        if not (got.interacting(db.Region(box)) ^ db.Region(box)).is_empty():
+            off.append(f"{net} at y {box.bottom * dbu:g}-{box.top * dbu:g} um")
+    return off
+
+
 def check_cell(gds, cell_name: str, kit, layers, rules: Rules) -> list[str]:
     """The LEF-template gate on a drawn cell: every rail of the kit's I/O LEF present edge to edge
     at its LEF y on its LEF layer (and nothing else on those layers), a whole number of io sites,
@@ -95,17 +105,17 @@ def check_cell(gds, cell_name: str, kit, layers, rules: Rules) -> list[str]:
     if bnd.left or bnd.bottom or bnd.height() != depth or bnd.width() % site:
         problems.append(f"boundary {bnd} is not n io sites by the ring depth")
     lef = read_lef(kit.io_lef)
-    want: dict[str, db.Region] = {}
+    want: dict[str, list[tuple[str, db.Box]]] = {}
     for (net, layer), segs in rail_segments(lef.macros["sg13g2_Filler200"]).items():
         for y0, y1 in segs:
-            box = db.Box(0, round(y0 * 1000), bnd.width(), round(y1 * 1000))
-            want.setdefault(layer, db.Region()).insert(box)
-    for layer, region in want.items():
+            want.setdefault(layer, []).append((net, db.Box(0, round(y0 * 1000), bnd.width(), round(y1 * 1000))))
+    for layer, rails in want.items():
         got = db.Region(c.begin_shapes_rec(layers.li(ly, f"{layer}.drawing")))
         got.merge()
-        region.merge()
+        region = db.Region([box for _, box in rails]).merged()
         if not (got ^ region).is_empty():
-            problems.append(f"{layer}: rails differ from the kit LEF by {(got ^ region).area()} nm2")
+            off = ", ".join(_rails_off(got, rails, ly.dbu)) or "metal off every rail"
+            problems.append(f"{layer}: rails differ from the kit LEF by {(got ^ region).area()} nm2 ({off})")
     keep = keepout(rules)
     for layer, side in (("NWell", keep.nwell), ("Activ", keep.feol), ("pSD", rules.nm("psd_nactiv_space_min")),
                         ("GatPoly", keep.feol), ("ThickGateOx", keep.feol - rules.nm("tgo_ext_activ_min")),
