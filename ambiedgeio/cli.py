@@ -1,8 +1,10 @@
 """Command line: python -m ambiedgeio [--kit NAME] STEP [--cell CELL].  Batch only, no server.
 
-Steps: all (the main job), gds, drc, lvs, pex, char, kitref, views, report, abut.  Without --cell a
-step runs over the library's cells it applies to (their manifests say): the layout steps and the
-views over the cells with a layout, the rest over every cell."""
+Steps: all (the main job), gds, drc, lvs, pex, char, kitref, views, report, abut; cells lists the
+library's cells, each with its stage (the planned ones with the issue that builds them).  Without
+--cell a step runs over the library's cells it applies to (their manifests say): the layout steps
+and the views over the cells with a layout, the rest over every cell built so far; a planned cell
+has nothing to build yet."""
 from __future__ import annotations
 
 import argparse
@@ -12,7 +14,7 @@ from . import manifest as cellreg
 from .kit import KitError
 from .spec import Spec
 
-STEPS = ("all", "gds", "drc", "lvs", "pex", "char", "kitref", "views", "report", "abut")
+STEPS = ("all", "gds", "drc", "lvs", "pex", "char", "kitref", "views", "report", "abut", "cells")
 LAYOUT_STEPS = ("gds", "drc", "lvs", "pex", "abut")
 
 
@@ -29,6 +31,8 @@ def main(argv: list[str] | None = None) -> int:
     except KitError as exc:
         print(f"ambiedgeio: {exc}", file=sys.stderr)
         return 2
+    if args.step == "cells":
+        return _list_cells(args.cell)
     try:
         cells = [cellreg.get(args.cell).name] if args.cell else _applies(args.step)
         if args.step == "all":
@@ -52,6 +56,22 @@ def main(argv: list[str] | None = None) -> int:
     for k, v in flow.log.items():
         print(f"  {k}: {v:.1f} s")
     return 0
+
+
+def _list_cells(name: str | None) -> int:
+    everything = cellreg.catalogue()
+    if name is not None and name not in everything:
+        print(f"ambiedgeio: unknown cell '{name}'; cells: {', '.join(everything)}", file=sys.stderr)
+        return 1
+    for c in ([everything[name]] if name else everything.values()):
+        print(cell_line(c))
+    return 0
+
+
+def cell_line(c: cellreg.Cell | cellreg.Planned) -> str:
+    """One cell of the library in one line: name, release, stage (a planned one's issue), kind, title."""
+    stage = f"planned, issue {c.issue_text}" if c.stage == cellreg.PLANNED else c.stage
+    return f"{c.name}  release {c.release}  {stage}  {c.kind}  {c.title}"
 
 
 def _applies(step: str) -> list[str]:

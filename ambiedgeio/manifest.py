@@ -4,6 +4,12 @@ place that says what the cell is (pins, kind, function, timing arcs, the kit cel
 with, its targets and the issue that set each).  Beside it: the schematic <cell>.cdl (the LVS
 reference) and, from stage 'layout' on, generator.py; the flow writes report.md there.
 
+A cell of the mission not designed yet is at stage 'planned': its folder holds the manifest alone
+(its name, title, kind, release, what it is and the issue that builds it, or 'none yet' while no
+issue is filed).  library() and select() hold the cells built so far (stage 'schematic' or
+'layout'), planned() the rest; every listing of the library's cells (README, UNMET.md, the command
+line's `cells`) shows the planned ones as planned.
+
 The flow, the views, the report, UNMET.md and the tests read cells from here only, by kind and
 stage; spec.yaml holds supplies, corners, grids, limits and bench definitions."""
 from __future__ import annotations
@@ -19,7 +25,10 @@ CELLS = Path(__file__).resolve().parent / "cells"
 MANIFEST = "manifest.yaml"
 
 KINDS = ("levelshifter", "isolation", "sequential")
-STAGES = ("layout", "schematic")          # layout: generator.py and full sign-off; schematic: CDL only
+# layout: generator.py and full sign-off; schematic: CDL only; planned: the manifest alone, nothing built
+STAGES = ("layout", "schematic", "planned")
+BUILT = ("layout", "schematic")
+PLANNED = "planned"
 POWERS = ("vdd", "iovdd")                 # the ring's rails (ambiedgeio/template/ring.py)
 GROUNDS = ("vss", "iovss")
 DIRECTIONS = ("input", "output", "inout")
@@ -30,6 +39,12 @@ SENSES = ("positive_unate", "negative_unate", "non_unate")
 
 FIELDS = {"cell": str, "title": str, "kind": str, "stage": str, "release": int, "supplies": list,
           "pins": dict, "arcs": list, "targets": list}
+# a planned cell's, all of them required; its issue is a number or NO_ISSUE (checked by _issue)
+PLANNED_FIELDS = {"cell": str, "title": str, "kind": str, "stage": str, "release": int, "what": str,
+                  "issue": None}
+NO_ISSUE = "none yet"                     # a planned cell's issue while no issue is filed to build it
+# what each stage has beside its manifest: what it needs, in the order it is looked for
+STAGE_FILES = {"layout": ("schematic", "generator"), "schematic": ("schematic",), "planned": ()}
 OPTIONAL = {"function": str, "compare_with": dict, "edges": str, "state": dict, "usage": str}
 EDGES = ("dual", "single")                # a sequential cell's clock edges
 RATIOS, LIMITS = ("ratio_max", "ratio_min"), ("max", "min")
@@ -154,6 +169,25 @@ class Cell:
         return passing_rails(self.supplies, self.outputs[0].ground, ports)
 
 
+@dataclass(frozen=True)
+class Planned:
+    """A cell of the mission not designed yet: what it will be and the issue that builds it.  It
+    has no schematic, generator, results or views; it is listed, as planned, wherever the
+    library's cells are."""
+    name: str
+    title: str
+    kind: str
+    release: int
+    what: str                      # what it is, in words, for people (README, UNMET.md)
+    issue: int | None              # the open issue that builds it; None: no issue filed yet
+    folder: Path
+    stage: str = PLANNED
+
+    @property
+    def issue_text(self) -> str:
+        return NO_ISSUE if self.issue is None else f"#{self.issue}"
+
+
 def passing_rails(supplies, ground: str, ports) -> dict[str, str]:
     """The ring's rails among a netlist's `ports` that none of the cell's `supplies` is (iovdd,
     iovss over a 1.2 V cell: no device on them), each tied to `ground`, the ground of the cell's
@@ -163,8 +197,10 @@ def passing_rails(supplies, ground: str, ports) -> dict[str, str]:
 
 
 # --- reading and checking a manifest --------------------------------------------------------------
-def load(path: str | Path) -> Cell:
-    """The cell a manifest declares, or ManifestError naming the file and field that are wrong."""
+def load(path: str | Path) -> Cell | Planned:
+    """The cell a manifest declares (a Planned one at stage 'planned'), or ManifestError naming
+    the file and field that are wrong.  The files its stage needs are looked for first: a cell
+    moved on to 'layout' without its generator.py is told so before any field it still lacks."""
     path = Path(path)
     try:
         data = yaml.safe_load(path.read_text())
@@ -176,13 +212,15 @@ def load(path: str | Path) -> Cell:
     def bad(field: str, why: str):
         return ManifestError(f"{path}: {field}: {why}")
 
+    if "stage" not in data:
+        raise bad("stage", "missing")
+    if data["stage"] not in STAGES:
+        raise bad("stage", f"'{data['stage']}' is none of {', '.join(STAGES)}")
+    _stage_files(path.parent, data["stage"], bad)
+    if data["stage"] == PLANNED:
+        return _planned(data, path, bad)
     _fields(data, FIELDS, OPTIONAL, "", bad)
-    name = data["cell"]
-    if name != path.parent.name:
-        raise bad("cell", f"'{name}' is not the folder's name '{path.parent.name}'")
-    for f, allowed in (("kind", KINDS), ("stage", STAGES)):
-        if data[f] not in allowed:
-            raise bad(f, f"'{data[f]}' is none of {', '.join(allowed)}")
+    name = _name_and_kind(data, path, bad)
     supplies = tuple(data["supplies"])
     for s in supplies:
         if s not in POWERS + GROUNDS:
@@ -205,13 +243,52 @@ def load(path: str | Path) -> Cell:
         for p in compare.pins:
             if p not in pins:
                 raise bad(f"compare_with.pins.{p}", f"'{p}' is no pin of the cell ({', '.join(pins)})")
-    cell = Cell(name, data["title"], data["kind"], data["stage"], data["release"], function,
+    return Cell(name, data["title"], data["kind"], data["stage"], data["release"], function,
                 supplies, pins, arcs, compare, targets, path.parent, edges, state, data.get("usage"))
-    if not cell.schematic.is_file():
-        raise bad("cell", f"no schematic {cell.schematic.name} beside the manifest")
-    if cell.stage == "layout" and not (cell.folder / "generator.py").is_file():
-        raise bad("stage", "'layout' needs a generator.py beside the manifest")
-    return cell
+
+
+def _files(folder: Path) -> dict[str, Path]:
+    """The files a cell's folder has as it is built: its schematic and its generator."""
+    return {"schematic": folder / f"{folder.name}.cdl", "generator": folder / "generator.py"}
+
+
+def _stage_files(folder: Path, stage: str, bad) -> None:
+    """The folder holds what the stage needs; a planned cell's holds its manifest alone."""
+    files = _files(folder)
+    missing = [files[what].name for what in STAGE_FILES[stage] if not files[what].is_file()]
+    if missing:
+        raise bad("stage", f"{folder.name} at stage '{stage}' has no {' and no '.join(missing)} beside "
+                           f"its manifest")
+    if stage == PLANNED:
+        there = [p.name for p in files.values() if p.is_file()]
+        if there:
+            raise bad("stage", f"{folder.name} is planned, yet its folder has {' and '.join(there)}: a cell "
+                               f"with a design is at stage {' or '.join(repr(s) for s in BUILT)}")
+
+
+def _name_and_kind(data: dict, path: Path, bad) -> str:
+    name = data["cell"]
+    if name != path.parent.name:
+        raise bad("cell", f"'{name}' is not the folder's name '{path.parent.name}'")
+    if data["kind"] not in KINDS:
+        raise bad("kind", f"'{data['kind']}' is none of {', '.join(KINDS)}")
+    return name
+
+
+def _planned(data: dict, path: Path, bad) -> Planned:
+    _fields(data, PLANNED_FIELDS, {}, "", bad)
+    name = _name_and_kind(data, path, bad)
+    return Planned(name, data["title"], data["kind"], data["release"], data["what"], _issue(data["issue"], bad),
+                   path.parent)
+
+
+def _issue(v, bad) -> int | None:
+    """A planned cell's issue: the number of the open issue that builds it, or NO_ISSUE."""
+    if v == NO_ISSUE:
+        return None
+    if isinstance(v, int) and not isinstance(v, bool) and v >= 1:
+        return v
+    raise bad("issue", f"{v!r} is neither an issue number nor '{NO_ISSUE}' (no issue filed to build it)")
 
 
 def _fields(d, required: dict, optional: dict, where: str, bad) -> None:
@@ -222,7 +299,7 @@ def _fields(d, required: dict, optional: dict, where: str, bad) -> None:
     for f in required.keys() - d.keys():
         raise bad(f"{where}{f}", "missing")
     for f, t in {**required, **optional}.items():
-        if f in d and (not isinstance(d[f], t) or isinstance(d[f], bool)):
+        if t is not None and f in d and (not isinstance(d[f], t) or isinstance(d[f], bool)):
             kind = "number" if isinstance(t, tuple) else TYPE_WORDS[t]
             raise bad(f"{where}{f}", f"must be a {kind}, not {d[f]!r}")
 
@@ -332,22 +409,38 @@ def _target(k: int, d, compare: KitCell | None, arcs: list[str], bad) -> Target:
 
 # --- the library -----------------------------------------------------------------------------------
 @lru_cache(maxsize=1)
-def library() -> dict[str, Cell]:
-    """Every cell folder with a manifest, by name."""
+def catalogue() -> dict[str, Cell | Planned]:
+    """Every cell folder with a manifest, by name: the cells built so far and the planned ones."""
     return {p.parent.name: load(p) for p in sorted(CELLS.glob(f"*/{MANIFEST}"))}
+
+
+def library() -> dict[str, Cell]:
+    """The cells built so far (stage 'schematic' or 'layout'), by name."""
+    return {n: c for n, c in catalogue().items() if c.stage != PLANNED}
+
+
+def planned() -> dict[str, Planned]:
+    """The cells of the mission not designed yet (stage 'planned'), by name."""
+    return {n: c for n, c in catalogue().items() if c.stage == PLANNED}
 
 
 def get(name: str) -> Cell:
     lib = library()
-    if name not in lib:
-        raise KeyError(f"unknown cell '{name}'; cells: {', '.join(lib)}")
-    return lib[name]
+    if name in lib:
+        return lib[name]
+    later = planned()
+    if name in later:
+        raise KeyError(f"{name} is planned (issue: {later[name].issue_text}): no schematic or layout to "
+                       f"build yet")
+    raise KeyError(f"unknown cell '{name}'; cells: {', '.join(lib)}"
+                   + (f"; planned: {', '.join(later)}" if later else ""))
 
 
 def select(stage: str | None = None, kind: str | None = None) -> list[Cell]:
-    """The library's cells at `stage` and of `kind` (None: any)."""
-    for v, allowed in ((stage, STAGES), (kind, KINDS)):
+    """The library's built cells at `stage` and of `kind` (None: any); planned() holds the rest."""
+    for v, allowed in ((stage, BUILT), (kind, KINDS)):
         if v is not None and v not in allowed:
-            raise ValueError(f"'{v}' is none of {', '.join(allowed)}")
+            raise ValueError(f"'{v}' is none of {', '.join(allowed)}"
+                             + (" (planned cells: manifest.planned())" if v == PLANNED else ""))
     return [c for c in library().values()
             if stage in (None, c.stage) and kind in (None, c.kind)]

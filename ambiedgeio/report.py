@@ -1,12 +1,14 @@
 """The cell report (Markdown beside the cell, with a PNG of the layout) and UNMET.md: every target
 figure of every cell of the library not met today, with its target, today's value and the issue
-that set it (both from the cell's manifest)."""
+that set it (both from the cell's manifest), then every cell of the mission not built yet (its
+manifest at stage 'planned') with what it is and the issue that builds it."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 from pathlib import Path
 
-from .manifest import Cell, Target
+from . import manifest
+from .manifest import Cell, Planned, Target
 from .characterise.levelshifter import Result
 from .spec import Spec
 
@@ -121,7 +123,10 @@ def not_measured(cell: Cell, spec: Spec) -> list[Figure]:
            [Figure(cell.name, "-", t.figure, t.unit, None, None, t, t.arc) for t in cell.targets if not t.corner]
 
 
-def unmet_md(figs: list[Figure], spec: Spec, cells: list[Cell]) -> str:
+def unmet_md(figs: list[Figure], spec: Spec, cells: list[Cell],
+             planned: list[Planned] | None = None) -> str:
+    """UNMET.md: the figures of `figs` not met, then the cells not built yet (`planned`; None: the
+    library's, manifest.planned())."""
     ref = spec.reference
     measured = {f.cell for f in figs if f.ours is not None}
     shifters = sorted({f"{c.compare_with.kit_cell} ({_source(c.compare_with.netlists[0])})" for c in cells
@@ -148,7 +153,29 @@ def unmet_md(figs: list[Figure], spec: Spec, cells: list[Cell]) -> str:
                      f"#{f.target.issue} |")
     if not rows:
         lines.append("| - | - | (none) | - | - | - |")
+    later = list(manifest.planned().values()) if planned is None else planned
+    return "\n".join(lines) + "\n" + planned_md(later)
+
+
+NOT_BUILT = "Cells not yet built"
+
+
+def planned_md(cells: list[Planned]) -> str:
+    """UNMET.md's second table: a row per cell of the mission not built yet."""
+    lines = ["", f"## {NOT_BUILT}", "",
+             "Every cell of the mission with no design yet: its manifest alone (stage `planned`) says what it is",
+             f"and the issue that builds it ('{manifest.NO_ISSUE}': no issue filed).  UNMET.md is empty, both of "
+             "its tables (none),", "only when every target is met and every cell is built.",
+             "", "| cell | release | kind | what it is | issue |", "|---|---|---|---|---|"]
+    lines += [f"| {c.name} | {c.release} | {c.kind} | {_table_text(c.what)} | {c.issue_text} |" for c in cells]
+    if not cells:
+        lines.append("| - | - | - | (none) | - |")
     return "\n".join(lines) + "\n"
+
+
+def _table_text(words: str) -> str:
+    """Words as one Markdown table cell: one line, its bars escaped."""
+    return " ".join(words.split()).replace("|", "\\|")
 
 
 def _source(tag: str) -> str:

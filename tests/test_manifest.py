@@ -4,18 +4,25 @@ Every manifest of the library loads; a copy of the up-shifter's manifest loads t
 defect of one field (missing, unknown, a pin's domain that is no supply of the cell, an arc to an
 unknown pin, a target with no bound ...) is refused with an error that names the file and the
 field.  The flow dispatches on kind and stage: a kind with no bench, a bench module that is not
-there yet, and a layout step on a cell without a layout each stop with a clear FlowError."""
+there yet, and a layout step on a cell without a layout each stop with a clear FlowError.
+
+A cell of the mission not built yet is a folder with its manifest alone, at stage 'planned': it
+loads as planned, is in no selection the flow or the tests build from, and is listed as planned
+wherever the library's cells are (README, the command line's `cells`; UNMET.md: test_unmet.py).
+A planned manifest moved on to 'layout' without its generator.py, one with a CDL or generator
+beside it, and one without its issue are refused, naming the cell and what is wrong."""
 from __future__ import annotations
 
 import dataclasses
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 import yaml
 
-from ambiedgeio import manifest, flow as flowmod
-from ambiedgeio.flow import Flow, FlowError
+from ambiedgeio import cli, manifest, flow as flowmod
+from ambiedgeio.flow import ROOT, Flow, FlowError
 
 BASE = manifest.CELLS / "aeio_lsup_x1"
 
@@ -49,6 +56,8 @@ def test_selection_by_stage_and_kind():
     assert all(c.kind == "sequential" for c in manifest.select(kind="sequential"))
     with pytest.raises(ValueError, match="'built' is none of layout, schematic"):
         manifest.select(stage="built")
+    with pytest.raises(ValueError, match=r"'planned' is none of layout, schematic \(planned cells: manifest"):
+        manifest.select(stage="planned")
     with pytest.raises(KeyError, match="unknown cell 'aeio_nope_x1'; cells: .*aeio_lsup_x1"):
         manifest.get("aeio_nope_x1")
 
@@ -184,13 +193,15 @@ def test_a_defect_is_refused_naming_file_and_field(tmp_path, defect):
 def test_a_cell_without_its_schematic_is_refused(tmp_path):
     path = manifest_copy(tmp_path)
     (path.parent / "aeio_lsup_x1.cdl").unlink()
-    with pytest.raises(manifest.ManifestError, match=r"manifest.yaml: cell: no schematic aeio_lsup_x1.cdl"):
+    with pytest.raises(manifest.ManifestError, match=r"manifest.yaml: stage: aeio_lsup_x1 at stage 'layout' "
+                                                     r"has no aeio_lsup_x1.cdl beside its manifest$"):
         manifest.load(path)
 
 
 def test_a_layout_cell_without_a_generator_is_refused(tmp_path):
     path = manifest_copy(tmp_path, generator=False)
-    with pytest.raises(manifest.ManifestError, match=r"manifest.yaml: stage: 'layout' needs a generator.py"):
+    with pytest.raises(manifest.ManifestError, match=r"manifest.yaml: stage: aeio_lsup_x1 at stage 'layout' "
+                                                     r"has no generator.py beside its manifest$"):
         manifest.load(path)
     assert manifest.load(manifest_copy(tmp_path / "s", _set("stage", "schematic"), generator=False)).stage == "schematic"
 
@@ -285,3 +296,169 @@ def test_an_import_of_the_cells_folder_is_found(tmp_path, line):
     (tmp_path / "views").mkdir()
     (tmp_path / "views" / "x.py").write_text(f"from ..manifest import Cell\n{line}\n")
     assert imports_of_cells(tmp_path) == ["views/x.py:2"]
+
+
+# --- cells of the mission not built yet: stage planned ---------------------------------------------
+PLANNED = manifest.planned()
+ISSUE_14 = {"aeio_oreg_x1": 18, "aeio_tglm_x1": None, "aeio_tgpl_x1": None}   # named by issue 14, part 1
+
+
+def test_every_cell_folder_is_built_or_planned():
+    """Nothing dropped: each folder with a manifest is a built cell or a planned one, never both."""
+    folders = {p.parent.name for p in manifest.CELLS.glob(f"*/{manifest.MANIFEST}")}
+    built, later = set(manifest.library()), set(PLANNED)
+    assert built | later == folders == set(manifest.catalogue()) and not built & later
+    assert {c.name for c in manifest.select()} == built
+
+
+def test_every_planned_cell_is_its_manifest_alone():
+    assert PLANNED
+    for name, c in PLANNED.items():
+        assert (c.name, c.stage, c.folder.name) == (name, "planned", name)
+        assert [p.name for p in c.folder.iterdir() if p.name != "__pycache__"] == ["manifest.yaml"], name
+        assert c.kind in manifest.KINDS and c.release >= 1 and c.title and c.what, name
+        assert c.issue is None or c.issue >= 1, name
+
+
+def test_the_cells_issue_14_names_are_planned():
+    assert {n: PLANNED[n].issue for n in ISSUE_14} == ISSUE_14
+    assert PLANNED["aeio_oreg_x1"].issue_text == "#18" and PLANNED["aeio_tglm_x1"].issue_text == "none yet"
+
+
+def test_a_planned_cell_is_no_cell_to_build():
+    with pytest.raises(KeyError, match="aeio_tglm_x1 is planned \\(issue: none yet\\): no schematic or layout"):
+        manifest.get("aeio_tglm_x1")
+    with pytest.raises(KeyError, match="unknown cell 'aeio_nope_x1'; cells: .*; planned: .*aeio_tglm_x1"):
+        manifest.get("aeio_nope_x1")
+    assert not any(c.stage == "planned" for c in manifest.select())
+
+
+def planned_copy(tmp_path, name: str = "aeio_oreg_x1", edit=None, files: tuple[str, ...] = ()) -> Path:
+    """A planned cell's folder copied as it is (its manifest alone), `edit` applied to the
+    manifest's data and `files` ('cdl', 'generator') written beside it; the manifest's path."""
+    folder = tmp_path / name
+    folder.mkdir(parents=True)
+    data = yaml.safe_load((manifest.CELLS / name / manifest.MANIFEST).read_text())
+    if edit:
+        edit(data)
+    for f in files:
+        (folder / {"cdl": f"{name}.cdl", "generator": "generator.py"}[f]).write_text("")
+    path = folder / manifest.MANIFEST
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+@pytest.mark.parametrize("name", list(PLANNED))
+def test_the_unmodified_planned_copy_loads(tmp_path, name):
+    c = manifest.load(planned_copy(tmp_path, name))
+    assert dataclasses.replace(c, folder=PLANNED[name].folder) == PLANNED[name]
+
+
+@pytest.mark.parametrize("files", [(), ("cdl",)], ids=["nothing-beside", "its-cdl-beside"])
+@pytest.mark.parametrize("name", list(PLANNED))
+def test_a_planned_cell_at_stage_layout_without_a_generator_is_refused(tmp_path, name, files):
+    """Moved on to 'layout' with no generator.py: the error names the cell and generator.py before
+    anything the manifest of a built cell still lacks (supplies, pins ...)."""
+    path = planned_copy(tmp_path, name, _set("stage", "layout"), files)
+    with pytest.raises(manifest.ManifestError) as exc:
+        manifest.load(path)
+    msg = str(exc.value)
+    assert msg.startswith(f"{path}: stage: {name} at stage 'layout' has no ") and "no generator.py" in msg, msg
+    assert (f"no {name}.cdl" in msg) is (files == ()), msg
+
+
+# (id, edit, files beside, the field the error must name, words of the reason)
+PLANNED_DEFECTS = [
+    ("schematic-without-cdl", _set("stage", "schematic"), (), "stage",
+     "aeio_oreg_x1 at stage 'schematic' has no aeio_oreg_x1.cdl beside its manifest"),
+    ("with-its-cdl", None, ("cdl",), "stage", "aeio_oreg_x1 is planned, yet its folder has aeio_oreg_x1.cdl"),
+    ("with-a-generator", None, ("generator",), "stage", "aeio_oreg_x1 is planned, yet its folder has generator.py"),
+    ("with-both", None, ("cdl", "generator"), "stage", "has aeio_oreg_x1.cdl and generator.py"),
+    ("without-issue", _set("issue", DROP), (), "issue", "missing"),
+    ("issue-empty", _set("issue", None), (), "issue", "None is neither an issue number nor 'none yet'"),
+    ("issue-zero", _set("issue", 0), (), "issue", "0 is neither an issue number"),
+    ("issue-a-word", _set("issue", "later"), (), "issue", "'later' is neither an issue number"),
+    ("issue-none-alone", _set("issue", "none"), (), "issue", "'none' is neither an issue number"),
+    ("issue-true", _set("issue", True), (), "issue", "True is neither an issue number"),
+    ("without-what", _set("what", DROP), (), "what", "missing"),
+    ("what-a-list", _set("what", ["a", "b"]), (), "what", "must be a word"),
+    ("without-release", _set("release", DROP), (), "release", "missing"),
+    ("with-pins", _set("pins", {}), (), "pins", "unknown field"),
+    ("kind-unknown", _set("kind", "amplifier"), (), "kind", "'amplifier' is none of"),
+    ("name-not-folder", _set("cell", "aeio_other_x1"), (), "cell", "is not the folder's name"),
+    ("without-stage", _set("stage", DROP), (), "stage", "missing"),
+]
+
+
+@pytest.mark.parametrize("defect", PLANNED_DEFECTS, ids=[d[0] for d in PLANNED_DEFECTS])
+def test_a_planned_defect_is_refused_naming_file_and_field(tmp_path, defect):
+    _, edit, files, field, reason = defect
+    path = planned_copy(tmp_path, "aeio_oreg_x1", edit, files)
+    with pytest.raises(manifest.ManifestError) as exc:
+        manifest.load(path)
+    msg = str(exc.value)
+    assert msg.startswith(f"{path}: {field}: ") and reason in msg, msg
+
+
+def test_no_issue_yet_is_said_so(tmp_path):
+    c = manifest.load(planned_copy(tmp_path, "aeio_oreg_x1", _set("issue", "none yet")))
+    assert (c.issue, c.issue_text) == (None, "none yet")
+
+
+# --- every listing of the library's cells shows the planned ones as planned -------------------------
+def stage_words(c) -> str:
+    """How a listing names a cell's stage: 'layout', or 'planned, issue #18'."""
+    return f"planned, issue {c.issue_text}" if c.stage == "planned" else c.stage
+
+
+def listing_failures(listed: dict[str, tuple[int, str]], where: str) -> list[str]:
+    """listed: cell -> (release, stage words) as a listing shows them, against the manifests."""
+    want = {n: (c.release, stage_words(c)) for n, c in manifest.catalogue().items()}
+    bad = [f"{where} has no row for {n} ({want[n][1]})" for n in want if n not in listed]
+    bad += [f"{where} lists {n}, which has no manifest" for n in listed if n not in want]
+    bad += [f"{where}: {n} is shown as release {listed[n][0]}, {listed[n][1]}; its manifest says release "
+            f"{want[n][0]}, {want[n][1]}" for n in want if n in listed and listed[n] != want[n]]
+    return bad
+
+
+README_ROW = re.compile(r"^\| `(aeio_\w+)` \| (\d+) \| ([^|]+?) \|", re.M)
+
+
+def readme_cells(text: str) -> dict[str, tuple[int, str]]:
+    section = text.split("\n## The cells\n", 1)[1].split("\n## ", 1)[0]
+    return {n: (int(r), stage) for n, r, stage in README_ROW.findall(section)}
+
+
+def test_the_readme_lists_every_cell_with_its_stage():
+    assert listing_failures(readme_cells((ROOT / "README.md").read_text()), "README") == []
+
+
+def test_a_readme_without_a_planned_row_or_showing_it_built_is_caught():
+    text = (ROOT / "README.md").read_text()
+    row = next(l for l in text.splitlines(keepends=True) if l.startswith("| `aeio_tglm_x1` |"))
+    assert listing_failures(readme_cells(text.replace(row, "")), "README") == [
+        "README has no row for aeio_tglm_x1 (planned, issue none yet)"]
+    shown_built = text.replace(row, row.replace("planned, issue none yet", "layout"))
+    assert listing_failures(readme_cells(shown_built), "README") == [
+        "README: aeio_tglm_x1 is shown as release 2, layout; its manifest says release 2, planned, issue none yet"]
+
+
+def cli_cells(out: str) -> dict[str, tuple[int, str]]:
+    rows = (re.fullmatch(r"(aeio_\w+)  release (\d+)  (.+?)  (?:levelshifter|isolation|sequential)  .*", l)
+            for l in out.splitlines())
+    return {m.group(1): (int(m.group(2)), m.group(3)) for m in rows if m}
+
+
+def test_the_command_line_lists_every_cell_with_its_stage(capsys):
+    assert cli.main(["cells"]) == 0
+    out = capsys.readouterr().out
+    assert len(out.splitlines()) == len(manifest.catalogue())
+    assert listing_failures(cli_cells(out), "ambiedgeio cells") == []
+    dropped = "".join(l for l in out.splitlines(keepends=True) if not l.startswith("aeio_oreg_x1 "))
+    assert listing_failures(cli_cells(dropped), "ambiedgeio cells") == [
+        "ambiedgeio cells has no row for aeio_oreg_x1 (planned, issue #18)"]
+
+
+def test_a_step_on_a_planned_cell_stops_with_its_issue(capsys):
+    assert cli.main(["gds", "--cell", "aeio_oreg_x1"]) == 1
+    assert "aeio_oreg_x1 is planned (issue: #18): no schematic or layout to build yet" in capsys.readouterr().err

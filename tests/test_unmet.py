@@ -1,7 +1,12 @@
 """UNMET.md lists exactly the target figures not met today, over every cell of the library and
 every target of its manifest: a level shifter's measured now against its kit cell with the same
 bench, a cell whose figures cannot be measured yet with each of its targets as 'not measured'.
-Each row carries the issue its target names.  A figure just outside its band counts as unmet."""
+Each row carries the issue its target names.  A figure just outside its band counts as unmet.
+
+Below them, a row for every cell of the mission not built yet (manifest stage 'planned') with the
+issue that builds it, or 'none yet': exactly the planned manifests, so UNMET.md is empty only when
+every target is met and every cell is built.  A copy with one planned row deleted, a planned row
+with another issue, and a built cell listed as not built are each caught, naming the cell."""
 from __future__ import annotations
 
 import re
@@ -15,6 +20,8 @@ from ambiedgeio.flow import ROOT
 from .conftest import SHIFTERS, over
 
 ROW = re.compile(r"^\| (\S+) \| (\S+) \| ([^|]+?) \| ((?:<=|>=)[^|]*?) \| ([^|]+?) \| #(\d+) \|$", re.M)
+# a cell not built yet: cell, release, kind, what it is (its bars escaped), issue
+PLANNED_ROW = re.compile(r"^\| (\S+) \| (\d+) \| (\S+) \| ((?:\\\||[^|])+?) \| (#\d+|none yet) \|$", re.M)
 # a sequential cell's rows are checked against its committed results in tests/test_detse.py
 MEASURED = set(SHIFTERS) | {c.name for c in manifest.select(kind="sequential")}
 UNMEASURED = [c.name for c in manifest.library().values() if c.name not in MEASURED]
@@ -109,3 +116,86 @@ def test_a_target_not_measured_is_a_row():
     c = _cell(ratio_max=0.5)
     rows = unmet_rows(report.unmet_md(report.not_measured(c, _Spec()), _Spec(), [c]))
     assert rows == {("c", "tt", "rise delay"): ("<= 0.5 x kit", "not measured", 7)}
+
+
+# --- the cells not built yet ----------------------------------------------------------------------
+def planned_rows(text: str) -> dict[str, tuple[int, str, str]]:
+    """cell -> (release, kind, issue) of each row of the cells not built yet."""
+    return {c: (int(r), k, i) for c, r, k, _, i in PLANNED_ROW.findall(text)}
+
+
+def planned_failures(text: str, planned: dict[str, manifest.Planned]) -> list[str]:
+    """What UNMET.md's rows of the cells not built yet get wrong against the planned manifests."""
+    rows = planned_rows(text)
+    want = {n: (c.release, c.kind, c.issue_text) for n, c in planned.items()}
+    bad = [f"UNMET.md has no row for {n}, a planned cell (issue {want[n][2]})" for n in want if n not in rows]
+    bad += [f"UNMET.md lists {n} as not built, but it is no planned cell" for n in rows if n not in want]
+    bad += [f"UNMET.md: {n} is release {rows[n][0]}, {rows[n][1]}, issue {rows[n][2]}; its manifest says "
+            f"release {want[n][0]}, {want[n][1]}, issue {want[n][2]}"
+            for n in want if n in rows and rows[n] != want[n]]
+    return bad
+
+
+PLANNED = manifest.planned()
+
+
+def test_unmet_lists_every_cell_not_built_yet():
+    text = (ROOT / "UNMET.md").read_text()
+    assert PLANNED and planned_failures(text, PLANNED) == []
+    assert text.endswith(report.planned_md(list(PLANNED.values())))     # as the writer writes it today
+    # the flow's call, with no planned cells named: the library's
+    assert report.unmet_md([], _Spec(), []).endswith(report.planned_md(list(PLANNED.values())))
+
+
+def _without_row(text: str, cell: str) -> str:
+    out = "".join(l for l in text.splitlines(keepends=True) if not l.startswith(f"| {cell} | "))
+    assert out != text
+    return out
+
+
+@pytest.mark.parametrize("name", list(PLANNED))
+def test_a_planned_row_deleted_is_found(name):
+    text = _without_row((ROOT / "UNMET.md").read_text(), name)
+    assert planned_failures(text, PLANNED) == [
+        f"UNMET.md has no row for {name}, a planned cell (issue {PLANNED[name].issue_text})"]
+
+
+def test_a_planned_row_with_another_issue_is_found():
+    text = (ROOT / "UNMET.md").read_text()
+    row = next(l for l in text.splitlines(keepends=True) if l.startswith("| aeio_oreg_x1 | "))
+    wrong = text.replace(row, row.replace("| #18 |", "| none yet |"))
+    assert planned_failures(wrong, PLANNED) == [
+        "UNMET.md: aeio_oreg_x1 is release 1, sequential, issue none yet; its manifest says release 1, "
+        "sequential, issue #18"]
+
+
+def test_a_built_cell_listed_as_not_built_is_found():
+    text = (ROOT / "UNMET.md").read_text() + "| aeio_lsup_x1 | 1 | levelshifter | the up-shifter | none yet |\n"
+    assert planned_failures(text, PLANNED) == ["UNMET.md lists aeio_lsup_x1 as not built, but it is no planned cell"]
+
+
+def _planned(name: str, issue: int | None, what: str = "a cell") -> manifest.Planned:
+    return manifest.Planned(name, "", "sequential", 2, what, issue, ROOT)
+
+
+def test_the_writer_s_rows_of_cells_not_built_yet():
+    """Each planned cell a row with its issue, 'none yet' where none is filed; a bar in what it is
+    escaped so the row keeps its columns."""
+    later = [_planned("a", None, "X = A | ISO"), _planned("b", 18)]
+    text = report.unmet_md([], _Spec(), [], planned=later)
+    assert planned_rows(text) == {"a": (2, "sequential", "none yet"), "b": (2, "sequential", "#18")}
+    assert "| X = A \\| ISO |" in text and not ROW.findall(text)
+
+
+def test_unmet_is_empty_only_when_every_target_is_met_and_every_cell_built():
+    """Both tables (none) with nothing unmet and nothing planned; one planned cell, or one figure
+    just outside its band, and the file has a row."""
+    none_figure, none_cell = "| - | - | (none) | - | - | - |", "| - | - | - | (none) | - |"
+    empty = report.unmet_md([], _Spec(), [], planned=[])
+    assert none_figure in empty and none_cell in empty and not ROW.findall(empty) and not planned_rows(empty)
+    one_planned = report.unmet_md([], _Spec(), [], planned=[_planned("a", None)])
+    assert none_cell not in one_planned and planned_rows(one_planned)
+    c = _cell(ratio_max=0.5)
+    f = report.Figure("c", "tt", "rise delay", "ns", ours=0.5 * 1.001, kit=1.0, target=c.targets[0])
+    one_unmet = report.unmet_md([f], _Spec(), [c], planned=[])
+    assert none_figure not in one_unmet and none_cell in one_unmet and unmet_rows(one_unmet)

@@ -85,11 +85,14 @@ patch is made again from the new sources; a patch that no longer applies fails i
 
 ## UNMET.md
 
-The one list of figures not yet met, at the root: each row a cell, corner and figure with its
-target, today's value and the issue its manifest target names.  The flow writes it (`make`,
-from the manifests' targets and the results); nobody edits it by hand, and `tests/test_unmet.py`
-checks that it lists exactly the targets not met today.  CI prints it on every run.  A target not
-met is a row there, never a skipped test; no release is cut while the list holds a row.
+The one list of what is not yet met, at the root, in two tables: the figures short of their
+target (each row a cell, corner and figure with its target, today's value and the issue its
+manifest target names) and the cells of the mission not yet built (each planned manifest: its
+release, kind, what it is and the issue that builds it, or 'none yet').  The flow writes it
+(`make`, from the manifests and the results); nobody edits it by hand, and `tests/test_unmet.py`
+checks that it lists exactly the targets not met today and exactly the planned cells.  It is
+empty only when every target is met and every cell is built.  CI prints it on every run.  A
+target not met is a row there, never a skipped test; no release is cut while the list holds a row.
 
 ## Limits, benches and their sources
 

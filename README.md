@@ -18,6 +18,29 @@ performance-based method on both clock edges
 [sg13g2_dfrbp_1](ambiedgeio/references/sg13g2_dfrbp_1/report.md)); its Liberty times both
 edges in OpenSTA (statetable model, dont_use: place it by hand).  Figures not yet met: [UNMET.md](UNMET.md).
 
+## The cells
+
+Every cell of the library, built or not: a planned cell's folder holds its manifest alone (stage
+`planned`: what it is and the issue that builds it, "none yet" while none is filed), and UNMET.md
+lists it until it is built.  `python -m ambiedgeio cells` prints the same list from the manifests.
+
+| cell | release | stage | what it is |
+|---|---|---|---|
+| `aeio_lsup_x1` | 1 | layout | up-shifter, 1.2 V core to 3.3 V ([report](ambiedgeio/cells/aeio_lsup_x1/report.md)) |
+| `aeio_lsdn_x1` | 1 | layout | down-shifter, 3.3 V to the 1.2 V core ([report](ambiedgeio/cells/aeio_lsdn_x1/report.md)) |
+| `aeio_isolo_x1` | 1 | layout | clamp-low isolation cell, X = A & !ISO ([report](ambiedgeio/cells/aeio_isolo_x1/report.md)) |
+| `aeio_dfft_x1` | 1 | layout | dual-edge flip-flop, clocked-CMOS latch-MUX ([report](ambiedgeio/cells/aeio_dfft_x1/report.md)) |
+| `aeio_oreg_x1` | 1 | planned, issue #18 | output register: the dual-edge flip-flop fused with the up-shifter |
+| `aeio_tglm_x1` | 2 | planned, issue none yet | dual-edge flip-flop, transmission-gate latch-MUX (the paper's TGLM, Fig. 5(a)) |
+| `aeio_tgpl_x1` | 2 | planned, issue none yet | XOR-pulse dual-edge pulsed latch (the paper's DE-TGPL, Fig. 5(c)) |
+| `aeio_ireg_x1` | 2 | planned, issue none yet | dual-edge input capture behind the down-shifter |
+| `aeio_isohi_x1` | 2 | planned, issue none yet | clamp-high isolation cell, X = A \| ISO |
+| `aeio_isolat_x1` | 2 | planned, issue none yet | latching isolation cell: its output holds its last value while isolated |
+| `aeio_lsup_x2` | 2 | planned, issue none yet | the up-shifter at twice the x1's output drive |
+| `aeio_lsup_x4` | 2 | planned, issue none yet | the up-shifter at four times the x1's output drive |
+| `aeio_lsdn_x2` | 2 | planned, issue none yet | the down-shifter at twice the x1's output drive |
+| `aeio_lsdn_x4` | 2 | planned, issue none yet | the down-shifter at four times the x1's output drive |
+
 ## On a fresh machine
 
 Needs, on PATH (the versions the project is run with; `.ci/run` stops and names any that is
@@ -77,7 +100,8 @@ folders, netlists, raw results) stay in `build/`; views and reports are committe
 A cell is a folder `ambiedgeio/cells/<cell>/` (named as the cell) holding, written by you:
 
 - `manifest.yaml`: what the cell is, in one place: its kind (`levelshifter`, `isolation`,
-  `sequential`), its stage (`schematic`: CDL only; `layout`: drawn and signed off), its supplies,
+  `sequential`), its stage (`planned`: this manifest alone, see below; `schematic`: CDL only;
+  `layout`: drawn and signed off), its supplies,
   its pins (direction, supply domain, ground, role: data / clock / enable / output, and an
   output's function), its timing arcs, the kit cell it is compared with (its pin names where they
   differ, and which of its netlists: extracted, SPICE, SPICE less its pad protection), its
@@ -90,6 +114,12 @@ A cell is a folder `ambiedgeio/cells/<cell>/` (named as the cell) holding, writt
   in the ring template.  It has no fault switches: the errors its tests plant are patch files
   under `tests/faults/` ([DEVELOPERS.md](DEVELOPERS.md), "Failing cases and planted faults"); the
   template, abutment and tap-ring faults there apply to every drawn cell.
+
+A cell of the mission not designed yet gets its folder with `manifest.yaml` alone: `cell`, `title`,
+`kind`, `stage: planned`, `release`, `what` (what it is, in words) and `issue` (the open issue that
+builds it, or `none yet`); no schematic, no generator (the manifest reader refuses either beside a
+planned manifest, and a stage `schematic` or `layout` without its files).  Add its row to the table
+under "The cells" above; UNMET.md lists it until it is built.
 
 Nothing else: the flow, the views, the reports, UNMET.md and the tests find the folder by its
 manifest and take the cell by its kind and stage.  The flow writes the rest of the folder

@@ -29,3 +29,22 @@ aeio_dfft_x1 (post-layout) against the kit's sg13g2_dfrbp_1 (extracted from the 
 | aeio_lsup_x1 | ss | fall delay | <= 0.5 x kit (0.8122 ns) | 1.094 ns (0.67 x) | #2 |
 | aeio_lsup_x1 | ss | energy per cycle | <= 0.35 x kit (0.3279 pJ) | 0.6158 pJ (0.66 x) | #2 |
 | aeio_lsup_x1 | - | device region | <= 1 x kit (95.19 um2) | 203.3 um2 (2.14 x) | #2 |
+
+## Cells not yet built
+
+Every cell of the mission with no design yet: its manifest alone (stage `planned`) says what it is
+and the issue that builds it ('none yet': no issue filed).  UNMET.md is empty, both of its tables (none),
+only when every target is met and every cell is built.
+
+| cell | release | kind | what it is | issue |
+|---|---|---|---|---|
+| aeio_ireg_x1 | 2 | sequential | The down-shifter of aeio_lsdn_x1 and a dual-edge flip-flop behind it in one ring cell: an input from 3.3 V (iovdd) logic brought down to the 1.2 V core and captured on both clock edges; the input-side counterpart of aeio_oreg_x1. | none yet |
+| aeio_isohi_x1 | 2 | isolation | The counterpart of aeio_isolo_x1 (X = A & !ISO) that clamps high: X = A \| ISO, so ISO = 1 holds X at 1 whatever A does. | none yet |
+| aeio_isolat_x1 | 2 | isolation | An isolation cell whose output, while ISO = 1, holds the value it had when ISO rose, where aeio_isolo_x1 clamps it to 0. | none yet |
+| aeio_lsdn_x2 | 2 | levelshifter | aeio_lsdn_x1's function (X = A, from 3.3 V (iovdd) logic down to the 1.2 V core (vdd)) with twice its output drive. | none yet |
+| aeio_lsdn_x4 | 2 | levelshifter | aeio_lsdn_x1's function (X = A, from 3.3 V (iovdd) logic down to the 1.2 V core (vdd)) with four times its output drive. | none yet |
+| aeio_lsup_x2 | 2 | levelshifter | aeio_lsup_x1's function (o = i, from the 1.2 V core (vdd) up to 3.3 V (iovdd)) with twice its output drive. | none yet |
+| aeio_lsup_x4 | 2 | levelshifter | aeio_lsup_x1's function (o = i, from the 1.2 V core (vdd) up to 3.3 V (iovdd)) with four times its output drive. | none yet |
+| aeio_oreg_x1 | 1 | sequential | The dual-edge flip-flop of aeio_dfft_x1 and the up-shifter of aeio_lsup_x1 in one ring cell: data from the 1.2 V core captured on both clock edges and driven out at 3.3 V (iovdd) toward the pad. | #18 |
+| aeio_tglm_x1 | 2 | sequential | Two transmission-gate latches, transparent on opposite clock levels, and a multiplexer that passes the opaque one's output, on two complementary clock phases: the paper's transmission-gate latch-MUX (TGLM), Nedovic and Oklobdzija, "Dual-Edge Triggered Storage Elements and Clocking Strategy for Low-Power Systems", section IV-A-1, Fig. 5(a). | none yet |
+| aeio_tgpl_x1 | 2 | sequential | A transmission-gate latch made transparent by a short pulse after each clock edge, the pulse the XOR of the clock and its copy delayed through an odd number of inverters: the paper's dual-edge transmission-gate pulsed latch (DE-TGPL), Nedovic and Oklobdzija, "Dual-Edge Triggered Storage Elements and Clocking Strategy for Low-Power Systems", section IV-B-1, Fig. 5(c). | none yet |
