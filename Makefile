@@ -1,6 +1,7 @@
 # ambiedgeio: `make` runs the main job (build, sign off, characterise the release cells; views,
 # reports, UNMET.md), `make test` the tests.  One step for one cell: `make drc CELL=aeio_lsup_x1`.
-# Batch only; every tool runs from a venv made here and the kit under $$PDK_ROOT.
+# `make cells` lists every cell with its stage.  Batch only; every tool runs from a venv made here
+# and the kit under $$PDK_ROOT.
 SHELL  := /bin/bash
 VENV   ?= .venv
 PY     := $(VENV)/bin/python
@@ -10,7 +11,7 @@ CELLARG = $(if $(CELL),--cell $(CELL))
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv gds drc lvs pex char kitref views report abut search test unmet clean
+.PHONY: all venv gds drc lvs pex char kitref views report abut cells search test unmet clean
 all: venv
 	$(PY) -m ambiedgeio all $(CELLARG)
 	@cat UNMET.md
@@ -22,7 +23,7 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-gds drc lvs pex char kitref views report abut: venv
+gds drc lvs pex char kitref views report abut cells: venv
 	$(PY) -m ambiedgeio $@ $(CELLARG)
 
 # A cell's size search, where its folder has one (e.g. make search CELL=aeio_dfft_x1): rewrites

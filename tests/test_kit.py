@@ -27,7 +27,7 @@ def test_a_kit_missing_under_pdk_root_is_named(tmp_path):
         open_kit("ihp-sg13g2", pdk_root=tmp_path)
 
 
-@pytest.mark.parametrize("step", ["all", "gds", "drc", "lvs", "char", "views"])
+@pytest.mark.parametrize("step", ["all", "gds", "drc", "lvs", "char", "views", "cells"])
 def test_cli_nokit_exits_with_a_clear_error(step, tmp_path):
     before = sorted(p.name for p in (ROOT / "views").iterdir())
     proc = subprocess.run([sys.executable, "-m", "ambiedgeio", "--kit", "nokit", step],
