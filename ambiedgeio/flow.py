@@ -250,12 +250,18 @@ class Flow:
         return res
 
     def functional_results(self, cell: str) -> dict[str, dict[str, levelshifter.Result]]:
+        """The saved functional runs of `cell`: every arc at every functional corner and point
+        (FlowError naming what is missing: the gate must not pass what was never run)."""
         out = {}
         for cn in self.spec.functional_corners:
             f = self.build / cell / "functional" / f"{cn}.json"
             if not f.is_file():
                 raise FlowError(f"no functional run of {cell} at {cn}: run `make char`")
             out[cn] = {k: levelshifter.Result.from_dict(d) for k, d in json.loads(f.read_text()).items()}
+        missing = levelshifter.missing_runs(out, [a.key for a in cellreg.get(cell).arcs],
+                                            self.spec.functional_corners, self.spec.functional_points)
+        if missing:
+            raise FlowError(f"functional runs of {cell} incomplete ({'; '.join(missing)}): run `make char`")
         return out
 
     def results(self, cell: str, tag: str = "pex", subckt: str | None = None) -> dict[str, dict]:
@@ -415,7 +421,8 @@ class Flow:
     def checks(self, c: Cell) -> dict[str, dict]:
         """The check figures of a drawn combinational cell (report.CHECK_FIGURES), by corner:
         SOA margin (the least margin of any device class over every run at the corner, the
-        clamp's included), failing functional corners, the clamp's output and current."""
+        clamp's included), the functional corners at which some arc fails
+        (levelshifter.not_functional), the clamp's output and current."""
         limits = self.spec.soa_limits
         need = {t.figure for t in c.targets}
         runs = {cn: [r.soa for r in arcs.values()] for cn, arcs in self.results(c.name).items()}
@@ -431,9 +438,8 @@ class Flow:
                                         for d in dicts)
         if "corners not functional" not in need:
             return out
-        func = self.functional_results(c.name)
-        out["corners not functional"] = {"-": float(sum(
-            any(levelshifter.functional_failures(r, self.spec) for r in arcs.values()) for arcs in func.values()))}
+        failing = levelshifter.not_functional(self.functional_results(c.name), self.spec)
+        out["corners not functional"] = {"-": float(len({cn for cn, _ in failing}))}
         return out
 
     def clamp_results(self, cell: str) -> dict:
@@ -507,7 +513,7 @@ class Flow:
         for cn, arcs in func.items():
             fc = self.spec.functional_corners[cn]
             bad = [b for r in arcs.values() for b in levelshifter.functional_failures(r, self.spec)]
-            worst_d = max(max(p.cell_rise, p.cell_fall) for r in arcs.values() for p in r.points)
+            worst_d = levelshifter.worst_delay(arcs.values())
             seen = {}
             for r in arcs.values():
                 for kind, v in soa.worst(soa.from_dict(r.soa)).items():

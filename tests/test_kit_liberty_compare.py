@@ -8,7 +8,9 @@ point's own load on Q: the kit evidently characterised its constraints with a mo
 criterion that fits its tables best (5 %, 15 %, 20 % push-out, the pass/fail edge and the minimum
 D-to-Q all fit worse).  The points keep away from the 1 fF column (the kit's clock-to-Q there is
 6-8 % slower than ours) and from setups near zero, where a percentage means nothing.  The same
-comparison fails on the neighbouring grid point and with rise and fall swapped."""
+comparison fails on the neighbouring grid point and with rise and fall swapped, and each figure of
+each polarity at each case in turn, the kit's value put just past its band above and below ours
+(the others as they are), is named alone; just inside, nothing is."""
 from __future__ import annotations
 
 import pytest
@@ -82,3 +84,25 @@ def test_the_neighbouring_load_is_seen(ours, kit, cn, point):
 def test_rise_and_fall_swapped_are_seen(ours, kit, cn, point):
     diff = off(ours[(cn, point)], kit_values(kit, cn, point, swap=True))
     assert ("rise", "t_cq") in outside(diff) and ("fall", "t_cq") in outside(diff)
+
+
+KEYS = [(pol, f) for pol in ("rise", "fall") for f in ("t_cq", "setup")]
+MARGIN = 1e-3                   # of the relative band: just past it, or just inside
+
+
+def kit_at(ours_pt: dict, kit_pt: dict, key: tuple, rel: float) -> dict:
+    """The kit's values with one figure put where ours lies `rel` off it."""
+    pol, f = key
+    mine = ours_pt[pol]["t_cq" if f == "t_cq" else "pushout_setup"]
+    return {**kit_pt, pol: {**kit_pt[pol], f: mine / (1 + rel)}}
+
+
+@pytest.mark.parametrize("side", ["just past", "just inside"])
+@pytest.mark.parametrize("cn,point", CASES, ids=[f"{cn}-{p}" for cn, p in CASES])
+def test_one_figure_just_past_its_band(ours, kit, cn, point, side):
+    kit_pt = kit_values(kit, cn, point)
+    for key in KEYS:
+        for sign in (1, -1):
+            rel = sign * (BAND[key[1]] + (MARGIN if side == "just past" else -MARGIN))
+            got = outside(off(ours[(cn, point)], kit_at(ours[(cn, point)], kit_pt, key, rel)))
+            assert set(got) == ({key} if side == "just past" else set()), (key, sign, got)

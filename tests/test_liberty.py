@@ -97,8 +97,13 @@ def check_library(lib: Group, spec, corner: str) -> list[str]:
         bad.append(f"cells {names} are not the library's cells with a layout {LAYOUT}")
     for g in lib.find("cell"):
         if g.args[0] in LAYOUT:
-            bad += check_cell(g, manifest.get(g.args[0]), spec, lim)
+            bad += [f"{g.args[0]}: {b}" for b in check_cell(g, manifest.get(g.args[0]), spec, lim)]
     return bad
+
+
+def check_libraries(libs: dict[str, Group], spec) -> dict[str, list[str]]:
+    """The check over every corner's library: corner -> what is wrong there (failing corners only)."""
+    return {cn: bad for cn in spec.corners if (bad := check_library(libs[cn], spec, cn))}
 
 
 def cell_limits(man: manifest.Cell, spec, lim) -> tuple[float, float]:
@@ -180,11 +185,86 @@ def libs(committed_liberty):
     return {cn: parse(p.read_text()) for cn, p in committed_liberty.items()}
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_liberty_equals_the_spec(libs, spec, corner):
+def test_liberty_equals_the_spec(libs, spec):
     assert set(libs) == set(spec.corners)
-    assert [g.args[0] for g in libs[corner].find("cell")] == LAYOUT
-    assert check_library(libs[corner], spec, corner) == []
+    assert all([g.args[0] for g in lib.find("cell")] == LAYOUT for lib in libs.values())
+    assert check_libraries(libs, spec) == {}
+
+
+# One corner's library with one value just past the spec's (the check's tolerance is 1e-9), the
+# other corners as committed: the check names that corner and that value, and only them; the
+# same value moved within the tolerance passes.  value -> (where it sits in the library, one step)
+def _simple(name):
+    return lambda lib: (lib.attrs, name)
+
+
+def _voltage_map(net):
+    def at(lib):
+        row = next(r for r in lib.complex["voltage_map"] if r[0] == net)
+        return row, 1
+    return at
+
+
+def _operating(name):
+    return lambda lib: (lib.one("operating_conditions").attrs, name)
+
+
+LIBRARY_VALUES = {
+    **{f"voltage_map {n}": (_voltage_map(n), 0.001) for n in ("vdd", "iovdd", "vss", "iovss")},
+    "temperature": (_operating("temperature"), 0.1),
+    "voltage": (_operating("voltage"), 0.001),
+    "nom_temperature": (_simple("nom_temperature"), 0.1),
+    "nom_voltage": (_simple("nom_voltage"), 0.001),
+    **{f"{k}_{e}": (_simple(f"{k}_{e}"), 0.1) for k in ("input_threshold_pct", "output_threshold_pct",
+                                                        "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+       for e in ("rise", "fall")},
+    "default_max_transition": (_simple("default_max_transition"), 0.001),
+    "default_max_capacitance": (_simple("default_max_capacitance"), 0.0001),
+}
+WITHIN = 1e-10             # inside the check's tolerance
+SIDES = {"just past up": 1.0, "just past down": -1.0, "just inside": WITHIN}
+
+
+def moved_value(lib: Group, where, by: float) -> Group:
+    """A copy of one library with one value moved `by`."""
+    out = copy.deepcopy(lib)
+    holder, key = where(out)
+    holder[key] = repr(float(holder[key]) + by)
+    return out
+
+
+@pytest.mark.parametrize("side", list(SIDES))
+@pytest.mark.parametrize("value", list(LIBRARY_VALUES))
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_one_library_value_just_past_at_one_corner(libs, spec, corner, value, side):
+    where, step = LIBRARY_VALUES[value]
+    by = SIDES[side] * (step if side != "just inside" else 1.0)
+    got = check_libraries({**libs, corner: moved_value(libs[corner], where, by)}, spec)
+    if side == "just inside":
+        assert got == {}
+    else:
+        assert list(got) == [corner] and len(got[corner]) == 1, got
+        assert got[corner][0].startswith(f"{value}: Liberty "), got
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_one_pin_limit_just_past_at_one_corner(libs, spec, corner):
+    """Each pin of each cell with a layout in turn, its max_transition (an output's max_capacitance
+    too) one step up and down at one corner: named by cell and pin there, nowhere else."""
+    cases = 0
+    for name in LAYOUT:
+        for k, pin in enumerate(libs[corner].one("cell", name).find("pin")):
+            if pin.attrs["direction"] == "internal":       # a state, no pin of the cell
+                continue
+            attrs = ["max_transition"] + (["max_capacitance"] if pin.attrs["direction"] == "output" else [])
+            for attr in attrs:
+                for by in (0.001, -0.001) if attr == "max_transition" else (0.0001, -0.0001):
+                    at = lambda lib: (lib.one("cell", name).find("pin")[k].attrs, attr)  # noqa: E731
+                    got = check_libraries({**libs, corner: moved_value(libs[corner], at, by)}, spec)
+                    assert list(got) == [corner] and len(got[corner]) == 1, (name, pin.args, attr, got)
+                    assert got[corner][0].startswith(f"{name}: pin {pin.args[0]} {attr} "), got
+                    cases += 1
+    assert cases >= 2 * len(LAYOUT)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -197,7 +277,7 @@ def test_a_rail_without_its_pg_pin_fails(libs, spec, corner):
         last = cell.find("pg_pin")[-1]
         cell.groups.remove(last)
         bad = check_library(lib, spec, corner)
-        assert len(bad) == 1 and bad[0].startswith("pg_pins"), (name, last.args, bad)
+        assert len(bad) == 1 and bad[0].startswith(f"{name}: pg_pins"), (name, last.args, bad)
 
 
 MOVES = [("vdd", 0.001), ("iovdd", 0.001), ("temperature", 1.0)]
@@ -212,7 +292,7 @@ def test_spec_corner_moved_just_past_fails(libs, spec, corner, field, step, sign
     c = moved.corners[corner]
     object.__setattr__(c, field, getattr(c, field) + sign * step)
     bad = check_library(libs[corner], moved, corner)
-    assert bad, f"{field} moved by {sign * step} went unnoticed"
+    assert any(b.split(":")[0].endswith(field) for b in bad), f"{field} moved by {sign * step} went unnoticed: {bad}"
 
 
 @pytest.mark.parametrize("sign", [+1, -1], ids=["up", "down"])

@@ -144,8 +144,15 @@ def grid_end(kind: str) -> float:
     return min(max(x) for x in grids)
 
 
+def bench_clock_period() -> float:
+    """ns, from the raw spec: the sequential cells' dual-edge bench clock."""
+    return 1e3 / raw()["sequential"]["bench"]["clock_mhz"]["dual"]
+
+
 # (keys, the limit's edge, one step past it, the way past it, the reason)
-EDGES = [(("limits", "max_transition_ns"), lambda: grid_end("slews"), 0.001, 1, "past the end of a characterised slew grid"),
+EDGES = [(("clock", "period_ns"), bench_clock_period, 0.001, 1, "is not the bench clock's"),
+         (("clock", "period_ns"), bench_clock_period, 0.001, -1, "is not the bench clock's"),
+(("limits", "max_transition_ns"), lambda: grid_end("slews"), 0.001, 1, "past the end of a characterised slew grid"),
          (("limits", "max_capacitance_pf"), lambda: grid_end("loads"), 0.0001, 1, "past the end of a characterised load grid"),
          (("input_delay_ns",), lambda: raw()["sta"]["clock"]["period_ns"] / 2, 0.0, 1, "outside [0, half the period"),
          (("output_delay_ns",), lambda: raw()["sta"]["clock"]["period_ns"] / 2, 0.0, 1, "outside [0, half the period"),
@@ -170,6 +177,27 @@ def test_a_value_at_its_edge_is_taken(tmp_path, keys, edge, step, sign, reason):
     sta = sdc.read(spec_with(tmp_path, keys, at_edge))
     field = {v[0]: f for f, v in FIELDS.items()}[keys]
     assert getattr(sta, field) == pytest.approx(at_edge)
+
+
+def test_the_sdc_clock_is_the_bench_clock(sta_spec):
+    """The period the SDC writes is the clock the sequential cells were benched at; a period one
+    step (1 ps) off either way is told apart."""
+    assert read_sdc(sdc.text(sta_spec))["period"] == [pytest.approx(bench_clock_period(), abs=1e-9)]
+    for by in (0.001, -0.001):
+        moved = read_sdc(sdc.text(replace(sta_spec, period=sta_spec.period + by)))["period"]
+        assert moved != [pytest.approx(bench_clock_period(), abs=1e-9)]
+
+
+@pytest.mark.parametrize("by", [1, -1], ids=["up", "down"])
+def test_a_bench_clock_moved_from_the_sdc_s_is_refused(tmp_path, by):
+    """The other side of the tie: the bench's dual-edge clock one MHz off the SDC's period."""
+    data = raw()
+    data["sequential"]["bench"]["clock_mhz"]["dual"] += by
+    p = tmp_path / "spec.yaml"
+    p.write_text(yaml.safe_dump(data))
+    period = raw()["sta"]["clock"]["period_ns"]
+    with pytest.raises(sdc.SdcError, match=f"period {period:g} ns is not the bench clock's"):
+        sdc.read(Spec(p))
 
 
 def test_corners_must_be_the_spec_s(tmp_path):

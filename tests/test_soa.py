@@ -2,10 +2,16 @@
 largest voltage each transistor sees across any two of its terminals, held to the spec's limit
 of its class (sg13_lv, sg13_hv), each limit citing the kit's document it comes from by title and
 section.  A design-intent check that LVS cannot make.  Failing cases: a thin-oxide device put on
-the iovdd side in the schematic, a limit moved just below the worst value seen, and a source cited
-by file name, without its sections, or away from its limit."""
+the iovdd side in the schematic, a limit moved just below the worst value seen, one device class
+at one corner just past its limit while every other class and corner is as simulated, the limits
+put at the worst each class sees (named by corner, class and device; the flow's 'SOA margin' goes
+negative at that corner alone; at the limit itself it passes), and a source cited by file name,
+without its sections, or away from its limit."""
 from __future__ import annotations
 
+import copy
+import dataclasses
+import itertools
 import re
 
 import pytest
@@ -14,6 +20,7 @@ from ambiedgeio import manifest
 from ambiedgeio.characterise import levelshifter, ngspice, soa
 
 from .conftest import SHIFTERS, over
+from .test_functional_corners import flow_copy, save_runs
 
 pytestmark = pytest.mark.xdist_group("char")     # beside the other readers of `char`: one run per cell
 
@@ -97,6 +104,89 @@ def test_every_run_is_watched(cell, char, spec):
         seen = worst_of(arcs)
         top = max(getattr(corner, cell.pins[a.source].domain) for a in cell.arcs)
         assert max(v["v"] for v in seen.values()) >= top - 1e-6
+
+
+def out_of_soa(runs: dict[str, dict], limits: dict[str, float]) -> dict[tuple[str, str], str]:
+    """The SOA check over every corner and device class: (corner, class) -> why the worst device
+    of that class there leaves its safe operating area (the failing ones only)."""
+    out = {}
+    for cn, arcs in runs.items():
+        for kind, seen in sorted(worst_of(arcs).items()):
+            bad = soa.violations({kind: seen}, limits)
+            if bad:
+                out[(cn, kind)] = bad[0]
+    return out
+
+
+def _pairs(d: soa.Device) -> set[tuple[str, str]]:
+    return {tuple(sorted((a, b))) for a, b in itertools.combinations(d.nodes, 2) if a != b}
+
+
+def own_pair(w: soa.Watch, kind: str) -> int:
+    """The watched pair of a `kind` device that no device of another class shares, the largest
+    seen: moving it moves that class alone."""
+    others = set().union(*(_pairs(d) for d in w.devices if d.kind != kind))
+    own = set().union(*(_pairs(d) for d in w.devices if d.kind == kind)) - others
+    found = [k for k, p in enumerate(w.pairs) if p in own]
+    assert found, f"no pair of {kind} alone"
+    return max(found, key=lambda k: w.seen[k])
+
+
+def with_seen(arcs: dict, kind: str, v: float) -> dict:
+    """One corner's results with one watched pair of one `kind` device, in its first arc, at v."""
+    key = next(iter(arcs))
+    w = soa.from_dict(arcs[key].soa)
+    w.seen = w.seen.copy()
+    w.seen[own_pair(w, kind)] = v
+    return {**arcs, key: dataclasses.replace(arcs[key], soa=w.to_dict())}
+
+
+def limits_at_the_worst(runs: dict[str, dict], watches=()) -> dict[str, float]:
+    """Per class, the largest voltage seen over every corner's runs (and `watches`, an isolation
+    cell's clamp runs): limits every run meets, one of them at its edge (the cells' own results
+    need not meet the spec's: UNMET.md lists the SOA margins not met)."""
+    seen = [worst_of(arcs) for arcs in runs.values()] + [soa.worst(soa.from_dict(w)) for w in watches]
+    out: dict[str, float] = {}
+    for per_class in seen:
+        for kind, s in per_class.items():
+            out[kind] = max(out.get(kind, 0.0), s["v"])
+    return out
+
+
+@over(SHIFTERS)
+@pytest.mark.parametrize("side", ["just past", "at the limit"])
+@pytest.mark.parametrize("kind", ["sg13_lv", "sg13_hv"])
+def test_one_class_at_one_corner_just_past_its_limit(cell, char, spec, flow, tmp_path, kind, side):
+    """Limits at the worst each class sees over every corner (every run meets them); then each
+    corner in turn with one device of the class seen 1 mV over its limit (or at it), every other
+    class and corner as simulated: the check names that corner, class and device alone, and the
+    flow's SOA margin is negative there alone (the figure names the corner; the class and device
+    are in the report's SOA table)."""
+    clamps = flow.clamp_results(cell.name) if cell.kind == "isolation" else {}
+    limits = {**spec.soa_limits, **limits_at_the_worst(char, [cl.soa for cl in clamps.values()])}
+    assert out_of_soa(char, limits) == {}
+    v = limits[kind] + 0.001 if side == "just past" else limits[kind]
+    at_worst = copy.copy(spec)
+    at_worst.soa_limits = limits
+    for cn in char:
+        runs = {**char, cn: with_seen(char[cn], kind, v)}
+        got = out_of_soa(runs, limits)
+        margins = _flow_margins(flow, cell, at_worst, runs, tmp_path / cn)
+        if side == "at the limit":
+            assert got == {} and min(margins.values()) >= 0, (cn, got, margins)
+            continue
+        dev = worst_of(runs[cn])[kind]
+        assert list(got) == [(cn, kind)] and got[(cn, kind)].startswith(f"{dev['device']} ({kind}_"), got
+        assert f"sees {v:.4g} V" in got[(cn, kind)], got
+        assert {c for c, m in margins.items() if m < 0} == {cn}, margins
+        assert margins[cn] == pytest.approx(-0.001, abs=1e-9)
+
+
+def _flow_margins(flow, cell, spec, runs: dict, folder) -> dict[str, float]:
+    """The flow's 'SOA margin' per corner on a copy of its saved runs with these results."""
+    f = flow_copy(flow, cell, spec, folder)
+    save_runs(f, cell, "char/pex", runs)
+    return f.checks(cell)["SOA margin"]
 
 
 @over(SHIFTERS)

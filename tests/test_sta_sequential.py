@@ -1,9 +1,17 @@
 """OpenSTA times a chain of two of our dual-edge flip-flops (first Q to second D) at every spec
 corner, our Liberty read beside the kit's libraries of that corner, under the SDC we emit from
 spec.yaml `sta:`.  It must read with no warning, find the setup paths from each edge to the other
-and the hold paths to the same edge, and report clock-to-Q, setup and hold equal to the Liberty's
-tables at the slews and loads the SDC sets.  A copy of the Liberty without the falling checks
-(OpenSTA then drops those paths without a word) must fail."""
+and the hold paths to the same edge, at the SDC's clock transition and load, and report
+clock-to-Q, the D slew and the setup and hold times that the independent bench gives
+(tests/independent/sta_check.py: its own simulations of the cell's extraction, not our Liberty,
+whose round trip a view with its edges swapped would pass).
+
+Failing cases: a copy of the Liberty without the falling checks (OpenSTA then drops those paths
+without a word); a copy with the rising and falling edges' arcs swapped (every path's clock-to-Q
+is the other edge's); for each edge pair, a copy whose check at that pair's capture edge is moved
+just past the bench's band (that one path named); and each of the eight paths in turn with its
+clock-to-Q, D slew or check time put just past the bench's band, above and below, the others as
+timed (that path and that term named; just inside, nothing)."""
 from __future__ import annotations
 
 import re
@@ -14,27 +22,23 @@ from pathlib import Path
 import pytest
 
 from ambiedgeio import manifest
+from ambiedgeio.spec import Spec
 from ambiedgeio.views import sdc
 
-from .conftest import VIEWS, over
-from .liberty_read import Group, parse, table
+from .conftest import VIEWS
+from .independent import detse_bench
+from .independent import detse_liberty as dl
+from .independent import seq_liberty as sq
+from .independent import sta_check as sc
+from .independent.liberty import read_seq_cell
 
 # The library's dual-edge sequential cells, by manifest; their Liberty is the flow's, in views/.
 DUAL = [c.name for c in manifest.select(kind="sequential") if c.edges == "dual"]
-pytestmark = over(DUAL)
+CORNERS = list(Spec().corners)
 
-OTHER = {"rise": "fall", "fall": "rise"}
-# (check, launch edge) -> capture edge: data launched on one edge is captured on the next, the
-# other edge, half a period later; it must hold until the same edge has passed at the second flop
-PATHS = {("setup", e): OTHER[e] for e in OTHER} | {("hold", e): e for e in OTHER}
+OTHER = sc.OTHER
 ARROW = {"^": "rise", "v": "fall"}
 DIGITS = 6                                  # the report's digits: below the Liberty's 5 figures
-
-
-@pytest.fixture(scope="module")
-def liberty(spec) -> dict[str, Path]:
-    """Our Liberty of each corner, as the flow names it (spec corners.*.liberty)."""
-    return {cn: VIEWS / f"{c.liberty}.lib" for cn, c in spec.corners.items()}
 
 
 @pytest.fixture(scope="module")
@@ -73,7 +77,7 @@ def run_sta(folder: Path, libs: list[Path], cell, sta: sdc.Sta) -> str:
         # the net between the flops carries the SDC's load, pin load included, as an output port
         # does: the first flop's clock-to-Q is then a table entry too
         f"set_load -subtract_pin_load {sta.load} [get_nets q1]"]
-    for (check, launch) in PATHS:
+    for (check, launch) in sc.CAPTURE:
         for q_edge in OTHER:
             tcl += [f'puts "QUERY {check} {launch} {q_edge}"',
                     f"report_checks -path_delay {'max' if check == 'setup' else 'min'} "
@@ -128,94 +132,57 @@ def parse_report(out: str, cell, sta: sdc.Sta) -> dict[tuple, Reported | None]:
     return found
 
 
-# --- the Liberty side: the reader is tests/liberty_read.py, the interpolation is OpenSTA's -----------
-def axes(lib: Group, tbl: Group) -> dict[str, list[float]]:
-    """variable -> index values of a table (its own index_n, else its template's)."""
-    tmpl = lib.one("lu_table_template", tbl.args[0])
-    out = {}
-    for n in (1, 2):
-        idx = tbl.complex.get(f"index_{n}") or tmpl.complex[f"index_{n}"]
-        out[tmpl.attrs[f"variable_{n}"]] = [float(v) for v in idx[0][0].split(",")]
-    return out
+# --- the bench side: tests/independent/sta_check.py ------------------------------------------------
+def _source(c) -> str:
+    return "pex" if c.stage == "layout" else "sch"
 
 
-def _segment(axis: list[float], x: float) -> tuple[int, float]:
-    """The axis segment OpenSTA interpolates in (the end ones extrapolate) and x's place in it."""
-    i = 0 if x <= axis[0] else len(axis) - 2 if x >= axis[-1] else max(k for k in range(len(axis) - 1) if axis[k] <= x)
-    return i, (x - axis[i]) / (axis[i + 1] - axis[i])
+@pytest.fixture(scope="module")
+def chain_sim(spec, kit, work, sta_spec, request):
+    """(cell, corner) -> the independent bench's runs that the chain's paths read (sta_check.Sim),
+    on the netlist its manifest's stage says, planned from the committed view.  The bench is the
+    one the Liberty's own independent check uses on this worker (its xdist_group): the points are
+    run once for both."""
+    memo = {}
+
+    def get(c, corner):
+        if (c.name, corner) not in memo:
+            if c.stage == "layout":
+                ext = request.getfixturevalue("built")(c.name)[1]
+                netlist, subckt = ext.netlist, ext.subckt
+            else:
+                netlist, subckt = c.schematic, c.name
+            dut = detse_bench.read_subckt(netlist, subckt, spec.pre_layout)
+            b = dl.shared_bench(kit, dl.setup_from_spec(spec, corner, c.edges), dut,
+                                work / "independent_liberty_sequential" / c.name / corner / "points")
+            view = read_seq_cell((VIEWS / f"{spec.corners[corner].liberty}.lib").read_text(), c.name)
+            sdc_point = sc.Sdc(sta_spec.clock_transition, sta_spec.load, sta_spec.derate_early, sta_spec.derate_late)
+            memo[(c.name, corner)] = sc.simulate(b, sq.plan(view, c.edges, spec), sdc_point)
+        return memo[(c.name, corner)]
+    return get
 
 
-def lookup(lib: Group, tbl: Group, at: dict[str, float]) -> float:
-    """A 2-D table at `at` (variable -> value), bilinear as OpenSTA's Table2::findValue."""
-    ax = axes(lib, tbl)
-    (v1, a1), (v2, a2) = ax.items()
-    vals = table(tbl)
-    (i, f), (j, g) = _segment(a1, at[v1]), _segment(a2, at[v2])
-    return ((1 - f) * (1 - g) * vals[i][j] + f * (1 - g) * vals[i + 1][j]
-            + f * g * vals[i + 1][j + 1] + (1 - f) * g * vals[i][j + 1])
+def as_bench(paths: dict[tuple, Reported | None]) -> dict[tuple, sc.Reported | None]:
+    """The parsed report in the bench check's terms."""
+    return {k: None if p is None else sc.Reported(k[0], p.launch, p.capture, p.q_edge, p.clk_to_q, p.d_slew, p.check)
+            for k, p in paths.items()}
 
 
-def entry(lib: Group, tbl: Group, at: dict[str, float]) -> float:
-    """A table entry: `at` must be a grid point (no interpolation)."""
-    ax = axes(lib, tbl)
-    for v, axis in ax.items():
-        assert at[v] in axis, f"{v} {at[v]} is no grid point of {axis}"
-    return lookup(lib, tbl, at)
-
-
-def timing(lib: Group, cell, pin: str, timing_type: str) -> Group:
-    found = [t for t in lib.one("cell", cell.name).one("pin", pin).find("timing")
-             if t.attrs.get("timing_type") == timing_type]
-    assert len(found) == 1, f"{len(found)} {timing_type} groups on {pin}"
-    return found[0]
-
-
-def expected(lib: Group, cell, sta: sdc.Sta, p: Reported) -> dict[str, float]:
-    """What the Liberty says for path p at the SDC's clock transition and load."""
-    d, c, q = roles(cell)
-    delay_at = {"input_net_transition": sta.clock_transition, "total_output_net_capacitance": sta.load}
-    arc = timing(lib, cell, q, f"{'rising' if p.launch == 'rise' else 'falling'}_edge")
-    derate = sta.derate_late if p.query[0] == "setup" else sta.derate_early
-    # a pin has one slew per transition: the worse of both clock edges' arcs (max for setup, min
-    # for hold), whichever edge launched
-    slews = [entry(lib, timing(lib, cell, q, f"{e}_edge").one(f"{p.q_edge}_transition"), delay_at)
-             for e in ("rising", "falling")]
-    d_slew = max(slews) if p.query[0] == "setup" else min(slews)
-    chk = timing(lib, cell, d, f"{p.query[0]}_{'rising' if p.capture == 'rise' else 'falling'}")
-    return {"clk_to_q": derate * entry(lib, arc.one(f"cell_{p.q_edge}"), delay_at),
-            "d_slew": d_slew,
-            "check": lookup(lib, chk.one(f"{p.q_edge}_constraint"),
-                            {"constrained_pin_transition": d_slew,
-                             "related_pin_transition": sta.clock_transition})}
-
-
-def chain_failures(out: str, lib_path: Path, cell, sta: sdc.Sta) -> list[str]:
-    """Everything wrong with one corner's run; empty when the chain is timed as the Liberty says."""
+def chain_failures(out: str, cell, sta: sdc.Sta, sim: sc.Sim) -> list[str]:
+    """Everything wrong with one corner's run; empty when the chain is timed as the independent
+    bench says, at the SDC's clock transition and load, with nothing said."""
     bad = [ln for ln in out.splitlines() if re.search(r"warning|error", ln, re.I)]
-    lib = parse(lib_path.read_text())
     tol = 10 ** -DIGITS
-    for key, p in parse_report(out, cell, sta).items():
-        check, launch, q_edge = key
-        name = f"{check} {launch}->{PATHS[(check, launch)]} (Q {q_edge})"
-        if p is None:
-            bad.append(f"{name}: no path")
-            continue
-        if (p.launch, p.capture, p.q_edge) != (launch, PATHS[(check, launch)], q_edge):
-            bad.append(f"{name}: reported {p.launch}->{p.capture} (Q {p.q_edge})")
-            continue
-        if p.clk_slew != pytest.approx(sta.clock_transition, abs=tol) or p.q_cap != pytest.approx(sta.load, abs=tol):
-            bad.append(f"{name}: clock slew {p.clk_slew}, Q load {p.q_cap}, not the SDC's")
-        want = expected(lib, cell, sta, p)
-        for k, v in want.items():
-            # one unit of the report's last digit: half for its rounding, the rest for OpenSTA's
-            # single-precision times (2 ns in float: 1e-7 ns)
-            if abs(getattr(p, k) - v) > tol:
-                bad.append(f"{name}: {k} {getattr(p, k)} != Liberty {v:.{DIGITS + 1}f}")
-    return bad
+    paths = parse_report(out, cell, sta)
+    for key, p in paths.items():
+        if p is not None and (p.clk_slew != pytest.approx(sta.clock_transition, abs=tol)
+                              or p.q_cap != pytest.approx(sta.load, abs=tol)):
+            bad.append(f"{sc.path_name(*key)}: clock slew {p.clk_slew}, Q load {p.q_cap}, not the SDC's")
+    return bad + sc.findings(as_bench(paths), sim)
 
 
-def without_falling_checks(text: str) -> str:
-    """The Liberty with every setup_falling and hold_falling timing group cut out."""
+def _timing_groups(text: str) -> list[tuple[int, int]]:
+    """(start, end) of every timing group of a Liberty text."""
     out, pos = [], 0
     for m in re.finditer(r"timing\s*\(\s*\)\s*\{", text):
         if m.start() < pos:
@@ -224,54 +191,193 @@ def without_falling_checks(text: str) -> str:
         while depth:
             depth += {"{": 1, "}": -1}.get(text[k], 0)
             k += 1
-        if re.search(r"timing_type\s*:\s*(setup|hold)_falling\s*;", text[m.start():k]):
-            out.append(text[pos:m.start()])
-            pos = k
+        out.append((m.start(), k))
+        pos = k
+    return out
+
+
+def without_falling_checks(text: str) -> str:
+    """The Liberty with every setup_falling and hold_falling timing group cut out."""
+    out, pos = [], 0
+    for a, b in _timing_groups(text):
+        if re.search(r"timing_type\s*:\s*(setup|hold)_falling\s*;", text[a:b]):
+            out.append(text[pos:a])
+            pos = b
     return "".join(out) + text[pos:]
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_chain_is_timed_on_both_edges_as_the_liberty_says(cell, corner, tmp_path, spec, kit, liberty, sta_spec):
-    pair = sdc.corner_pairs(spec, kit, liberty[corner].parent)[corner]
+SWAPPED = {"rising_edge": "falling_edge", "falling_edge": "rising_edge", "setup_rising": "setup_falling",
+           "setup_falling": "setup_rising", "hold_rising": "hold_falling", "hold_falling": "hold_rising"}
+
+
+def edges_swapped(text: str) -> str:
+    """The Liberty with every arc of a clock edge given to the other edge: clock-to-Q, setup and
+    hold (a view that times the cell's edges the wrong way round)."""
+    return re.sub(r"(timing_type\s*:\s*)(\w+)", lambda m: m.group(1) + SWAPPED.get(m.group(2), m.group(2)), text)
+
+
+def table_moved(text: str, cell: str, pin: str, timing_type: str, table: str, by: float) -> str:
+    """The Liberty with every value of one table of one pin's timing group moved by `by` ns."""
+    cell_at = re.search(rf"cell\s*\(\s*{cell}\s*\)", text).end()
+    at = re.search(rf"pin\s*\(\s*{pin}\s*\)\s*\{{", text[cell_at:]).end() + cell_at
+    for a, b in _timing_groups(text):
+        if a > at and re.search(rf"timing_type\s*:\s*{timing_type}\s*;", text[a:b]):
+            g = text[a:b]
+            t = re.search(rf"{table}\s*\([^)]*\)\s*\{{\s*values\s*\((.*?)\);", g, re.S)
+            vals = re.sub(r"-?[0-9.]+(?:[eE][-+]?[0-9]+)?", lambda m: f"{float(m.group(0)) + by:.6f}", t.group(1))
+            return text[:a] + g[:t.start(1)] + vals + g[t.end(1):] + text[b:]
+    raise AssertionError(f"no {timing_type} {table} on pin {pin}")
+
+
+# one param per (cell, corner), in the xdist_group of the Liberty's independent check of the same
+# cell, netlist and corner (test_independent_liberty_sequential.py), whose bench runs it shares
+def over_corners(corners: list[str]):
+    return pytest.mark.parametrize("cell,corner", [
+        pytest.param(name, cn, id=f"{name}-{cn}",
+                     marks=pytest.mark.xdist_group(f"detse-{name}-{_source(manifest.get(name))}_{cn}"))
+        for name in DUAL for cn in corners], indirect=["cell"])
+
+
+def timed(tmp_path, libs: list[Path], cell, sta_spec, folder: str = "run") -> tuple[str, dict]:
+    out = run_sta(tmp_path / folder, libs, cell, sta_spec)
+    return out, parse_report(out, cell, sta_spec)
+
+
+@over_corners(CORNERS)
+def test_chain_is_timed_on_both_edges_as_the_bench_says(cell, corner, tmp_path, spec, kit, sta_spec, chain_sim):
+    pair = sdc.corner_pairs(spec, kit, VIEWS)[corner]
     for p in pair.liberty:
         assert p.is_file(), p
-    out = run_sta(tmp_path, list(pair.liberty), cell, sta_spec)
-    assert chain_failures(out, pair.liberty[0], cell, sta_spec) == [], out
-    paths = parse_report(out, cell, sta_spec)
+    out, paths = timed(tmp_path, list(pair.liberty), cell, sta_spec)
+    assert chain_failures(out, cell, sta_spec, chain_sim(cell, corner)) == [], out
     assert len(paths) == 8
     # the cell is asymmetric (one local clock inverter): the edges are told apart somewhere
     setups = {k[1:]: p.check for k, p in paths.items() if k[0] == "setup"}
     assert len(set(round(v, 4) for v in setups.values())) > 1, setups
 
 
-@pytest.mark.parametrize("corner", ["tt"])
-def test_derates_reach_the_report(cell, corner, tmp_path, spec, kit, liberty, sta_spec):
+@over_corners(["tt"])
+def test_derates_reach_the_report(cell, corner, tmp_path, spec, kit, sta_spec, chain_sim):
     """The SDC's derates are read: moved off 1, clock-to-Q moves by them and checks do not."""
-    pair = sdc.corner_pairs(spec, kit, liberty[corner].parent)[corner]
+    pair = sdc.corner_pairs(spec, kit, VIEWS)[corner]
     moved = replace(sta_spec, derate_early=0.9, derate_late=1.1)
-    out = run_sta(tmp_path, list(pair.liberty), cell, moved)
-    assert chain_failures(out, pair.liberty[0], cell, moved) == [], out
-    plain = run_sta(tmp_path / "plain", list(pair.liberty), cell, sta_spec)
-    a, b = parse_report(out, cell, moved), parse_report(plain, cell, sta_spec)
+    sim = chain_sim(cell, corner)
+    out, a = timed(tmp_path, list(pair.liberty), cell, moved, "derated")
+    derated = replace(sim, sdc=replace(sim.sdc, derate_early=moved.derate_early, derate_late=moved.derate_late))
+    assert chain_failures(out, cell, moved, derated) == [], out
+    plain, b = timed(tmp_path, list(pair.liberty), cell, sta_spec, "plain")
     for k in a:
         factor = moved.derate_late if k[0] == "setup" else moved.derate_early
         assert a[k].clk_to_q == pytest.approx(factor * b[k].clk_to_q, abs=2e-6)
         assert a[k].check == b[k].check
 
 
-@pytest.mark.parametrize("corner", ["tt"])
-def test_without_the_falling_checks_the_chain_fails(cell, corner, tmp_path, spec, kit, liberty, sta_spec):
-    pair = sdc.corner_pairs(spec, kit, liberty[corner].parent)[corner]
+@over_corners(["tt"])
+def test_without_the_falling_checks_the_chain_fails(cell, corner, tmp_path, spec, kit, sta_spec, chain_sim):
+    pair = sdc.corner_pairs(spec, kit, VIEWS)[corner]
     text = pair.liberty[0].read_text()
     cut = without_falling_checks(text)
     assert cut.count("setup_falling") == cut.count("hold_falling") == 0
     assert text.count("setup_rising") == cut.count("setup_rising") >= 1
     ours = tmp_path / pair.liberty[0].name
     ours.write_text(cut)
-    out = run_sta(tmp_path / "run", [ours, *pair.liberty[1:]], cell, sta_spec)
-    bad = chain_failures(out, ours, cell, sta_spec)
+    out, _ = timed(tmp_path, [ours, *pair.liberty[1:]], cell, sta_spec)
+    bad = chain_failures(out, cell, sta_spec, chain_sim(cell, corner))
     assert not any(re.search(r"warning|error", ln, re.I) for ln in out.splitlines()), out  # silently
     # what goes: the setup from the rising edge to the falling one (now checked against the next
     # rising edge, a period later) and the hold at the falling edge (now against the rising one)
     assert bad == [f"setup rise->fall (Q {e}): reported rise->rise (Q {e})" for e in OTHER] + \
                   [f"hold fall->fall (Q {e}): reported fall->rise (Q {e})" for e in OTHER], bad
+
+
+@over_corners(CORNERS)
+def test_clock_edges_swapped_fail(cell, corner, tmp_path, spec, kit, sta_spec, chain_sim):
+    """A view whose rising-edge arcs (clock-to-Q, setup, hold) are the falling edge's and the
+    reverse reads as well as the right one and times the same eight paths; held to the bench,
+    the clock-to-Q of every path is the other edge's and fails."""
+    pair = sdc.corner_pairs(spec, kit, VIEWS)[corner]
+    swapped = tmp_path / pair.liberty[0].name
+    swapped.write_text(edges_swapped(pair.liberty[0].read_text()))
+    out, paths = timed(tmp_path, [swapped, *pair.liberty[1:]], cell, sta_spec)
+    assert not any(re.search(r"warning|error", ln, re.I) for ln in out.splitlines()), out
+    assert all(p is not None for p in paths.values()) and len(paths) == 8
+    bad = chain_failures(out, cell, sta_spec, chain_sim(cell, corner))
+    named = {b.split(": ")[0] for b in bad if ": clock-to-Q " in b}
+    assert named == {sc.path_name(*k) for k in paths}, bad
+
+
+# --- one path among eight, each term of its verdict just past its band --------------------------------
+BAND_STEP = 1e-4                # ns (0.1 ps): just past, or just inside, a band
+
+
+def _moved(p: sc.Reported, sim: sc.Sim, term: str, side: str, direction: int) -> sc.Reported:
+    """The path with one reported number put just past (or just inside) its band, above it
+    (direction +1) or below it (-1)."""
+    reach = BAND_STEP if side == "just past" else -BAND_STEP
+    if term == "clock-to-Q":
+        derate = sim.sdc.derate_late if p.check == "setup" else sim.sdc.derate_early
+        below, above = sq.TOLERANCE["t_cq"]
+        want = derate * sc.clock_to_q(sim, p.launch, p.q_edge)
+        return replace(p, clk_to_q=want + direction * ((above if direction > 0 else below) + reach))
+    if term == "D slew":
+        slews = [sc.q_slew(sim, e, p.q_edge) for e in sc.EDGE.values()]
+        want = max(slews) if p.check == "setup" else min(slews)
+        return replace(p, d_slew=want * (1 + direction * sq.TOLERANCE["transition"]) + direction * reach)
+    t, band, _ = sc.check_time(sim, p.check, p.capture, p.q_edge, p.d_slew)
+    return replace(p, check_time=t + direction * (band + reach))
+
+
+TERMS = {"clock-to-Q": ": clock-to-Q ", "D slew": ": D slew ", "check": None}
+
+
+@over_corners(CORNERS)
+@pytest.mark.parametrize("side", ["just past", "just inside"])
+@pytest.mark.parametrize("term", list(TERMS))
+def test_one_path_just_past_its_band(cell, corner, tmp_path, spec, kit, sta_spec, chain_sim, term, side):
+    """Each of the eight paths (every edge pair: setup rise->fall and fall->rise, hold rise->rise
+    and fall->fall, with Q rising and falling) in turn, one reported number (its clock-to-Q, its
+    D slew, its setup or hold time) put just past the bench's band above and below it while the
+    seven other paths are as timed: the check names that path and that term alone.  Just inside
+    the band, nothing is named."""
+    pair = sdc.corner_pairs(spec, kit, VIEWS)[corner]
+    sim = chain_sim(cell, corner)
+    _, paths = timed(tmp_path, list(pair.liberty), cell, sta_spec)
+    timed_as = as_bench(paths)
+    assert sc.findings(timed_as, sim) == []
+    for key, p in timed_as.items():
+        for direction in (1, -1):
+            got = sc.findings({**timed_as, key: _moved(p, sim, term, side, direction)}, sim)
+            if side == "just inside":
+                assert got == [], (key, direction, got)
+                continue
+            says = TERMS[term] or f": {p.check} "
+            assert len(got) == 1 and got[0].startswith(sc.path_name(*key) + says), (key, direction, got)
+
+
+# (check, capture edge) -> the Liberty's timing group of that check at that edge
+CHECK_GROUP = {(c, e): f"{c}_{'rising' if e == 'rise' else 'falling'}" for c in ("setup", "hold") for e in OTHER}
+
+
+@over_corners(["tt"])
+@pytest.mark.parametrize("check,launch", list(sc.CAPTURE), ids=[sc.path_name(c, e, "-").split(" (")[0]
+                                                                 for c, e in sc.CAPTURE])
+def test_one_edge_pair_mistimed_in_the_view_fails(cell, corner, tmp_path, spec, kit, sta_spec, chain_sim,
+                                                   check, launch):
+    """Each edge pair in turn: a copy of the view whose check at the pair's capture edge, for D
+    rising, is moved just past the bench's band (every entry of the table by as much): OpenSTA
+    times that one path (Q rising) just past it, and the check names that path alone."""
+    pair = sdc.corner_pairs(spec, kit, VIEWS)[corner]
+    sim = chain_sim(cell, corner)
+    _, paths = timed(tmp_path, list(pair.liberty), cell, sta_spec)
+    key = (check, launch, "rise")
+    p = as_bench(paths)[key]
+    t, band, _ = sc.check_time(sim, check, p.capture, "rise", p.d_slew)
+    # the check time as reported (a setup, a hold) moves as its table does
+    by = t + band + 2 * BAND_STEP - p.check_time
+    moved = tmp_path / pair.liberty[0].name
+    d, _, _ = roles(cell)
+    moved.write_text(table_moved(pair.liberty[0].read_text(), cell.name, d, CHECK_GROUP[(check, p.capture)],
+                                 "rise_constraint", by))
+    out, _ = timed(tmp_path, [moved, *pair.liberty[1:]], cell, sta_spec, "moved")
+    bad = chain_failures(out, cell, sta_spec, sim)
+    assert len(bad) == 1 and bad[0].startswith(f"{sc.path_name(*key)}: {check} "), bad

@@ -18,6 +18,7 @@ from ambiedgeio.manifest import Target
 from ambiedgeio.flow import ROOT
 
 from .conftest import SHIFTERS, over
+from .test_characterised import unmeasured
 
 ROW = re.compile(r"^\| (\S+) \| (\S+) \| ([^|]+?) \| ((?:<=|>=)[^|]*?) \| ([^|]+?) \| #(\d+) \|$", re.M)
 # a cell not built yet: cell, release, kind, what it is (its bars escaped), issue
@@ -61,11 +62,7 @@ def test_unmet_values_are_today_s(cell, figures):
 @pytest.mark.xdist_group("char")
 @over(SHIFTERS)
 def test_every_target_is_measured(cell, figures, spec):
-    for t in cell.targets:
-        corners = report.target_corners(t, spec)
-        assert sorted(f.corner for f in figures if f.target == t) == sorted(corners), t.figure
-    assert all(f.ours is not None for f in figures)
-    assert all(f.kit > 0 and f.ours > 0 for f in figures if f.target.is_ratio)
+    assert unmeasured(cell, figures, spec) == []
 
 
 def test_every_row_is_a_target_and_carries_its_issue(spec):

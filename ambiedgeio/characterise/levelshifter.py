@@ -263,8 +263,10 @@ def _settled(cell: Cell, arc: Arc, port, out_edge: str) -> str:
 
 
 def functional_failures(res: Result, spec: Spec) -> list[str]:
-    """Why the output does not follow the input rail to rail (empty: it does)."""
+    """Why the output does not follow the input rail to rail (empty: it does), each reason naming
+    its point and the output's edge."""
     th = spec.thresholds
+    half = float(spec.sim["settle_ns"]) / 2
     bad = []
     for p in res.points:
         at = f"slew {p.slew} ns, load {p.load} pF"
@@ -274,13 +276,51 @@ def functional_failures(res: Result, spec: Spec) -> list[str]:
             # on a slow edge); the sentinel of a failed measurement is far below any delay
             if v <= (SENTINEL * 1e9 if name.startswith("cell_") else 0):
                 bad.append(f"{name} not measured at {at}")
-        if p.v_high < th["output_high_min_frac"] * res.v_out:
-            bad.append(f"output high only {p.v_high:.3f} V at {at}")
-        if p.v_low > th["output_low_max_frac"] * res.v_out:
-            bad.append(f"output low still {p.v_low:.3f} V at {at}")
-        if max(p.cell_rise, p.cell_fall) > float(spec.sim["settle_ns"]) / 2:
-            bad.append(f"delay past half the settle window at {at}")
+            elif name.startswith("cell_") and v > half:
+                bad.append(f"{name} {v:.6g} ns past half the settle window ({half:g} ns) at {at}")
+        high, low = th["output_high_min_frac"] * res.v_out, th["output_low_max_frac"] * res.v_out
+        if p.v_high < high:
+            bad.append(f"output high only {p.v_high:.4f} V (under {high:.4g} V) after its rise at {at}")
+        if p.v_low > low:
+            bad.append(f"output low still {p.v_low:.4f} V (over {low:.4g} V) after its fall at {at}")
     return bad
+
+
+def not_functional(runs: dict[str, dict[str, Result]], spec: Spec) -> dict[tuple[str, str], list[str]]:
+    """The functional gate over every corner and arc: (corner, arc) -> why that arc does not
+    follow its input there (functional_failures), only the failing ones.  Keyed by both, so that
+    one failing arc of a corner is never hidden by another that passes."""
+    out = {}
+    for cn, arcs in runs.items():
+        for key, r in arcs.items():
+            bad = functional_failures(r, spec)
+            if bad:
+                out[(cn, key)] = bad
+    return out
+
+
+def missing_runs(runs: dict[str, dict[str, Result]], arcs: list[str], corners: dict[str, Corner],
+                 points: list[tuple[float, float]]) -> list[str]:
+    """What a set of runs lacks to be every arc at every corner (at its supplies) and every point:
+    each missing corner, arc of a corner and point of an arc, by name (empty: nothing), so that
+    a gate over the runs cannot pass what was never run."""
+    out = [f"{cn}: not run" for cn in corners if cn not in runs]
+    out += [f"{cn}: no corner of the spec" for cn in runs if cn not in corners]
+    for cn, got in runs.items():
+        if cn not in corners:
+            continue
+        out += [f"{cn} {a}: not run" for a in arcs if a not in got]
+        out += [f"{cn} {a}: no arc of the cell" for a in got if a not in arcs]
+        for a, r in got.items():
+            ran = [(p.slew, p.load) for p in r.points]
+            out += [f"{cn} {a}: slew {s} ns, load {c} pF not run" for s, c in points if (s, c) not in ran]
+            out += [f"{cn} {a}: slew {s} ns, load {c} pF is no point asked for" for s, c in ran
+                    if (s, c) not in points]
+            fc = corners[cn]
+            if (r.vdd, r.iovdd) != (fc.vdd, fc.iovdd):
+                out.append(f"{cn} {a}: run at vdd {r.vdd} V, iovdd {r.iovdd} V, not the corner's "
+                           f"{fc.vdd} V, {fc.iovdd} V")
+    return out
 
 
 def limit_failures(res: Result, spec: Spec) -> list[str]:
@@ -294,3 +334,14 @@ def limit_failures(res: Result, spec: Spec) -> list[str]:
         return [f"{res.corner}: output transition {t:.4g} ns at {worst.load} pF, input "
                 f"{worst.slew} ns exceeds max_transition {lim['max_transition_ns']} ns"]
     return []
+
+
+def worse_edge(p: Point) -> float:
+    """ns: the slower of the output's two edges at one point."""
+    return max(p.cell_rise, p.cell_fall)
+
+
+def worst_delay(results) -> float:
+    """ns: the slower output edge at the slowest point of every Result given (a functional
+    corner's arcs)."""
+    return max(worse_edge(p) for r in results for p in r.points)

@@ -61,10 +61,19 @@ def _grids(spec: Spec) -> dict[str, list[float]]:
             "loads": [spec.loads, g["loads_pf"]]}
 
 
+def bench_period(spec: Spec) -> float:
+    """ns: the clock the sequential cells are benched at, dual-edge (spec sequential.bench
+    clock_mhz.dual): a block that clocks them at another rate is timed where they were not."""
+    return 1e3 / float(spec.data["sequential"]["bench"]["clock_mhz"]["dual"])
+
+
 def _check(sta: Sta, spec: Spec) -> None:
     for f in ("period", "clock_transition", "input_transition", "load", "max_transition", "max_capacitance"):
         if getattr(sta, f) <= 0:
             raise SdcError(f"sta: {f} must be positive, not {getattr(sta, f)}")
+    if abs(sta.period - bench_period(spec)) > 1e-9:
+        raise SdcError(f"sta: period {sta.period:g} ns is not the bench clock's {bench_period(spec):g} ns "
+                       "(sequential.bench.clock_mhz.dual)")
     half = sta.period / 2       # data moves on both edges: each bit has half a period
     for f in ("input_delay", "output_delay"):
         if not 0 <= getattr(sta, f) < half:
