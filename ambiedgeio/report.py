@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import manifest
 from .manifest import Cell, Planned, Target
-from .characterise.levelshifter import Result
+from .characterise.levelshifter import Result, worse_edge
 from .spec import Spec
 
 
@@ -58,7 +58,7 @@ def energy_per_cycle(p) -> float:
 
 # what a level shifter's report measures at the reference point: figure -> (unit, value of a Point)
 SHIFTER_FIGURES = {"rise delay": ("ns", lambda p: p.cell_rise), "fall delay": ("ns", lambda p: p.cell_fall),
-                   "worse-edge delay": ("ns", lambda p: max(p.cell_rise, p.cell_fall)),
+                   "worse-edge delay": ("ns", worse_edge),
                    "energy per cycle": ("pJ", energy_per_cycle)}
 # figures the flow measures beside the bench's grid (functional corners, SOA, clamp), by name
 CHECK_FIGURES = ("corners not functional", "SOA margin", "clamped output", "clamped vdd current above leakage")

@@ -223,7 +223,7 @@ def rows(res: dict) -> list[tuple[str, float, str]]:
             out += [(f"10 % push-out setup, {EDGE_NAME[e]}, {POL_NAME[p]} (comparison)", f["pushout_setup"][e][p], "ns"),
                     (f"glitch setup (Q 10 % of vdd), {EDGE_NAME[e]}, {POL_NAME[p]} (comparison)", f["glitch_setup"][e][p], "ns")]
     out += [("C_CLK (charge per edge / vdd, mean of rise and fall)", 1e3 * f["c_clk_pf"]["mean"], "fF"),
-            ("C_D", 1e3 * f["c_d_pf"]["mean"], "fF")]
+            ("C_D (charge per edge / vdd, mean of rise and fall)", 1e3 * f["c_d_pf"]["mean"], "fF")]
     en = f["energy"]
     for k in ("cell", "clk_driver", "d_driver", "total"):
         out.append((f"energy per clock cycle, {k.replace('_', ' ')}", 1e3 * en["per_cycle_pj"][k], "fJ"))
@@ -251,6 +251,18 @@ def layout_md(signoff: dict | None, areas: dict, kit_cell: str) -> list[str]:
     return L
 
 
+# The report's words on what C_CLK and C_D are (FIGURES reads the same mean), and why the mean
+PIN_LOAD_TEXT = [
+    "C_CLK and C_D: the charge into the pin per full-swing edge over vdd in the energy run, the mean of its",
+    "rising and its falling edges (UNMET.md's C_CLK too).  The paper counts a storage element in the clock",
+    "network's power by its clock load (section III-A \"Energy Savings in Clock Distribution System\"), a",
+    "capacitance the network charges once and discharges once per cycle, and the load on the data driver",
+    "likewise enters the energy (section VI \"Results\"); over a cycle the two edges move the same charge, so",
+    "they differ only by what falls outside each edge's window.  The Liberty's pin capacitances are another",
+    "measure: each edge's largest charge on the Liberty bench, 'capacitance' the larger edge (the worst load",
+    "a delay calculator meets)."]
+
+
 def report_md(name, title, results, fo4, spec, figs, kit_cell, kit, extra=None) -> str:
     cols = [(f"{name} ({SOURCE[tag]})", per) for tag, per in results.items()]
     for tag, per in (kit or {}).items():
@@ -267,9 +279,10 @@ def report_md(name, title, results, fo4, spec, figs, kit_cell, kit, extra=None) 
          f"Q loaded by {b['load_count']} x {b['load_cell']}; {b['bit_rate_mbps']} Mb/s (dual-edge clock "
          f"{b['clock_mhz']['dual']} MHz, single-edge {b['clock_mhz']['single']} MHz); energy at "
          f"{100 * seq['energy']['activity']:g} % data activity.",
-         "Times at the cell's pins, 50 % to 50 %; t_DC > 0: data before the clock.  FO4: sg13g2_inv_1 into",
-         "4 x sg13g2_inv_1 by the same flow: " + ", ".join(f"{cn} {v * 1e3:.1f} ps" for cn, v in fo4.items()) + ".",
-         ""] + (extra or [])
+         "Times at the cell's pins, 50 % to 50 %; t_DC > 0: data before the clock.  FO4: sg13g2_inv_1 in a",
+         "chain in which every stage drives four copies of itself, by the same flow: "
+         + ", ".join(f"{cn} {v * 1e3:.1f} ps" for cn, v in fo4.items()) + ".",
+         "", *PIN_LOAD_TEXT, ""] + (extra or [])
     for tag, per in results.items():
         for cn in per:
             L.append(f"![{SOURCE[tag]}, {cn}](timing_{tag}_{cn}.png)")

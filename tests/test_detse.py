@@ -36,11 +36,7 @@ def curves(res: dict) -> dict:
     return {e: {p: rs.curve(res, e, p) for p in ("rise", "fall")} for e in res["curves"]}
 
 
-def test_every_cell_and_reference_is_characterised(spec):
-    want = {(n, f"{t}_{cn}") for n in FOLDERS for cn in spec.corners
-            for t in (["sch", "pex"] if n not in {c.name for c in SEQ} else ["sch"])}
-    have = {(p.parent.parent.name, p.stem) for p in FILES}
-    assert want <= have, f"missing: {sorted(want - have)}"
+# that every cell and kit reference has its results files: tests/test_characterised.py
 
 
 @pytest.mark.parametrize("path", FILES, ids=IDS)
@@ -271,3 +267,28 @@ def _flat(d, pre=""):
         else:
             out[pre + k] = v
     return out
+
+
+# --- the edge's minimum lies where the slower polarity's is, between either polarity's samples ---
+def _crossing_pair(x: float, pol: str) -> detse.Point:
+    """Two characteristics whose D-to-Q cross at t_DC = 0.388 ns, 1.288 ns: rise's falls with
+    t_DC, fall's rises."""
+    t_dq = 1.288 - 0.3 * (x - 0.388) if pol == "rise" else 1.288 + 0.4 * (x - 0.388)
+    return detse.Point(x, None, t_dq - x, 1.0)
+
+
+@pytest.mark.parametrize("order", ["rise-first", "fall-first"])
+def test_the_slower_minimum_is_found_between_the_samples(order):
+    """Each polarity sampled 30 ps apart around the crossing (no sample on it): the samples alone
+    put the edge's minimum 4.8 ps high; the search runs both polarities at the same t_DC and
+    brings it within 1 ps of the crossing's 1.288 ns, whichever polarity is listed first."""
+    pols = detse.POLARITIES if order == "rise-first" else detse.POLARITIES[::-1]
+    pts = {p: [_crossing_pair(x, p) for x in ((0.30, 0.36, 0.42, 0.48) if p == "rise" else (0.33, 0.40, 0.45))]
+           for p in pols}
+    before = method.min_dq(*method.slower(detse._curve(pts["rise"]), detse._curve(pts["fall"])))
+    assert before.t_dq == pytest.approx(1.2928, abs=1e-6)
+    detse.slower_min_sweep(lambda e, p, x: _crossing_pair(x, p), "rising_edge", pts, 6)
+    after = method.min_dq(*method.slower(detse._curve(pts["rise"]), detse._curve(pts["fall"])))
+    assert after.t_dq == pytest.approx(1.288, abs=1e-3)
+    assert all(len(v) == n + 6 for v, n in zip((pts["rise"], pts["fall"]), (4, 3)))
+    assert [p.t_dc for p in pts["rise"]] == sorted(p.t_dc for p in pts["rise"])

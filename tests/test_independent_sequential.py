@@ -7,12 +7,19 @@ comparison); nothing of the characteriser or the report code is imported.
 
 Per results file the bench re-simulates three and more points of each t_CQ curve, the minimum
 D-to-Q and its neighbours, each hold (a step either side), the hold limit, the smallest t_CQ,
-and the 25 % energy run (energy per supply, C_CLK and C_D).  The same comparison must catch:
-each checked figure x2 and x0.5, the two edges swapped, the two polarities swapped, the minimum
-D-to-Q replaced by the largest, a hold far off, the cell's and the CLK driver's energies
-swapped, C_CLK's (and C_D's) rise and fall swapped where they differ beyond the band, and a
-value just outside its band (one just inside must pass).  Each results file is simulated once,
-on one worker (xdist_group), in build/test-<worker>/independent_sequential/."""
+each edge's minimum D-to-Q of the slower polarity and its neighbours, a dual-edge cell's
+symmetric-clock setup point, and the 25 % energy run (energy per supply, C_CLK and C_D); the
+aggregates the targets and the report read (worse-edge minimum D-to-Q and race immunity, the
+symmetric-clock setup and overhead, the optimum duty cycle) it derives from its own points.  The
+same comparison must catch: each checked figure x2 and x0.5, the two edges swapped, the two
+polarities swapped, the minimum D-to-Q replaced by the largest, a hold far off, the cell's and
+the CLK driver's energies swapped, C_CLK's (and C_D's) rise and fall swapped where they differ
+beyond the band, a value just outside its band (one just inside must pass), and a characteriser
+that builds an aggregate wrongly (the better edge for the worse, the faster polarity for the
+slower, the smaller of C_CLK's rise and fall for their mean, eq. 16 maximised or at the wrong
+point, the duty cycle from the wrong edge), wherever that moves the figure past its band.  Each
+results file is simulated once, on one worker (xdist_group), in
+build/test-<worker>/independent_sequential/."""
 from __future__ import annotations
 
 import copy
@@ -21,6 +28,7 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 import yaml
 
@@ -185,7 +193,17 @@ def test_bench_lands_on_the_points(checked, path):
 # --- the results against the bench -----------------------------------------------------------------
 KINDS = {"edges", "curve.t_cq", "min_dq.t_dq", "min_dq.t_cq", "min_dq.t_dc", "min_dq.is_minimum",
          "hold.limit", "hold.strict", "hold.first", "t_cq_min", "race_immunity", "energy.pattern",
-         "energy.window", "energy", "c_clk", "c_d"}
+         "energy.window", "energy", "c_clk", "c_d",
+         "min_dq_edge.t_dq", "min_dq_edge.t_cq", "min_dq_edge.t_dc", "min_dq_edge.is_minimum",
+         "worse_min_dq", "race_immunity.worse", "symmetric.overhead", "symmetric.t_dc"}
+# a dual-edge cell's symmetric clock and optimum duty cycle (a single-edge cell's setup is its
+# edge's minimum D-to-Q)
+DUAL_KINDS = {"symmetric.half", "symmetric.is_minimum", "optimum_duty.overhead", "optimum_duty.duty",
+              "optimum_duty.t_dc"}
+
+
+def kinds(edges: str) -> set[str]:
+    return KINDS | (DUAL_KINDS if edges == "dual" else set())
 
 
 @pytest.mark.parametrize("path", FILES)
@@ -197,7 +215,7 @@ def test_results_match_independent_bench(checked, path):
         f"{path.relative_to(ROOT)} against the independent bench: {cost.decks} ngspice runs "
         f"({len(c.sim.points)} points and the energy run), {cost.cpu:.1f} s CPU\n"
         + "\n".join(map(str, findings)) + "\n")
-    assert {f.kind for f in findings} == KINDS, "a figure went unchecked"
+    assert {f.kind for f in findings} == kinds(c.edges), "a figure went unchecked"
     bad = [f for f in findings if not f.ok]
     assert not bad, f"{ident(path)} disagrees with the independent bench:\n" + "\n".join(map(str, bad))
 
@@ -225,19 +243,25 @@ def _scale_per_char(figure: str, key: str, k: float):
     return corrupt
 
 
-def _scale_per_edge(figure: str, k: float):
+def _figure(r: dict, *keys: str):
+    d = r["figures"]
+    for key in keys:
+        d = d[key]
+    return d
+
+
+def _scale_per_edge(figure: str, k: float, key: str | None = None):
+    """A figure keyed by edge (or its entry `key`) scaled by k on every edge."""
     def corrupt(r):
         for e in _edges_of(r):
-            r["figures"][figure][e] *= k
+            d, at = (r["figures"][figure], e) if key is None else (r["figures"][figure][e], key)
+            d[at] *= k
     return corrupt
 
 
 def _scale_entry(*keys: str, k: float):
     def corrupt(r):
-        d = r["figures"]
-        for key in keys[:-1]:
-            d = d[key]
-        d[keys[-1]] *= k
+        _figure(r, *keys[:-1])[keys[-1]] *= k
     return corrupt
 
 
@@ -263,7 +287,7 @@ def _swap_pols(*where: str):
 def _rename_edge(r):
     """A single-edge cell's rising edge reported as its falling one."""
     r["curves"]["falling_edge"] = r["curves"].pop("rising_edge")
-    for key in ("min_dq", "hold", "t_cq_min", "race_immunity", "setup"):
+    for key in ("min_dq", "min_dq_edge", "hold", "t_cq_min", "race_immunity", "setup"):
         r["figures"][key]["falling_edge"] = r["figures"][key].pop("rising_edge")
 
 
@@ -301,6 +325,9 @@ def _other_kind(r):
 
 MIN_DQ = {"min_dq.t_dq", "min_dq.t_cq", "min_dq.t_dc", "min_dq.is_minimum"}
 HOLD = {"hold.strict", "hold.first", "hold.limit"}
+EDGE_MIN = {"min_dq_edge.t_dq", "min_dq_edge.t_cq", "min_dq_edge.t_dc", "min_dq_edge.is_minimum"}
+SYMMETRIC = {"symmetric.half", "symmetric.overhead", "symmetric.t_dc", "symmetric.is_minimum"}
+OPTIMUM = {"optimum_duty.overhead", "optimum_duty.duty", "optimum_duty.t_dc"}
 
 
 class Case:
@@ -321,6 +348,14 @@ def _room(figure: str, key: str, k: float, step):
 
 def _hold_step(crit: str):
     return lambda c, e, p: c.sim.plan.curves[(e, p)].holds[crit].step
+
+
+def _room_entry(k: float, *keys: str):
+    """Scaling a location that is no characteristic's (an edge's, the symmetric clock's) by k is
+    seen where it moves one past MIN_STEP_NS."""
+    def enough(c: Checked, e: str, p: str) -> bool:
+        return abs(_figure(c.result, *keys)) * abs(1 - k) > check.MIN_STEP_NS
+    return enough
 
 
 CASES = []
@@ -347,6 +382,29 @@ for _k in (2.0, 0.5):
     for _pin, _kind in (("c_clk_pf", "c_clk"), ("c_d_pf", "c_d")):
         for _s in ("rise", "fall", "mean"):
             CASES.append(Case(f"{_pin}.{_s}*{_k:g}", _scale_entry(_pin, _s, k=_k), {_kind}, {_kind}))
+    CASES += [
+        Case(f"worse_min_dq*{_k:g}", _scale_entry("worse_min_dq", k=_k), {"worse_min_dq"}, {"worse_min_dq"}),
+        Case(f"race_immunity.worse*{_k:g}", _scale_entry("race_immunity", "worse", k=_k),
+             {"race_immunity.worse"}, {"race_immunity.worse"}),
+        Case(f"symmetric.overhead*{_k:g}", _scale_entry("symmetric", "overhead", k=_k),
+             {"symmetric.overhead"}, SYMMETRIC),
+        Case(f"symmetric.t_dc_r*{_k:g}", _scale_entry("symmetric", "t_dc_r", k=_k), {"symmetric.t_dc"},
+             SYMMETRIC, room=_room_entry(_k, "symmetric", "t_dc_r")),
+        Case(f"symmetric.half_f*{_k:g}", _scale_entry("symmetric", "half_f", k=_k), {"symmetric.half"},
+             SYMMETRIC, "dual"),
+        Case(f"optimum_duty.overhead*{_k:g}", _scale_entry("optimum_duty", "overhead", k=_k),
+             {"optimum_duty.overhead"}, OPTIMUM, "dual"),
+        Case(f"optimum_duty.duty*{_k:g}", _scale_entry("optimum_duty", "duty", k=_k),
+             {"optimum_duty.duty"}, OPTIMUM, "dual"),
+        Case(f"optimum_duty.t_dc_f*{_k:g}", _scale_entry("optimum_duty", "t_dc_f", k=_k),
+             {"optimum_duty.t_dc"}, OPTIMUM, "dual", room=_room_entry(_k, "optimum_duty", "t_dc_f")),
+    ]
+    for _s in ("t_dq", "t_cq"):
+        CASES.append(Case(f"min_dq_edge.{_s}*{_k:g}", _scale_per_edge("min_dq_edge", _k, _s),
+                          {f"min_dq_edge.{_s}"}, EDGE_MIN))
+    CASES.append(Case(f"min_dq_edge.t_dc*{_k:g}", _scale_per_edge("min_dq_edge", _k, "t_dc"),
+                      {"min_dq_edge.t_dc"}, EDGE_MIN,
+                      room=lambda c, e, p, _k=_k: _room_entry(_k, "min_dq_edge", e, "t_dc")(c, e, p)))
 CASES += [
     Case("swap-edges-curves", _swap_edges("curves"), {"curve.t_cq"}, {"curve.t_cq"}, "dual"),
     Case("swap-edges-min_dq", _swap_edges("min_dq"), (), MIN_DQ, "dual"),
@@ -354,6 +412,7 @@ CASES += [
     Case("swap-edges-t_cq_min", _swap_edges("t_cq_min"), {"t_cq_min"}, {"t_cq_min"}, "dual"),
     Case("swap-edges-race_immunity", _swap_edges("race_immunity"), {"race_immunity"},
          {"race_immunity"}, "dual"),
+    Case("swap-edges-min_dq_edge", _swap_edges("min_dq_edge"), {"min_dq_edge.t_dq"}, EDGE_MIN, "dual"),
     Case("rising-edge-as-falling", _rename_edge, {"edges"}, KINDS, "single"),
     Case("swap-polarities-curves", _swap_pols("curves"), {"curve.t_cq"}, {"curve.t_cq"}),
     Case("swap-polarities-min_dq", _swap_pols("min_dq"), (), MIN_DQ),
@@ -422,15 +481,189 @@ def test_capacitance_rise_fall_swap_is_caught(checked, path, pin):
     assert {k for k, _ in c.bad(r) - c.bad()} == {CAP[pin]}
 
 
+# --- a characteriser that builds an aggregate wrongly ------------------------------------------------
+# Each fault is what a characteriser would write with that mistake, planted in a copy of the
+# results.  It can be seen only where it moves the figure past its band: it is planted in the
+# results files where it moves the figure by more than ROOM bands as the results give them (the
+# original lies within half a band of the bench: t_CQ within 0.33 % against 1 %, C_CLK within
+# 0.05 % against 0.1 %), and the move is asserted again against the bench's band.  Not planted,
+# because no results file lets them be seen: the symmetric-clock overhead taken as the smaller of
+# the two halves (eq. 19 makes them equal at the optimum: within 0.22 ps on every file) and
+# t_DC,r and t_DC,f swapped (7-11 ps apart, inside the 15 ps the optimum is located to).
+ROOM = 1.5
+T_CQ = check.TOLERANCE["t_cq"]
+
+
+def _worse_race_of_better_edge(r):
+    ri = r["figures"]["race_immunity"]
+    ri["worse"] = max(ri[e] for e in _edges_of(r))
+
+
+def _worse_dq_of_better_edge(r):
+    f = r["figures"]
+    f["worse_min_dq"] = min(f["min_dq_edge"][e]["t_dq"] for e in _edges_of(r))
+
+
+def _worse_dq_of_faster_polarity(r):
+    f = r["figures"]
+    f["worse_min_dq"] = max(min(f["min_dq"][e][p]["t_dq"] for p in POLS) for e in _edges_of(r))
+
+
+def _edge_min_of_faster_polarity(r):
+    f = r["figures"]
+    for e in _edges_of(r):
+        f["min_dq_edge"][e] = dict(min((f["min_dq"][e][p] for p in POLS), key=lambda m: m["t_dq"]))
+
+
+def _c_clk_smaller(r):
+    c = r["figures"]["c_clk_pf"]
+    c["mean"] = min(c["rise"], c["fall"])
+
+
+def _energy_without_d_driver(r):
+    for per in ("per_cycle_pj", "per_bit_pj"):
+        d = r["figures"]["energy"][per]
+        d["total"] = d["cell"] + d["clk_driver"]
+
+
+def _eq16(r: dict, pick, best) -> tuple[float, float, float, float]:
+    """(t_DC,r, t_DC,f, half_r, half_f) of eq. 16 on a 1 ps grid over the reported curves, each
+    edge's t_CQ the `pick` (np.max: slower, np.min: faster) of its polarities where both capture,
+    at the point `best` (np.argmin, np.argmax) of the larger half."""
+    x, cq = {}, {}
+    for e in EDGES:
+        regs = [np.array(check.region(r["curves"][e][p]["setup"])) for p in POLS]
+        x[e] = np.arange(max(g[0, 0] for g in regs), min(g[-1, 0] for g in regs), 0.001)
+        cq[e] = pick([np.interp(x[e], g[:, 0], g[:, 1]) for g in regs], axis=0)
+    half_r = cq["rising_edge"][:, None] + x["falling_edge"][None, :]
+    half_f = cq["falling_edge"][None, :] + x["rising_edge"][:, None]
+    i, j = np.unravel_index(best(np.maximum(half_r, half_f)), half_r.shape)
+    return (float(x["rising_edge"][i]), float(x["falling_edge"][j]), float(half_r[i, j]),
+            float(half_f[i, j]))
+
+
+def _put_symmetric(r: dict, t_dc_r: float, t_dc_f: float, half_r: float, half_f: float):
+    r["figures"]["symmetric"] = {"t_dc_r": t_dc_r, "t_dc_f": t_dc_f, "half_r": half_r, "half_f": half_f,
+                                 "overhead": max(half_r, half_f)}
+
+
+def _symmetric_maximised(r):
+    _put_symmetric(r, *_eq16(r, np.max, np.argmax))
+
+
+def _symmetric_of_faster_polarity(r):
+    _put_symmetric(r, *_eq16(r, np.min, np.argmin))
+
+
+def _symmetric_at_edge_minima(r):
+    m = r["figures"]["min_dq_edge"]
+    (xr, cr), (xf, cf) = ((m[e]["t_dc"], m[e]["t_cq"]) for e in EDGES)
+    _put_symmetric(r, xr, xf, cr + xf, cf + xr)
+
+
+def _duty_of_wrong_edge(r):
+    o = r["figures"]["optimum_duty"]
+    o["duty"] = 1 - o["duty"]
+    o["t_dc_r"], o["t_dc_f"] = o["t_dc_f"], o["t_dc_r"]
+
+
+# the band of a figure as the results give it (the bench's, with the reported values in place of
+# the simulated ones): for choosing where a fault is planted
+def _band_relative(tol: float, *keys: str):
+    return lambda r: tol * abs(_value(*keys)(r))
+
+
+def _band_race_worse(r):
+    e = min(_edges_of(r), key=lambda k: r["figures"]["race_immunity"][k])
+    pl = check.plan(r, r["edges"])
+    step = max((pl.curves[(e, p)].holds["strict"] for p in POLS), key=lambda h: h.centre).step
+    return T_CQ * r["figures"]["t_cq_min"][e] + step
+
+
+def _band_duty(r):
+    m = r["figures"]["min_dq_edge"]
+    return T_CQ * sum(m[e]["t_cq"] for e in EDGES) / (4 * r["bench"]["t_bit_ns"])
+
+
+def _value(*keys: str):
+    return lambda r: _figure(r, *keys)
+
+
+class Fault:
+    """A characteriser's mistake in an aggregate: the finding (kind, start of where) it must newly
+    fail, the kinds it may, the figure it moves and that figure's band from the results."""
+
+    def __init__(self, name, corrupt, finding, may, figure, band, edges=None):
+        self.name, self.corrupt, self.finding, self.may, self.figure, self.band, self.edges = \
+            name, corrupt, finding, set(may) | {finding[0]}, figure, band, edges
+
+    def moved(self, r: dict) -> float:
+        bad = copy.deepcopy(r)
+        self.corrupt(bad)
+        return abs(self.figure(bad) - self.figure(r))
+
+
+FAULTS = [
+    Fault("race_immunity.worse-of-the-better-edge", _worse_race_of_better_edge,
+          ("race_immunity.worse", "the worse edge"), (), _value("race_immunity", "worse"), _band_race_worse,
+          "dual"),
+    Fault("worse_min_dq-of-the-better-edge", _worse_dq_of_better_edge, ("worse_min_dq", ""), (),
+          _value("worse_min_dq"), _band_relative(T_CQ, "worse_min_dq"), "dual"),
+    Fault("worse_min_dq-of-the-faster-polarity", _worse_dq_of_faster_polarity, ("worse_min_dq", ""), (),
+          _value("worse_min_dq"), _band_relative(T_CQ, "worse_min_dq")),
+    Fault("min_dq_edge-of-the-faster-polarity", _edge_min_of_faster_polarity,
+          ("min_dq_edge.t_dq", "rising_edge"), EDGE_MIN, _value("min_dq_edge", "rising_edge", "t_dq"),
+          _band_relative(T_CQ, "min_dq_edge", "rising_edge", "t_dq")),
+    Fault("c_clk-smaller-of-rise-and-fall", _c_clk_smaller, ("c_clk", "c_clk_pf.mean"), (),
+          _value("c_clk_pf", "mean"), _band_relative(check.TOLERANCE["c_clk"], "c_clk_pf", "mean")),
+    Fault("energy-per-bit-without-the-d-driver", _energy_without_d_driver, ("energy", "per_bit_pj.total"),
+          (), _value("energy", "per_bit_pj", "total"),
+          _band_relative(check.TOLERANCE["energy"], "energy", "per_bit_pj", "total")),
+    *(Fault(f"symmetric-clock-{name}", corrupt, ("symmetric.overhead", ""), SYMMETRIC,
+            _value("symmetric", "overhead"), _band_relative(T_CQ, "symmetric", "overhead"), "dual")
+      for name, corrupt in (("eq16-maximised", _symmetric_maximised),
+                            ("of-the-faster-polarity", _symmetric_of_faster_polarity),
+                            ("at-the-edges-own-minima", _symmetric_at_edge_minima))),
+    Fault("optimum-duty-of-the-wrong-edge", _duty_of_wrong_edge, ("optimum_duty.duty", ""), OPTIMUM,
+          _value("optimum_duty", "duty"), _band_duty, "dual"),
+]
+
+
+def _fault_params():
+    files = {path: (read(path), expected_edges(path)) for path in RESULTS}
+    out = []
+    for fault in FAULTS:
+        here = [path for path, (r, edges) in files.items() if fault.edges in (None, edges)
+                and fault.moved(r) > ROOM * fault.band(r)]
+        out += [pytest.param(path, fault, id=f"{ident(path)}-{fault.name}",
+                             marks=pytest.mark.xdist_group(f"detse-{ident(path)}")) for path in here]
+        if not here:        # still collected, and fails: the fault is seen nowhere
+            out.append(pytest.param(None, fault, id=f"no-file-with-room-for-{fault.name}"))
+    return out
+
+
+@pytest.mark.parametrize("path,fault", _fault_params())
+def test_aggregate_fault_is_caught(checked, path, fault):
+    """The fault moves its figure past the bench's band, and the comparison newly reports that
+    figure (and only figures the fault moves)."""
+    assert path is not None, f"{fault.name}: no results file where it moves the figure past {ROOM} bands"
+    c = checked(path)
+    kind, where = fault.finding
+    f = next(f for f in c.findings() if f.kind == kind and f.where.startswith(where))
+    assert fault.moved(c.result) > f.band, f"{fault.name} moves {kind} less than its band: cannot fail"
+    r = copy.deepcopy(c.result)
+    fault.corrupt(r)
+    new = c.bad(r) - c.bad()
+    assert (kind, f.where) in new, f"{fault.name}: {kind} {f.where} not reported"
+    assert {k for k, _ in new} <= fault.may, f"{fault.name}: also reported {sorted(new)}"
+
+
 # --- the edge of each band --------------------------------------------------------------------------
 # (finding kind, where it is reported, how to set it): one per band kind, on the first
 # characteristic (rising edge, Q rising) where it is per characteristic
 def _set_fig(*keys: str):
     def put(r, v):
-        d = r["figures"]
-        for key in keys[:-1]:
-            d = d[key]
-        d[keys[-1]] = v
+        _figure(r, *keys[:-1])[keys[-1]] = v
     return put
 
 
@@ -461,13 +694,33 @@ BAND = [
     ("c_d", "c_d_pf.fall", _set_fig("c_d_pf", "fall")),
     ("min_dq.t_dc", "rising_edge/rise", _set_fig("min_dq", "rising_edge", "rise", "t_dc")),
     ("hold.first", "rising_edge/rise", _set_fig("hold", "rising_edge", "rise", "first")),
+    ("min_dq_edge.t_dq", "rising_edge", _set_fig("min_dq_edge", "rising_edge", "t_dq")),
+    ("min_dq_edge.t_cq", "rising_edge", _set_fig("min_dq_edge", "rising_edge", "t_cq")),
+    ("min_dq_edge.t_dc", "rising_edge", _set_fig("min_dq_edge", "rising_edge", "t_dc")),
+    ("worse_min_dq", "the slower edge", _set_fig("worse_min_dq")),
+    ("race_immunity.worse", "the worse edge", _set_fig("race_immunity", "worse")),
+    ("symmetric.overhead", "", _set_fig("symmetric", "overhead")),
+    ("symmetric.t_dc", "t_dc_r", _set_fig("symmetric", "t_dc_r")),
 ]
+BAND_DUAL = [
+    ("symmetric.half", "half_r", _set_fig("symmetric", "half_r")),
+    ("symmetric.half", "half_f", _set_fig("symmetric", "half_f")),
+    ("symmetric.t_dc", "t_dc_f", _set_fig("symmetric", "t_dc_f")),
+    ("optimum_duty.overhead", "", _set_fig("optimum_duty", "overhead")),
+    ("optimum_duty.duty", "", _set_fig("optimum_duty", "duty")),
+    ("optimum_duty.t_dc", "t_dc_r", _set_fig("optimum_duty", "t_dc_r")),
+]
+
+
+def _band_params(entries, dual_entries):
+    return [pytest.param(path, *b, id=f"{ident(path)}-{b[0]}-{b[1]}",
+                         marks=pytest.mark.xdist_group(f"detse-{ident(path)}"))
+            for path in RESULTS for b in entries + (dual_entries if expected_edges(path) == "dual" else [])]
 
 
 @pytest.mark.parametrize("reach", [0.5, 1.5])
 @pytest.mark.parametrize("side", [1, -1], ids=["over", "under"])
-@pytest.mark.parametrize("kind,where,put", [pytest.param(*b, id=f"{b[0]}-{b[1]}") for b in BAND])
-@pytest.mark.parametrize("path", FILES)
+@pytest.mark.parametrize("path,kind,where,put", _band_params(BAND, BAND_DUAL))
 def test_band_edge(checked, path, kind, where, put, side, reach):
     """A figure moved to 1.5 x its band from the bench's value must fail, to 0.5 x must pass."""
     c = checked(path)
@@ -487,6 +740,26 @@ def test_band_edge(checked, path, kind, where, put, side, reach):
     # a hold is also judged by the bench's bracket, so inside its band it passes only as it does
     # unmoved; any other figure inside its band passes
     assert g.ok == (reach < 1 and (f.ok or kind not in ("hold.strict", "hold.first"))), str(g)
+
+
+# a minimum's bound is one-sided: the reported minimum may lie under it, not over: the lowest
+# neighbour's D-to-Q (within the flat band), for the symmetric clock the overhead at the edges'
+# own minimum D-to-Q points (within D-to-Q's band)
+MINIMA = [("min_dq_edge.is_minimum", "rising_edge", _set_fig("min_dq_edge", "rising_edge", "t_dq"))]
+MINIMA_DUAL = [("symmetric.is_minimum", "", _set_fig("symmetric", "overhead"))]
+
+
+@pytest.mark.parametrize("reach", [0.5, 1.5])
+@pytest.mark.parametrize("path,kind,where,put", _band_params(MINIMA, MINIMA_DUAL))
+def test_minimum_band_edge(checked, path, kind, where, put, reach):
+    """A reported minimum 1.5 x its band over the bench's bound must fail, 0.5 x its band pass."""
+    c = checked(path)
+    f = next(f for f in c.findings() if f.kind == kind and f.where.startswith(where))
+    assert f.band is not None and f.band > 0 and math.isfinite(f.simulated)
+    r = copy.deepcopy(c.result)
+    put(r, f.simulated + reach * f.band)
+    g = next(g for g in c.findings(r) if g.kind == kind and g.where == f.where)
+    assert g.ok == (reach < 1), str(g)
 
 
 # --- the bench refuses what it cannot simulate ------------------------------------------------------
@@ -527,5 +800,5 @@ if not RESULTS:
     for _name in ("test_results_file_is_what_its_place_says", "test_bench_netlist",
                   "test_bench_lands_on_the_points", "test_results_match_independent_bench",
                   "test_corrupted_results_are_caught", "test_capacitance_rise_fall_swap_is_caught",
-                  "test_band_edge"):
+                  "test_aggregate_fault_is_caught", "test_band_edge", "test_minimum_band_edge"):
         del globals()[_name]

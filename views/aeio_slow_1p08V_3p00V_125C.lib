@@ -213,12 +213,12 @@ library (aeio_slow_1p08V_3p00V_125C) {
         rise_power (aeio_seq_power_2x2) {
           values ( \
             "0.052336, 0.052838", \
-            "0.051614, 0.052115" );
+            "0.051614, 0.052114" );
         }
         fall_power (aeio_seq_power_2x2) {
           values ( \
             "0.054113, 0.054819", \
-            "0.053402, 0.054105" );
+            "0.053402, 0.054106" );
         }
       }
     }
@@ -242,7 +242,7 @@ library (aeio_slow_1p08V_3p00V_125C) {
         fall_constraint (aeio_seq_check_2x2) {
           values ( \
             "0.40027, 0.41207", \
-            "0.43846, 0.45305" );
+            "0.43846, 0.45306" );
         }
       }
       timing () {
@@ -255,7 +255,7 @@ library (aeio_slow_1p08V_3p00V_125C) {
         }
         fall_constraint (aeio_seq_check_2x2) {
           values ( \
-            "0.42463, 0.36283", \
+            "0.42463, 0.36282", \
             "0.47463, 0.41004" );
         }
       }
@@ -264,13 +264,13 @@ library (aeio_slow_1p08V_3p00V_125C) {
         timing_type : hold_rising;
         rise_constraint (aeio_seq_check_2x2) {
           values ( \
-            "-0.01911, 0.02884", \
-            "-0.05017, -0.01643" );
+            "-0.0191, 0.02885", \
+            "-0.05021, -0.01642" );
         }
         fall_constraint (aeio_seq_check_2x2) {
           values ( \
-            "-0.16747, 0.2506", \
-            "-0.17919, -0.20248" );
+            "-0.16789, 0.25057", \
+            "-0.17917, -0.20246" );
         }
       }
       timing () {
@@ -283,8 +283,8 @@ library (aeio_slow_1p08V_3p00V_125C) {
         }
         fall_constraint (aeio_seq_check_2x2) {
           values ( \
-            "-0.0663, 0.00156", \
-            "-0.07144, -0.05084" );
+            "-0.06629, 0.00157", \
+            "-0.07143, -0.05083" );
         }
       }
       internal_power () {

@@ -188,23 +188,23 @@ library (aeio_typ_1p20V_3p30V_25C) {
         timing_type : falling_edge;
         cell_rise (aeio_seq_delay_2x2) {
           values ( \
-            "0.33765, 0.37853", \
-            "0.39909, 0.44005" );
+            "0.33763, 0.37852", \
+            "0.39908, 0.44005" );
         }
         rise_transition (aeio_seq_delay_2x2) {
           values ( \
-            "0.052617, 0.11941", \
+            "0.052618, 0.11941", \
             "0.052521, 0.11932" );
         }
         cell_fall (aeio_seq_delay_2x2) {
           values ( \
-            "0.33744, 0.37592", \
-            "0.39037, 0.42931" );
+            "0.33848, 0.37411", \
+            "0.39166, 0.4302" );
         }
         fall_transition (aeio_seq_delay_2x2) {
           values ( \
-            "0.043803, 0.09311", \
-            "0.043753, 0.093117" );
+            "0.043858, 0.093031", \
+            "0.04391, 0.093115" );
         }
       }
       internal_power () {
@@ -218,7 +218,7 @@ library (aeio_typ_1p20V_3p30V_25C) {
         fall_power (aeio_seq_power_2x2) {
           values ( \
             "0.068033, 0.068929", \
-            "0.06697, 0.06786" );
+            "0.06697, 0.067859" );
         }
       }
     }
@@ -227,9 +227,9 @@ library (aeio_typ_1p20V_3p30V_25C) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       nextstate_type : data;
-      capacitance : 0.013795;
-      rise_capacitance : 0.013795;
-      fall_capacitance : 0.013127;
+      capacitance : 0.013794;
+      rise_capacitance : 0.013794;
+      fall_capacitance : 0.013126;
       max_transition : 0.2;
       timing () {
         related_pin : "CLK";
@@ -250,13 +250,13 @@ library (aeio_typ_1p20V_3p30V_25C) {
         timing_type : setup_falling;
         rise_constraint (aeio_seq_check_2x2) {
           values ( \
-            "0.19552, 0.22192", \
-            "0.24832, 0.27472" );
+            "0.19553, 0.22193", \
+            "0.24833, 0.27473" );
         }
         fall_constraint (aeio_seq_check_2x2) {
           values ( \
-            "0.26044, 0.21323", \
-            "0.31044, 0.26044" );
+            "0.26224, 0.21503", \
+            "0.31503, 0.25945" );
         }
       }
       timing () {
@@ -264,13 +264,13 @@ library (aeio_typ_1p20V_3p30V_25C) {
         timing_type : hold_rising;
         rise_constraint (aeio_seq_check_2x2) {
           values ( \
-            "-0.03243, 0.00961", \
-            "-0.08257, -0.04654" );
+            "-0.0324, 0.0096", \
+            "-0.08258, -0.04655" );
         }
         fall_constraint (aeio_seq_check_2x2) {
           values ( \
-            "-0.14346, -0.12852", \
-            "-0.19419, 0.22085" );
+            "-0.14344, -0.1285", \
+            "-0.19418, 0.22086" );
         }
       }
       timing () {
@@ -278,13 +278,13 @@ library (aeio_typ_1p20V_3p30V_25C) {
         timing_type : hold_falling;
         rise_constraint (aeio_seq_check_2x2) {
           values ( \
-            "-0.08367, -0.13186", \
-            "-0.11248, -0.1514" );
+            "-0.08178, -0.13021", \
+            "-0.10594, -0.15281" );
         }
         fall_constraint (aeio_seq_check_2x2) {
           values ( \
             "-0.05986, 0.00059", \
-            "-0.09902, -0.05814" );
+            "-0.09902, -0.0581" );
         }
       }
       internal_power () {

@@ -321,20 +321,42 @@ def _golden_min(run, edge, pol, pts: list[Point], n: int) -> None:
         return math.inf if p.t_cq is None else p.t_dc + p.t_cq
     srt = sorted(pts, key=lambda p: p.t_dc)
     i = min(range(len(srt)), key=lambda k: math.inf if srt[k].t_cq is None else srt[k].t_dc + srt[k].t_cq)
-    a, b = srt[max(i - 1, 0)].t_dc, srt[min(i + 1, len(srt) - 1)].t_dc
+    _golden(dq, srt[max(i - 1, 0)].t_dc, srt[min(i + 1, len(srt) - 1)].t_dc, n)
+
+
+def _golden(f, a: float, b: float, n: int) -> None:
+    """n evaluations of f by golden section in [a, b], narrowing towards its minimum."""
     if n < 2:
         return
     x1, x2 = b - GOLDEN * (b - a), a + GOLDEN * (b - a)
-    f1, f2 = dq(x1), dq(x2)
+    f1, f2 = f(x1), f(x2)
     for _ in range(n - 2):
         if f1 <= f2:
             b, x2, f2 = x2, x1, f1
             x1 = b - GOLDEN * (b - a)
-            f1 = dq(x1)
+            f1 = f(x1)
         else:
             a, x1, f1 = x1, x2, f2
             x2 = a + GOLDEN * (b - a)
-            f2 = dq(x2)
+            f2 = f(x2)
+
+
+def slower_min_sweep(run, edge: str, pts: dict[str, list[Point]], n: int) -> None:
+    """The edge's minimum D-to-Q is the slower polarity's, and lies mostly where the two
+    characteristics cross: between the samples each polarity's own search placed around its own
+    minimum (extracted, ss: one polarity sampled every 30 ps there, the minimum read 11.5 ps high).
+    Golden-section search of the slower D-to-Q around the best sample of the two taken together,
+    both polarities run at each t_DC, n new t_DC; a failure of either counts as +inf."""
+    def dq(x: float) -> float:
+        got = [run(edge, pol, x) for pol in POLARITIES]
+        for pol, p in zip(POLARITIES, got):
+            pts[pol].append(p)
+        return math.inf if any(p.t_cq is None for p in got) else max(p.t_dc + p.t_cq for p in got)
+    xs, ys = method.slower(_curve(pts["rise"]), _curve(pts["fall"]))
+    i = int(np.argmin(xs + ys))
+    _golden(dq, float(xs[max(i - 1, 0)]), float(xs[min(i + 1, len(xs) - 1)]), n)
+    for pol in POLARITIES:
+        pts[pol].sort(key=lambda p: p.t_dc)
 
 
 def hold_sweep(run, edge: str, pol: str, limit: float, sw: dict, t_bit: float,
@@ -539,8 +561,9 @@ def characterise(kit: Kit, spec: Spec, corner: Corner, cell: Cell, run_dir: Path
 
 def _main_bench(res: Result, cell: Cell, run, sw: dict, t_bit: float) -> None:
     for edge in cell.edge_list:
-        res.curves[edge] = {pol: {"setup": [vars(p) for p in setup_sweep(run, edge, pol, sw)]}
-                            for pol in POLARITIES}
+        pts = {pol: setup_sweep(run, edge, pol, sw) for pol in POLARITIES}
+        slower_min_sweep(run, edge, pts, int(sw["refine_slower"]))
+        res.curves[edge] = {pol: {"setup": [vars(p) for p in pts[pol]]} for pol in POLARITIES}
     curves = {e: {p: _curve([Point(**x) for x in res.curves[e][p]["setup"]]) for p in POLARITIES}
               for e in cell.edge_list}
     setup = setup_figures(curves, cell, t_bit, sw)
@@ -593,11 +616,11 @@ def hold_figures(raw: dict, curves: dict, setup: dict, cell: Cell, sw: dict) -> 
             h = method.hold([x["t_h"] for x in pts], [x["t_cq"] for x in pts], limit,
                             float(sw["t_cq_resolution_ns"]))
             holds[e][p] = {"strict": h.strict, "first": h.first, "limit": h.limit}
-        t_cq_min = min(min(y for y in curves[e][p].region()[1]) for p in POLARITIES)
-        iri[e] = method.race_immunity(t_cq_min, max(holds[e][p]["strict"] for p in POLARITIES))
-    return {"hold": holds, "t_cq_min": {e: min(float(curves[e][p].region()[1].min()) for p in POLARITIES)
-                                        for e in cell.edge_list},
-            "race_immunity": {**iri, "worse": min(iri.values())}}
+    # per edge: its faster polarity's fastest clock-to-Q against its later strict hold
+    t_cq_min = {e: min(float(curves[e][p].region()[1].min()) for p in POLARITIES) for e in cell.edge_list}
+    for e in cell.edge_list:
+        iri[e] = method.race_immunity(t_cq_min[e], max(holds[e][p]["strict"] for p in POLARITIES))
+    return {"hold": holds, "t_cq_min": t_cq_min, "race_immunity": {**iri, "worse": min(iri.values())}}
 
 
 def energy_figures(run: dict, cell: Cell, t_bit: float) -> dict:
@@ -664,7 +687,7 @@ def _liberty_point(run, fine, edge: str, pol: str, seed: tuple[float, float], g:
     far = run(edge, pol, float(sw["t_dc_stop_ns"]))
     if far.t_cq is None:
         raise CharError(f"{edge}/{pol}: no capture with data set up {sw['t_dc_stop_ns']} ns early")
-    limit = max(method.setup_side_max(curve, best.t_dc), far.t_cq)
+    limit = method.hold_limit(curve, best.t_dc, far.t_cq)
     hsw = {**sw, "refine_hold": int(g["refine_hold"]), "t_h_step_ns": step / 2, "extend": int(g["hold_extend"]),
            "t_h_far_ns": round(h0 + step, 6), "t_h_far_step_ns": g["hold_far_step_ns"]}
     hpts = hold_sweep(run, edge, pol, limit, hsw, t_bit, start=round(h0 - step, 6))
@@ -938,14 +961,17 @@ def min_pulse_width(s: Session, cell: Cell, corner: Corner, spec: Spec) -> dict:
         if closing not in cell.edge_list:
             out[name] = None                       # a single-edge cell: no capture closes this pulse
             continue
-        per, out["curves"][name] = {}, {}
-        for pol in POLARITIES:
-            pts = pulse_sweep(run, closing, pol, mp, ramp)
-            out["curves"][name][pol] = [vars(p) for p in pts]
-            per[pol] = method.min_dq_curve(_curve(pts)).t_dc
-        out["by_polarity"][name] = per
-        out[name] = max(per.values())
+        pts = {pol: pulse_sweep(run, closing, pol, mp, ramp) for pol in POLARITIES}
+        out["curves"][name] = {pol: [vars(p) for p in pts[pol]] for pol in POLARITIES}
+        out["by_polarity"][name], out[name] = min_pulse(pts)
     return out
+
+
+def min_pulse(pts: dict[str, list[Point]]) -> tuple[dict[str, float], float]:
+    """ns: per Q direction (its pulse sweep's points), the width minimising w + t_CQ(w); and the
+    larger of the two, the pulse both directions need."""
+    per = {pol: method.min_dq_curve(_curve(p)).t_dc for pol, p in pts.items()}
+    return per, max(per.values())
 
 
 def _mean(xs: list[float]) -> float:
@@ -981,9 +1007,16 @@ def liberty_power(s: Session, kit: Kit, spec: Spec, corner: Corner, cell: Cell) 
         ev = runs[(d, c0, l0)]
         power["d"].append({"d_slew": d, **{dr: {f"CLK={v}": energy(ev, pin="d", dir=dr, CLK=v)
                                                   for v in (0, 1)} for dr in ("rise", "fall")}})
+    return power, pin_capacitance([e for ev in runs.values() for e in ev], corner.vdd)
+
+
+def pin_capacitance(events: list[dict], vdd: float) -> dict:
+    """pF per pin (data, clock) and direction of its edge: the largest charge of any such edge
+    of the power trains over vdd (the worst load a delay calculator may meet; Liberty's
+    rise_capacitance and fall_capacitance)."""
     caps = {}
     for role, pin in (("data", "d"), ("clock", "clk")):
-        evs = [e for ev in runs.values() for e in ev if e["pin"] == pin]
-        caps[role] = {dr: max(abs(e["charge_pc"]) for e in evs if e["dir"] == dr) / corner.vdd
+        evs = [e for e in events if e["pin"] == pin]
+        caps[role] = {dr: max(abs(e["charge_pc"]) for e in evs if e["dir"] == dr) / vdd
                       for dr in ("rise", "fall")}
-    return power, caps
+    return caps

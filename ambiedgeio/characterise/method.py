@@ -74,6 +74,12 @@ def setup_side_max(c: Curve, x: float) -> float:
     return float(max(c.at(x), ys[xs >= x].max(initial=-np.inf)))
 
 
+def hold_limit(c: Curve, x: float, far: float) -> float:
+    """The limit a hold must keep where the setup side reaches past the swept characteristic, to
+    data set up as early as the hold runs set it (t_CQ `far` there): the larger of the two."""
+    return max(setup_side_max(c, x), far)
+
+
 def slower(a: Curve, b: Curve) -> tuple[np.ndarray, np.ndarray]:
     """(t_DC, t_CQ) of the slower of two polarities over their common region, on the union of
     their samples (the paper takes the slower polarity per edge)."""

@@ -15,11 +15,16 @@ FEOL = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "NWel
 def device_region(gds: Path, cell: str, layers: Layers) -> db.DBox:
     ly = db.Layout()
     ly.read(str(gds))
-    c = ly.cell(cell)
+    return bounding_box(ly.cell(cell), [layers.li(ly, name) for name in FEOL]).to_dtype(ly.dbu)
+
+
+def bounding_box(cell: db.Cell, layer_indices: list[int]) -> db.Box:
+    """The smallest box holding every shape of the cell on any of the layers (the union of
+    each layer's bounding box)."""
     box = db.Box()
-    for name in FEOL:
-        box += c.bbox_per_layer(layers.li(ly, name))
-    return box.to_dtype(ly.dbu)
+    for li in layer_indices:
+        box += cell.bbox_per_layer(li)
+    return box
 
 
 def footprint(gds: Path, cell: str, layers: Layers) -> db.DBox:

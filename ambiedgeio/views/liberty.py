@@ -56,17 +56,18 @@ def tables(res: Result, spec: Spec, out_domain: str = "iovdd") -> dict[str, list
     return out
 
 
-def input_caps(res: Result) -> dict[str, float]:
-    """pF: each edge's worst case over the grid at the input's own swing; 'capacitance' is the
-    larger edge."""
-    rise = max(p.input_charge["rise"] for p in res.points) / res.v_in
-    fall = max(p.input_charge["fall"] for p in res.points) / res.v_in
+def input_caps(results: list[Result]) -> dict[str, float]:
+    """pF of an input over every arc from it: each edge's worst case over the grids at the
+    input's own swing; 'capacitance' is the larger edge."""
+    rise = max(p.input_charge["rise"] / r.v_in for r in results for p in r.points)
+    fall = max(p.input_charge["fall"] / r.v_in for r in results for p in r.points)
     return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": max(rise, fall)}
 
 
-def leakage_pw(res: Result) -> dict:
-    """Per input state ('when') and supply, pW; 'cell' is the worst state's total."""
-    per = {st: {s: w * 1e12 for s, w in sup.items()} for st, sup in res.leakage.items()}
+def leakage_pw(res: Result, powers: list[str]) -> dict:
+    """Per input state ('when'), pW from each of `powers` (the supplies the cell draws from);
+    'cell' is the worst state's total."""
+    per = {st: {s: w * 1e12 for s, w in sup.items() if s in powers} for st, sup in res.leakage.items()}
     return {"states": per, "cell": max(sum(s.values()) for s in per.values())}
 
 
@@ -162,13 +163,12 @@ def _levelshifter(cell: Cell, res: dict[str, Result], area: float, spec: Spec, c
     if cell.kind == "isolation":
         L.append("    is_isolation_cell : true;")
     L += _pg_pins(cell)
-    leak = leakage_pw(res[cell.arcs[0].key])        # every arc's deck reads every input state
+    leak = leakage_pw(res[cell.arcs[0].key], _powers(cell))     # every arc's deck reads every input state
     for st, sup in sorted(leak["states"].items()):
-        for pg, v in sorted((pg, v) for pg, v in sup.items() if pg in _powers(cell)):
+        for pg, v in sorted(sup.items()):
             L += ["    leakage_power () {", f'      when : "{st}";', f"      related_pg_pin : {pg};",
                   f"      value : {v:.5g};", "    }"]
-    cell_leak = max(sum(v for pg, v in sup.items() if pg in _powers(cell)) for sup in leak["states"].values())
-    L.append(f"    cell_leakage_power : {cell_leak:.5g};")
+    L.append(f"    cell_leakage_power : {leak['cell']:.5g};")
     for pin in cell.inputs:
         L += _shifter_input(cell, pin, [res[a.key] for a in cell.arcs if a.source == pin.name], spec, rng)
     for pin in cell.outputs:
@@ -178,8 +178,7 @@ def _levelshifter(cell: Cell, res: dict[str, Result], area: float, spec: Spec, c
 
 
 def _shifter_input(cell: Cell, pin: Pin, results: list[Result], spec: Spec, rng) -> list[str]:
-    caps = [input_caps(r) for r in results]
-    worst = {k: max(c[k] for c in caps) for k in caps[0]}
+    worst = input_caps(results)
     L = [f"    pin ({pin.name}) {{", "      direction : input;",
          f"      related_power_pin : {pin.domain};", f"      related_ground_pin : {pin.ground};",
          f"      input_voltage : {VOLTAGE_GROUPS[pin.domain]};", f"      input_signal_level : {pin.domain};"]
@@ -369,6 +368,13 @@ def _seq_leakage(cell: Cell, res: dict) -> list[str]:
     return L + [f"    cell_leakage_power : {res['leakage_pw']['mean']:.5g};"]
 
 
+def seq_limits(spec: Spec) -> dict[str, float]:
+    """A sequential cell's max_transition (every pin's) and Q's max_capacitance: as far as its
+    tables reach, the largest slew and load of its grid."""
+    g = _seq_grid(spec)
+    return {"max_transition": max(g["d_slews_ns"] + g["clk_slews_ns"]), "max_capacitance": max(g["loads_pf"])}
+
+
 def _pin_head(pin: Pin, direction: str) -> list[str]:
     return [f"    pin ({pin.name}) {{", f"      direction : {direction};",
             f"      related_power_pin : {pin.domain};", f"      related_ground_pin : {pin.ground};"]
@@ -421,15 +427,14 @@ def _sequential(cell: Cell, res: dict, area: float, spec: Spec, corner: Corner, 
     pins = _seq_pins(cell)
     ck, d, q = pins["clock"], pins["data"], pins["output"]
     t, tab = _seq_templates(spec), sequential_tables(res, spec)
-    g = _seq_grid(spec)
-    max_tr = max(g["d_slews_ns"] + g["clk_slews_ns"])      # the tables reach no further
+    lim = seq_limits(spec)
     (state,) = cell.state
     L = [f"  cell ({cell.name}) {{", f"    area : {area:g};", "    dont_use : true;", "    dont_touch : true;"]
     L += _pg_pins(cell) + _seq_leakage(cell, res) + statetable(cell) + _state_pin(state)
     # Q
     L += _pin_head(q, "output") + [f'      state_function : "{q.function}";',
-                                   f"      max_capacitance : {max(g['loads_pf']):g};",
-                                   f"      max_transition : {max_tr:g};"]
+                                   f"      max_capacitance : {lim['max_capacitance']:g};",
+                                   f"      max_transition : {lim['max_transition']:g};"]
     for arc in (a for a in cell.arcs if a.sink == q.name):
         L += ["      timing () {", f'        related_pin : "{arc.source}";', f"        timing_type : {arc.type};"]
         for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -438,7 +443,7 @@ def _sequential(cell: Cell, res: dict, area: float, spec: Spec, corner: Corner, 
     L += _arc_power(res, spec, ck.name, t["power"], q.domain) + ["    }"]
     # D
     L += _pin_head(d, "input") + ["      nextstate_type : data;"] + _caps(res, "data") + \
-        [f"      max_transition : {max_tr:g};"]
+        [f"      max_transition : {lim['max_transition']:g};"]
     for arc in (a for a in cell.arcs if a.source == d.name):
         L += ["      timing () {", f'        related_pin : "{arc.sink}";', f"        timing_type : {arc.type};"]
         for k in ("rise_constraint", "fall_constraint"):
@@ -447,7 +452,7 @@ def _sequential(cell: Cell, res: dict, area: float, spec: Spec, corner: Corner, 
     L += _input_power(res, "d", {"CLK=0": f"!{ck.name}", "CLK=1": ck.name}, t["d_power"], d.domain) + ["    }"]
     # CLK
     L += _pin_head(ck, "input") + ["      clock : true;"] + _caps(res, "clock") + \
-        [f"      max_transition : {max_tr:g};"]
+        [f"      max_transition : {lim['max_transition']:g};"]
     mpw = res["min_pulse_width"]
     L += ["      min_pulse_width () {", f"        constraint_high : {mpw['high']:.5g};",
           f"        constraint_low : {mpw['low']:.5g};", "      }"]

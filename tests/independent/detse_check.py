@@ -10,6 +10,14 @@ D-to-Q, the largest t_DC, the two around the edge's setup point and the largest 
 setup side (together they make the hold limit), and per edge the smallest t_CQ; then the
 minimum D-to-Q +-MIN_STEP_NS, and each hold (strict, first) a step either side.
 
+The figures the targets and the report read are derived here from the bench's own points, not
+read back from the per-edge figures: per edge, the slower polarity's minimum D-to-Q (the paper's
+delay is the slower output transition, section VI "Results"), both polarities at its reported
+t_DC and, MIN_STEP_NS either side, the polarity the reported curves make the slower there; the
+worse edge's of these; the worse edge's race immunity; for a dual-edge cell the symmetric-clock
+setup (section II-B, eq. 16: both polarities of each edge at the reported (t_DC,r, t_DC,f)), and
+the optimum duty cycle and its overhead (eq. 12 and 17) from the edges' own minima.
+
 The bench and the characteriser run the same simulator and models on the same netlist; what
 differs is numerics.  Against a 0.5 ps reference step, the characteriser's 10 ps maximum step
 moved t_CQ by 0.2-1 ps (up to 2 ps near the failure edge) and a pin edge by up to 0.35 ps; the
@@ -159,15 +167,42 @@ class CurvePlan:
 
 
 @dataclass
+class EdgePlan:
+    """An edge's minimum D-to-Q of the slower polarity: both polarities at the reported t_DC, and
+    MIN_STEP_NS before and after it the polarity the reported curves make the slower there (its
+    D-to-Q bounds the slower one's from below: enough to show that the point is a minimum)."""
+    edge: str
+    t_dc: float
+    sides: dict[int, str]               # -1 / +1 -> the polarity simulated a step before / after
+
+    def points(self) -> list[Point]:
+        return [Point(self.edge, p, self.t_dc) for p in POLARITIES] + \
+            [Point(self.edge, p, self.t_dc + k * MIN_STEP_NS) for k, p in self.sides.items()]
+
+
+@dataclass
+class SymmetricPlan:
+    """A dual-edge cell's setup for a symmetric clock: both polarities of each edge at the
+    reported (t_DC,r, t_DC,f)."""
+    t_dc: dict[str, float]              # edge -> the reported setup
+
+    def points(self) -> list[Point]:
+        return [Point(e, p, x) for e, x in self.t_dc.items() for p in POLARITIES]
+
+
+@dataclass
 class Plan:
     cell: str
     corner: str
     edges: str
     curves: dict[tuple[str, str], CurvePlan]
     pattern: str
+    edge_min: dict[str, EdgePlan] = field(default_factory=dict)
+    symmetric: SymmetricPlan | None = None          # None: a single-edge cell
 
     def points(self) -> list[Point]:
-        return list(dict.fromkeys(p for c in self.curves.values() for p in c.points()))
+        parts = [*self.curves.values(), *self.edge_min.values(), *filter(None, [self.symmetric])]
+        return list(dict.fromkeys(p for c in parts for p in c.points()))
 
 
 def _not_steep(reg, i: int) -> bool:
@@ -214,7 +249,20 @@ def plan(result: dict, kind: str) -> Plan:
         for p in POLARITIES:
             cp, reg = curves[(e, p)], region(result["curves"][e][p]["setup"])
             cp.slopes = {role: slope(reg, x) for role, x in cp.samples.items()}
-    return Plan(result["cell"], result["corner"], kind, curves, fig["energy"]["pattern"])
+    edge_min = {e: _edge_plan(result, e) for e in edges}
+    sym = SymmetricPlan({e: fig["symmetric"][k] for e, k in zip(EDGES, ("t_dc_r", "t_dc_f"))}) \
+        if kind == "dual" else None
+    return Plan(result["cell"], result["corner"], kind, curves, fig["energy"]["pattern"], edge_min, sym)
+
+
+def _edge_plan(result: dict, e: str) -> EdgePlan:
+    x = result["figures"]["min_dq_edge"][e]["t_dc"]
+    regs = {p: region(result["curves"][e][p]["setup"]) for p in POLARITIES}
+
+    def slower(t: float) -> str:             # a failed capture (NaN: before the region) is slowest
+        y = {p: interp(regs[p], t) for p in POLARITIES}
+        return max(POLARITIES, key=lambda p: math.inf if math.isnan(y[p]) else y[p])
+    return EdgePlan(e, x, {k: slower(x + k * MIN_STEP_NS) for k in (-1, 1)})
 
 
 # --- simulating a plan ------------------------------------------------------------------------------
@@ -300,7 +348,7 @@ def compare(result: dict, sim: Sim, expected_edges: str) -> list[Finding]:
     edges = EDGES if expected_edges == "dual" else EDGES[:1]
     out = [Finding("edges", "cell kind", result.get("edges"), expected_edges, None,
                    result.get("edges") == expected_edges)]
-    for key in ("curves", "min_dq", "hold", "t_cq_min", "race_immunity"):
+    for key in ("curves", "min_dq", "min_dq_edge", "hold", "t_cq_min", "race_immunity"):
         d = result.get("curves") if key == "curves" else _get(result, "figures", key, default={})
         got = sorted(d) if isinstance(d, dict) else []
         got = [k for k in got if k != "worse"]
@@ -310,6 +358,7 @@ def compare(result: dict, sim: Sim, expected_edges: str) -> list[Finding]:
         for p in POLARITIES:
             out += _curve_findings(result, sim, sim.plan.curves[(e, p)])
         out += _edge_findings(result, sim, e)
+    out += _aggregate_findings(result, sim)
     out += _energy_findings(result, sim)
     return out
 
@@ -386,17 +435,131 @@ def _curve_findings(result: dict, sim: Sim, cp: CurvePlan) -> list[Finding]:
     return out
 
 
-def _edge_findings(result: dict, sim: Sim, e: str) -> list[Finding]:
-    tol = TOLERANCE["t_cq"]
-    t_min = min(m.t_cq for p in POLARITIES for cp in [sim.plan.curves[(e, p)]]
-                if "t_cq_min" in cp.samples for m in [sim.points[Point(e, p, cp.samples["t_cq_min"])]])
-    out = [_rel("t_cq_min", e, _get(result, "figures", "t_cq_min", e), t_min, tol)]
-    # internal race immunity: the smallest t_CQ less the later strict hold of the two
-    # polarities, each known to its bracket step
+def _t_cq_min(sim: Sim, e: str) -> float:
+    return min(m.t_cq for p in POLARITIES for cp in [sim.plan.curves[(e, p)]]
+               if "t_cq_min" in cp.samples for m in [sim.points[Point(e, p, cp.samples["t_cq_min"])]])
+
+
+def _race(sim: Sim, e: str) -> tuple[float, float]:
+    """Internal race immunity of an edge (eq. 21): the smallest t_CQ less the later strict hold
+    of the two polarities; its band: t_CQ's and the hold's bracket step."""
+    t_min = _t_cq_min(sim, e)
     later = max((sim.plan.curves[(e, p)].holds["strict"] for p in POLARITIES), key=lambda h: h.centre)
+    return t_min - later.centre, TOLERANCE["t_cq"] * t_min + later.step
+
+
+def _edge_findings(result: dict, sim: Sim, e: str) -> list[Finding]:
+    out = [_rel("t_cq_min", e, _get(result, "figures", "t_cq_min", e), _t_cq_min(sim, e), TOLERANCE["t_cq"])]
+    race, band = _race(sim, e)
     out.append(_rel("race_immunity", f"{e} (abs band: t_CQ's + hold step)",
-                    _get(result, "figures", "race_immunity", e), t_min - later.centre, 0.0,
-                    tol * t_min + later.step))
+                    _get(result, "figures", "race_immunity", e), race, 0.0, band))
+    return out
+
+
+# --- the aggregates, from the bench's own points --------------------------------------------------
+def _dq(m: Measured) -> float:
+    return math.inf if m.t_cq is None else m.t_dc + m.t_cq
+
+
+def _slower_dq(sim: Sim, e: str, x: float) -> float:
+    """D-to-Q of the slower polarity of edge e with data at x (both polarities simulated there)."""
+    return max(_dq(sim.points[Point(e, p, x)]) for p in POLARITIES)
+
+
+def _location(kind: str, where: str, rep, planned: float) -> Finding:
+    """Where a minimum lies, as planned from the original results: MIN_STEP_NS either side, the
+    bracket the bench shows it a minimum in."""
+    rep = _num(rep)
+    return Finding(kind, f"{where} (abs +-{MIN_STEP_NS * 1e3:g} ps)", rep, planned, MIN_STEP_NS,
+                   abs(rep - planned) < MIN_STEP_NS)
+
+
+def _aggregate_findings(result: dict, sim: Sim) -> list[Finding]:
+    tol, flat = TOLERANCE["t_cq"], TOLERANCE["min_dq_flat"]
+    fig = _get(result, "figures", default={})
+    out, slow = [], {}
+    for e, ep in sim.plan.edge_min.items():
+        slow[e] = at = _slower_dq(sim, e, ep.t_dc)
+        rep = _get(fig, "min_dq_edge", e, default={})
+        t_dc, t_cq, t_dq = (_num(_get(rep, k)) for k in ("t_dc", "t_cq", "t_dq"))
+        out.append(_rel("min_dq_edge.t_dq", f"{e} (slower polarity)", t_dq, at, tol))
+        out.append(_rel("min_dq_edge.t_cq", f"{e} (t_DQ - its t_DC)", t_cq, at - t_dc, tol))
+        out.append(_location("min_dq_edge.t_dc", e, t_dc, ep.t_dc))
+        # a step either side, the D-to-Q of the polarity the curves make the slower there bounds
+        # the slower one's from below: no lower than here, it shows this point a minimum
+        low = min(_dq(sim.points[Point(e, p, ep.t_dc + k * MIN_STEP_NS)]) for k, p in ep.sides.items())
+        sides = ", ".join(f"{p} {k * MIN_STEP_NS * 1e3:+g} ps" for k, p in ep.sides.items())
+        out.append(Finding("min_dq_edge.is_minimum", f"{e} (t_DQ of {sides})",
+                           t_dq, low, flat, low >= at - flat and t_dq <= low + flat))
+    worse = max(slow, key=slow.get)
+    out.append(_rel("worse_min_dq", f"the slower edge, {worse}", _get(fig, "worse_min_dq"), slow[worse], tol))
+    races = {e: _race(sim, e) for e in sim.plan.edge_min}
+    e = min(races, key=lambda k: races[k][0])
+    out.append(_rel("race_immunity.worse", f"the worse edge, {e} (abs band)",
+                    _get(fig, "race_immunity", "worse"), races[e][0], 0.0, races[e][1]))
+    if sim.plan.symmetric is None:
+        out += _single_edge_setup(fig, sim, slow)
+    else:
+        out += _symmetric_findings(fig, sim)
+        out += _optimum_duty_findings(fig, sim, slow)
+    return out
+
+
+def _single_edge_setup(fig: dict, sim: Sim, slow: dict[str, float]) -> list[Finding]:
+    """A single-edge cell's setup is its edge's minimum D-to-Q, the overhead that D-to-Q."""
+    e = EDGES[0]
+    s = _get(fig, "symmetric", default={})
+    return [_rel("symmetric.overhead", "single edge: its minimum D-to-Q", _get(s, "overhead"), slow[e],
+                 TOLERANCE["t_cq"]),
+            _location("symmetric.t_dc", "t_dc_r", _get(s, "t_dc_r"), sim.plan.edge_min[e].t_dc)]
+
+
+def _halves(sim: Sim, t_dc: dict[str, float]) -> dict[str, float]:
+    """eq. 16's two half cycles with data at t_dc (edge -> t_DC): 'half_r' is released at the
+    rising edge, t_CQ,r (slower polarity) + t_DC,f.  t_CQ is the simulated D-to-Q less the asked
+    t_DC: t_CQ at the asked point to first order (D-to-Q is flat near its minimum)."""
+    r, f = (t_dc[e] for e in EDGES)
+    c_r, c_f = (_slower_dq(sim, e, t_dc[e]) - t_dc[e] for e in EDGES)
+    return {"half_r": c_r + f, "half_f": c_f + r}
+
+
+def _symmetric_findings(fig: dict, sim: Sim) -> list[Finding]:
+    """A half cycle's overhead is a D-to-Q (t_CQ of one edge, t_DC of the other): D-to-Q's band."""
+    tol, flat = TOLERANCE["t_cq"], TOLERANCE["min_dq_flat"]
+    s = _get(fig, "symmetric", default={})
+    halves = _halves(sim, sim.plan.symmetric.t_dc)
+    out = [_rel("symmetric.half", k, _get(s, k), v, tol) for k, v in halves.items()]
+    k = max(halves, key=halves.get)
+    out.append(_rel("symmetric.overhead", f"the larger half, {k} (eq. 16)", _get(s, "overhead"), halves[k],
+                    tol))
+    for key, e in zip(("t_dc_r", "t_dc_f"), EDGES):
+        out.append(_location("symmetric.t_dc", key, _get(s, key), sim.plan.symmetric.t_dc[e]))
+    # a minimum: no worse than at the edges' own minimum D-to-Q points, on the bench and as reported
+    own = _halves(sim, {e: ep.t_dc for e, ep in sim.plan.edge_min.items()})
+    j = max(own, key=own.get)
+    rep = _num(_get(s, "overhead"))
+    band = tol * own[j]
+    out.append(Finding("symmetric.is_minimum", f"no worse than at the edges' minimum D-to-Q ({j})", rep,
+                       own[j], band, halves[k] <= own[j] + flat and rep <= own[j] + band))
+    return out
+
+
+def _optimum_duty_findings(fig: dict, sim: Sim, slow: dict[str, float]) -> list[Finding]:
+    """eq. 17: the overhead (D_DQ,r + D_DQ,f) / 2; eq. 12: the duty cycle that gives both half
+    cycles that overhead, 0.5 + (t_CQ,r + t_DC,f - t_CQ,f - t_DC,r) / (2 T), T the bench's clock
+    period (two bit periods); each edge at its own minimum D-to-Q."""
+    tol = TOLERANCE["t_cq"]
+    o = _get(fig, "optimum_duty", default={})
+    x = {e: ep.t_dc for e, ep in sim.plan.edge_min.items()}
+    c = {e: slow[e] - x[e] for e in EDGES}
+    r, f = EDGES
+    period = 2 * sim.setup.t_bit
+    duty = 0.5 + (c[r] + x[f] - c[f] - x[r]) / (2 * period)
+    out = [_rel("optimum_duty.overhead", "(eq. 17)", _get(o, "overhead"), (slow[r] + slow[f]) / 2, tol),
+           _rel("optimum_duty.duty", "(eq. 12, abs band: the two t_CQ's)", _get(o, "duty"), duty, 0.0,
+                tol * (c[r] + c[f]) / (2 * period))]
+    for key, e in zip(("t_dc_r", "t_dc_f"), EDGES):
+        out.append(_location("optimum_duty.t_dc", key, _get(o, key), x[e]))
     return out
 
 

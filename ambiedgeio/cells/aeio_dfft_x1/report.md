@@ -8,14 +8,23 @@ Systems, 2005), section II-B "Timing Parameters and Metrics"; ambiedgeio/charact
 one ngspice session per corner, kit models with
 pre_layout=1.  Bench: CLK and D from a 50 ps ideal ramp through a sg13g2_inv_1 pre-driver and a sg13g2_inv_1 driver,
 Q loaded by 14 x sg13g2_inv_1; 500 Mb/s (dual-edge clock 250 MHz, single-edge 500 MHz); energy at 25 % data activity.
-Times at the cell's pins, 50 % to 50 %; t_DC > 0: data before the clock.  FO4: sg13g2_inv_1 into
-4 x sg13g2_inv_1 by the same flow: tt 47.8 ps, ss 73.9 ps.
+Times at the cell's pins, 50 % to 50 %; t_DC > 0: data before the clock.  FO4: sg13g2_inv_1 in a
+chain in which every stage drives four copies of itself, by the same flow: tt 70.7 ps, ss 110.4 ps.
+
+C_CLK and C_D: the charge into the pin per full-swing edge over vdd in the energy run, the mean of its
+rising and its falling edges (UNMET.md's C_CLK too).  The paper counts a storage element in the clock
+network's power by its clock load (section III-A "Energy Savings in Clock Distribution System"), a
+capacitance the network charges once and discharges once per cycle, and the load on the data driver
+likewise enters the energy (section VI "Results"); over a cycle the two edges move the same charge, so
+they differ only by what falls outside each edge's window.  The Liberty's pin capacitances are another
+measure: each edge's largest charge on the Liberty bench, 'capacitance' the larger edge (the worst load
+a delay calculator meets).
 
 ## Sign-off
 
-- DRC (main + extra + antenna, no density): DRC clean (893 rule categories checked, 12.7 s)
-- LVS (kit run_lvs.py against the CDL): LVS match (3.6 s)
-- extraction (Magic): 32 transistor fingers, 0.3 s
+- DRC (main + extra + antenna, no density): DRC clean (893 rule categories checked, 31.1 s)
+- LVS (kit run_lvs.py against the CDL): LVS match (8.7 s)
+- extraction (Magic): 32 transistor fingers, 0.7 s
 
 ## Area
 
@@ -34,45 +43,45 @@ Times at the cell's pins, 50 % to 50 %; t_DC > 0: data before the clock.  FO4: s
 
 | figure | aeio_dfft_x1 (schematic) | FO4 | aeio_dfft_x1 (extracted (Magic)) | FO4 | sg13g2_dfrbp_1 (kit, schematic) | FO4 | sg13g2_dfrbp_1 (kit, extracted (Magic)) | FO4 |
 |---|---|---|---|---|---|---|---|---|
-| min D-to-Q, rising CLK, Q rising: t_DQ | 337.6 ps | 7.06 | 590.3 ps | 12.34 | 437.7 ps | 9.15 | 534.6 ps | 11.18 |
-| min D-to-Q, rising CLK, Q rising: at t_DC (setup, eq. 20) | 61.9 ps | 1.29 | 143.6 ps | 3.00 | 115.0 ps | 2.40 | 170.1 ps | 3.56 |
-| min D-to-Q, rising CLK, Q rising: t_CQ there | 275.7 ps | 5.76 | 446.6 ps | 9.34 | 322.7 ps | 6.75 | 364.4 ps | 7.62 |
-| min D-to-Q, rising CLK, Q falling: t_DQ | 372.1 ps | 7.78 | 641.3 ps | 13.41 | 385.5 ps | 8.06 | 486.2 ps | 10.16 |
-| min D-to-Q, rising CLK, Q falling: at t_DC (setup, eq. 20) | 125.2 ps | 2.62 | 264.9 ps | 5.54 | 118.2 ps | 2.47 | 173.7 ps | 3.63 |
-| min D-to-Q, rising CLK, Q falling: t_CQ there | 246.9 ps | 5.16 | 376.4 ps | 7.87 | 267.3 ps | 5.59 | 312.5 ps | 6.53 |
-| min D-to-Q, falling CLK, Q rising: t_DQ | 364.6 ps | 7.62 | 639.6 ps | 13.37 | - |  | - |  |
-| min D-to-Q, falling CLK, Q rising: at t_DC (setup, eq. 20) | 96.3 ps | 2.01 | 230.9 ps | 4.83 | - |  | - |  |
-| min D-to-Q, falling CLK, Q rising: t_CQ there | 268.2 ps | 5.61 | 408.7 ps | 8.54 | - |  | - |  |
-| min D-to-Q, falling CLK, Q falling: t_DQ | 341.9 ps | 7.15 | 649.9 ps | 13.59 | - |  | - |  |
-| min D-to-Q, falling CLK, Q falling: at t_DC (setup, eq. 20) | 96.8 ps | 2.02 | 248.6 ps | 5.20 | - |  | - |  |
-| min D-to-Q, falling CLK, Q falling: t_CQ there | 245.2 ps | 5.13 | 401.3 ps | 8.39 | - |  | - |  |
-| worse-edge minimum D-to-Q (slower polarity) | 380.4 ps | 7.95 | 665.2 ps | 13.91 | 437.7 ps | 9.15 | 534.6 ps | 11.18 |
-| setup, symmetric clock: t_DC,r | 112.0 ps | 2.34 | 249.2 ps | 5.21 | - |  | - |  |
-| setup, symmetric clock: t_DC,f | 104.1 ps | 2.18 | 241.8 ps | 5.05 | - |  | - |  |
-| overhead per half cycle, symmetric clock (eq. 16) | 373.8 ps | 7.81 | 658.1 ps | 13.76 | - |  | - |  |
-| overhead per half cycle, optimum duty cycle (eq. 17) | 372.5 ps | 7.79 | 657.6 ps | 13.75 | - |  | - |  |
-| optimum duty cycle at the bench clock (eq. 12) | 49.6 % |  | 50.2 % |  | - |  | - |  |
-| hold, rising CLK, Q rising (every later change) | -41.2 ps | -0.86 | 394.3 ps | 8.24 | -18.0 ps | -0.38 | -43.7 ps | -0.91 |
-| hold, rising CLK, Q rising, first crossing | -41.2 ps | -0.86 | 394.3 ps | 8.24 | -18.0 ps | -0.38 | -43.7 ps | -0.91 |
-| hold, rising CLK, Q falling (every later change) | -28.0 ps | -0.59 | -46.3 ps | -0.97 | -38.2 ps | -0.80 | -19.2 ps | -0.40 |
-| hold, rising CLK, Q falling, first crossing | -28.0 ps | -0.59 | -46.3 ps | -0.97 | -38.2 ps | -0.80 | -19.2 ps | -0.40 |
-| internal race immunity, rising CLK | 221.8 ps | 4.64 | -99.4 ps | -2.08 | 274.9 ps | 5.75 | 316.2 ps | 6.61 |
-| hold, falling CLK, Q rising (every later change) | -24.4 ps | -0.51 | -35.3 ps | -0.74 | - |  | - |  |
-| hold, falling CLK, Q rising, first crossing | -24.4 ps | -0.51 | -35.3 ps | -0.74 | - |  | - |  |
-| hold, falling CLK, Q falling (every later change) | -58.8 ps | -1.23 | -128.6 ps | -2.69 | - |  | - |  |
-| hold, falling CLK, Q falling, first crossing | -58.8 ps | -1.23 | -128.6 ps | -2.69 | - |  | - |  |
-| internal race immunity, falling CLK | 243.7 ps | 5.09 | 382.0 ps | 7.99 | - |  | - |  |
-| internal race immunity, worse edge | 221.8 ps | 4.64 | -99.4 ps | -2.08 | 274.9 ps | 5.75 | 316.2 ps | 6.61 |
-| 10 % push-out setup, rising CLK, Q rising (comparison) | 54.1 ps | 1.13 | 132.0 ps | 2.76 | 106.9 ps | 2.23 | 172.2 ps | 3.60 |
-| glitch setup (Q 10 % of vdd), rising CLK, Q rising (comparison) | 39.2 ps | 0.82 | 96.1 ps | 2.01 | 90.3 ps | 1.89 | 132.1 ps | 2.76 |
-| 10 % push-out setup, rising CLK, Q falling (comparison) | 176.3 ps | 3.69 | 351.3 ps | 7.34 | 108.9 ps | 2.28 | 163.8 ps | 3.42 |
-| glitch setup (Q 10 % of vdd), rising CLK, Q falling (comparison) | 101.9 ps | 2.13 | 219.9 ps | 4.60 | 90.8 ps | 1.90 | 133.8 ps | 2.80 |
-| 10 % push-out setup, falling CLK, Q rising (comparison) | 108.5 ps | 2.27 | 283.1 ps | 5.92 | - |  | - |  |
-| glitch setup (Q 10 % of vdd), falling CLK, Q rising (comparison) | 77.9 ps | 1.63 | 180.9 ps | 3.78 | - |  | - |  |
-| 10 % push-out setup, falling CLK, Q falling (comparison) | 99.4 ps | 2.08 | 270.7 ps | 5.66 | - |  | - |  |
-| glitch setup (Q 10 % of vdd), falling CLK, Q falling (comparison) | 65.3 ps | 1.37 | 176.9 ps | 3.70 | - |  | - |  |
+| min D-to-Q, rising CLK, Q rising: t_DQ | 337.6 ps | 4.77 | 590.3 ps | 8.35 | 437.7 ps | 6.19 | 534.6 ps | 7.56 |
+| min D-to-Q, rising CLK, Q rising: at t_DC (setup, eq. 20) | 61.9 ps | 0.88 | 143.6 ps | 2.03 | 114.8 ps | 1.62 | 168.8 ps | 2.39 |
+| min D-to-Q, rising CLK, Q rising: t_CQ there | 275.7 ps | 3.90 | 446.6 ps | 6.32 | 322.9 ps | 4.57 | 365.8 ps | 5.17 |
+| min D-to-Q, rising CLK, Q falling: t_DQ | 372.1 ps | 5.26 | 641.3 ps | 9.07 | 385.5 ps | 5.45 | 486.2 ps | 6.88 |
+| min D-to-Q, rising CLK, Q falling: at t_DC (setup, eq. 20) | 125.2 ps | 1.77 | 264.9 ps | 3.75 | 118.2 ps | 1.67 | 173.7 ps | 2.46 |
+| min D-to-Q, rising CLK, Q falling: t_CQ there | 246.9 ps | 3.49 | 376.4 ps | 5.32 | 267.3 ps | 3.78 | 312.5 ps | 4.42 |
+| min D-to-Q, falling CLK, Q rising: t_DQ | 364.6 ps | 5.16 | 639.6 ps | 9.05 | - |  | - |  |
+| min D-to-Q, falling CLK, Q rising: at t_DC (setup, eq. 20) | 96.5 ps | 1.36 | 230.9 ps | 3.27 | - |  | - |  |
+| min D-to-Q, falling CLK, Q rising: t_CQ there | 268.1 ps | 3.79 | 408.7 ps | 5.78 | - |  | - |  |
+| min D-to-Q, falling CLK, Q falling: t_DQ | 341.9 ps | 4.84 | 649.8 ps | 9.19 | - |  | - |  |
+| min D-to-Q, falling CLK, Q falling: at t_DC (setup, eq. 20) | 96.8 ps | 1.37 | 247.6 ps | 3.50 | - |  | - |  |
+| min D-to-Q, falling CLK, Q falling: t_CQ there | 245.2 ps | 3.47 | 402.2 ps | 5.69 | - |  | - |  |
+| worse-edge minimum D-to-Q (slower polarity) | 375.4 ps | 5.31 | 657.8 ps | 9.30 | 437.7 ps | 6.19 | 534.6 ps | 7.56 |
+| setup, symmetric clock: t_DC,r | 116.0 ps | 1.64 | 241.2 ps | 3.41 | - |  | - |  |
+| setup, symmetric clock: t_DC,f | 112.1 ps | 1.59 | 237.8 ps | 3.36 | - |  | - |  |
+| overhead per half cycle, symmetric clock (eq. 16) | 371.8 ps | 5.26 | 654.6 ps | 9.26 | - |  | - |  |
+| overhead per half cycle, optimum duty cycle (eq. 17) | 370.0 ps | 5.23 | 653.8 ps | 9.25 | - |  | - |  |
+| optimum duty cycle at the bench clock (eq. 12) | 49.6 % |  | 50.3 % |  | - |  | - |  |
+| hold, rising CLK, Q rising (every later change) | -41.3 ps | -0.58 | 395.0 ps | 5.59 | -18.8 ps | -0.27 | -44.4 ps | -0.63 |
+| hold, rising CLK, Q rising, first crossing | -41.3 ps | -0.58 | 395.0 ps | 5.59 | -18.8 ps | -0.27 | -44.4 ps | -0.63 |
+| hold, rising CLK, Q falling (every later change) | -23.6 ps | -0.33 | -54.8 ps | -0.78 | -38.3 ps | -0.54 | -24.9 ps | -0.35 |
+| hold, rising CLK, Q falling, first crossing | -23.6 ps | -0.33 | -54.8 ps | -0.78 | -38.3 ps | -0.54 | -24.9 ps | -0.35 |
+| internal race immunity, rising CLK | 217.4 ps | 3.07 | -100.1 ps | -1.42 | 275.8 ps | 3.90 | 321.9 ps | 4.55 |
+| hold, falling CLK, Q rising (every later change) | -16.5 ps | -0.23 | -40.8 ps | -0.58 | - |  | - |  |
+| hold, falling CLK, Q rising, first crossing | -16.5 ps | -0.23 | -40.8 ps | -0.58 | - |  | - |  |
+| hold, falling CLK, Q falling (every later change) | -50.5 ps | -0.71 | -132.8 ps | -1.88 | - |  | - |  |
+| hold, falling CLK, Q falling, first crossing | -50.5 ps | -0.71 | -132.8 ps | -1.88 | - |  | - |  |
+| internal race immunity, falling CLK | 235.8 ps | 3.33 | 387.4 ps | 5.48 | - |  | - |  |
+| internal race immunity, worse edge | 217.4 ps | 3.07 | -100.1 ps | -1.42 | 275.8 ps | 3.90 | 321.9 ps | 4.55 |
+| 10 % push-out setup, rising CLK, Q rising (comparison) | 54.1 ps | 0.77 | 132.0 ps | 1.87 | 106.9 ps | 1.51 | 172.2 ps | 2.43 |
+| glitch setup (Q 10 % of vdd), rising CLK, Q rising (comparison) | 39.2 ps | 0.56 | 96.1 ps | 1.36 | 90.3 ps | 1.28 | 132.1 ps | 1.87 |
+| 10 % push-out setup, rising CLK, Q falling (comparison) | 176.3 ps | 2.49 | 351.3 ps | 4.97 | 108.9 ps | 1.54 | 163.8 ps | 2.32 |
+| glitch setup (Q 10 % of vdd), rising CLK, Q falling (comparison) | 101.9 ps | 1.44 | 219.9 ps | 3.11 | 90.8 ps | 1.28 | 133.8 ps | 1.89 |
+| 10 % push-out setup, falling CLK, Q rising (comparison) | 108.5 ps | 1.53 | 283.1 ps | 4.00 | - |  | - |  |
+| glitch setup (Q 10 % of vdd), falling CLK, Q rising (comparison) | 77.9 ps | 1.10 | 180.9 ps | 2.56 | - |  | - |  |
+| 10 % push-out setup, falling CLK, Q falling (comparison) | 99.4 ps | 1.41 | 270.7 ps | 3.83 | - |  | - |  |
+| glitch setup (Q 10 % of vdd), falling CLK, Q falling (comparison) | 65.3 ps | 0.92 | 176.9 ps | 2.50 | - |  | - |  |
 | C_CLK (charge per edge / vdd, mean of rise and fall) | 8.33 fF |  | 18.7 fF |  | 3.75 fF |  | 4.41 fF |  |
-| C_D | 4.31 fF |  | 12.9 fF |  | 1.72 fF |  | 2.53 fF |  |
+| C_D (charge per edge / vdd, mean of rise and fall) | 4.31 fF |  | 12.9 fF |  | 1.72 fF |  | 2.53 fF |  |
 | energy per clock cycle, cell | 49.1 fJ |  | 80.5 fJ |  | 36.5 fJ |  | 46.4 fJ |  |
 | energy per clock cycle, clk driver | 15.7 fJ |  | 30.8 fJ |  | 8.72 fJ |  | 9.71 fJ |  |
 | energy per clock cycle, d driver | 2.85 fJ |  | 5.53 fJ |  | 0.696 fJ |  | 0.854 fJ |  |
@@ -86,45 +95,45 @@ Times at the cell's pins, 50 % to 50 %; t_DC > 0: data before the clock.  FO4: s
 
 | figure | aeio_dfft_x1 (schematic) | FO4 | aeio_dfft_x1 (extracted (Magic)) | FO4 | sg13g2_dfrbp_1 (kit, schematic) | FO4 | sg13g2_dfrbp_1 (kit, extracted (Magic)) | FO4 |
 |---|---|---|---|---|---|---|---|---|
-| min D-to-Q, rising CLK, Q rising: t_DQ | 533.5 ps | 7.21 | 948.3 ps | 12.82 | 693.6 ps | 9.38 | 852.8 ps | 11.53 |
-| min D-to-Q, rising CLK, Q rising: at t_DC (setup, eq. 20) | 105.9 ps | 1.43 | 245.0 ps | 3.31 | 196.7 ps | 2.66 | 291.5 ps | 3.94 |
-| min D-to-Q, rising CLK, Q rising: t_CQ there | 427.6 ps | 5.78 | 703.3 ps | 9.51 | 496.9 ps | 6.72 | 561.3 ps | 7.59 |
-| min D-to-Q, rising CLK, Q falling: t_DQ | 584.7 ps | 7.91 | 1022.9 ps | 13.83 | 616.5 ps | 8.34 | 781.1 ps | 10.56 |
-| min D-to-Q, rising CLK, Q falling: at t_DC (setup, eq. 20) | 197.0 ps | 2.66 | 423.9 ps | 5.73 | 193.7 ps | 2.62 | 282.7 ps | 3.82 |
-| min D-to-Q, rising CLK, Q falling: t_CQ there | 387.7 ps | 5.24 | 599.0 ps | 8.10 | 422.8 ps | 5.72 | 498.5 ps | 6.74 |
-| min D-to-Q, falling CLK, Q rising: t_DQ | 576.2 ps | 7.79 | 1031.7 ps | 13.95 | - |  | - |  |
-| min D-to-Q, falling CLK, Q rising: at t_DC (setup, eq. 20) | 157.5 ps | 2.13 | 382.4 ps | 5.17 | - |  | - |  |
-| min D-to-Q, falling CLK, Q rising: t_CQ there | 418.7 ps | 5.66 | 649.3 ps | 8.78 | - |  | - |  |
-| min D-to-Q, falling CLK, Q falling: t_DQ | 538.3 ps | 7.28 | 1038.0 ps | 14.04 | - |  | - |  |
-| min D-to-Q, falling CLK, Q falling: at t_DC (setup, eq. 20) | 153.8 ps | 2.08 | 398.2 ps | 5.39 | - |  | - |  |
-| min D-to-Q, falling CLK, Q falling: t_CQ there | 384.5 ps | 5.20 | 639.8 ps | 8.65 | - |  | - |  |
-| worse-edge minimum D-to-Q (slower polarity) | 596.7 ps | 8.07 | 1059.7 ps | 14.33 | 693.6 ps | 9.38 | 852.8 ps | 11.53 |
-| setup, symmetric clock: t_DC,r | 190.2 ps | 2.57 | 398.8 ps | 5.39 | - |  | - |  |
-| setup, symmetric clock: t_DC,f | 181.9 ps | 2.46 | 388.3 ps | 5.25 | - |  | - |  |
-| overhead per half cycle, symmetric clock (eq. 16) | 589.7 ps | 7.97 | 1049.3 ps | 14.19 | - |  | - |  |
-| overhead per half cycle, optimum duty cycle (eq. 17) | 586.4 ps | 7.93 | 1048.8 ps | 14.18 | - |  | - |  |
-| optimum duty cycle at the bench clock (eq. 12) | 49.4 % |  | 50.3 % |  | - |  | - |  |
-| hold, rising CLK, Q rising (every later change) | -59.7 ps | -0.81 | 637.2 ps | 8.62 | -25.9 ps | -0.35 | -56.6 ps | -0.77 |
-| hold, rising CLK, Q rising, first crossing | -59.7 ps | -0.81 | 637.2 ps | 8.62 | -25.9 ps | -0.35 | -56.6 ps | -0.77 |
-| hold, rising CLK, Q falling (every later change) | -32.8 ps | -0.44 | -33.8 ps | -0.46 | -23.6 ps | -0.32 | 35.3 ps | 0.48 |
-| hold, rising CLK, Q falling, first crossing | -32.8 ps | -0.44 | -33.8 ps | -0.46 | -23.6 ps | -0.32 | 35.3 ps | 0.48 |
-| internal race immunity, rising CLK | 339.9 ps | 4.60 | -132.3 ps | -1.79 | 429.8 ps | 5.81 | 437.8 ps | 5.92 |
-| hold, falling CLK, Q rising (every later change) | -25.9 ps | -0.35 | -20.4 ps | -0.28 | - |  | - |  |
-| hold, falling CLK, Q rising, first crossing | -25.9 ps | -0.35 | -20.4 ps | -0.28 | - |  | - |  |
-| hold, falling CLK, Q falling (every later change) | -74.2 ps | -1.00 | -91.3 ps | -1.24 | - |  | - |  |
-| hold, falling CLK, Q falling, first crossing | -74.2 ps | -1.00 | -91.3 ps | -1.24 | - |  | - |  |
-| internal race immunity, falling CLK | 372.7 ps | 5.04 | 583.3 ps | 7.89 | - |  | - |  |
-| internal race immunity, worse edge | 339.9 ps | 4.60 | -132.3 ps | -1.79 | 429.8 ps | 5.81 | 437.8 ps | 5.92 |
-| 10 % push-out setup, rising CLK, Q rising (comparison) | 91.9 ps | 1.24 | 225.2 ps | 3.05 | 185.7 ps | 2.51 | 294.1 ps | 3.98 |
-| glitch setup (Q 10 % of vdd), rising CLK, Q rising (comparison) | 66.4 ps | 0.90 | 159.0 ps | 2.15 | 150.5 ps | 2.04 | 204.3 ps | 2.76 |
-| 10 % push-out setup, rising CLK, Q falling (comparison) | 268.1 ps | 3.63 | 484.2 ps | 6.55 | 180.6 ps | 2.44 | 269.1 ps | 3.64 |
-| glitch setup (Q 10 % of vdd), rising CLK, Q falling (comparison) | 160.0 ps | 2.16 | 327.4 ps | 4.43 | 144.3 ps | 1.95 | 213.1 ps | 2.88 |
-| 10 % push-out setup, falling CLK, Q rising (comparison) | 177.7 ps | 2.40 | 431.4 ps | 5.83 | - |  | - |  |
-| glitch setup (Q 10 % of vdd), falling CLK, Q rising (comparison) | 127.2 ps | 1.72 | 301.9 ps | 4.08 | - |  | - |  |
-| 10 % push-out setup, falling CLK, Q falling (comparison) | 155.2 ps | 2.10 | 415.8 ps | 5.62 | - |  | - |  |
-| glitch setup (Q 10 % of vdd), falling CLK, Q falling (comparison) | 102.4 ps | 1.38 | 284.5 ps | 3.85 | - |  | - |  |
+| min D-to-Q, rising CLK, Q rising: t_DQ | 533.5 ps | 4.83 | 948.3 ps | 8.59 | 693.6 ps | 6.28 | 852.7 ps | 7.73 |
+| min D-to-Q, rising CLK, Q rising: at t_DC (setup, eq. 20) | 105.9 ps | 0.96 | 245.0 ps | 2.22 | 196.8 ps | 1.78 | 288.8 ps | 2.62 |
+| min D-to-Q, rising CLK, Q rising: t_CQ there | 427.6 ps | 3.87 | 703.3 ps | 6.37 | 496.8 ps | 4.50 | 564.0 ps | 5.11 |
+| min D-to-Q, rising CLK, Q falling: t_DQ | 584.7 ps | 5.30 | 1022.9 ps | 9.27 | 616.5 ps | 5.59 | 781.1 ps | 7.08 |
+| min D-to-Q, rising CLK, Q falling: at t_DC (setup, eq. 20) | 197.0 ps | 1.78 | 423.9 ps | 3.84 | 193.7 ps | 1.76 | 282.7 ps | 2.56 |
+| min D-to-Q, rising CLK, Q falling: t_CQ there | 387.7 ps | 3.51 | 599.0 ps | 5.43 | 422.8 ps | 3.83 | 498.5 ps | 4.52 |
+| min D-to-Q, falling CLK, Q rising: t_DQ | 576.1 ps | 5.22 | 1031.7 ps | 9.35 | - |  | - |  |
+| min D-to-Q, falling CLK, Q rising: at t_DC (setup, eq. 20) | 158.8 ps | 1.44 | 382.4 ps | 3.46 | - |  | - |  |
+| min D-to-Q, falling CLK, Q rising: t_CQ there | 417.4 ps | 3.78 | 649.3 ps | 5.88 | - |  | - |  |
+| min D-to-Q, falling CLK, Q falling: t_DQ | 538.3 ps | 4.88 | 1038.0 ps | 9.40 | - |  | - |  |
+| min D-to-Q, falling CLK, Q falling: at t_DC (setup, eq. 20) | 153.8 ps | 1.39 | 398.2 ps | 3.61 | - |  | - |  |
+| min D-to-Q, falling CLK, Q falling: t_CQ there | 384.5 ps | 3.48 | 639.8 ps | 5.80 | - |  | - |  |
+| worse-edge minimum D-to-Q (slower polarity) | 589.6 ps | 5.34 | 1049.1 ps | 9.50 | 693.6 ps | 6.28 | 852.7 ps | 7.73 |
+| setup, symmetric clock: t_DC,r | 185.2 ps | 1.68 | 388.3 ps | 3.52 | - |  | - |  |
+| setup, symmetric clock: t_DC,f | 180.9 ps | 1.64 | 383.3 ps | 3.47 | - |  | - |  |
+| overhead per half cycle, symmetric clock (eq. 16) | 585.4 ps | 5.30 | 1044.6 ps | 9.46 | - |  | - |  |
+| overhead per half cycle, optimum duty cycle (eq. 17) | 582.9 ps | 5.28 | 1043.5 ps | 9.45 | - |  | - |  |
+| optimum duty cycle at the bench clock (eq. 12) | 49.5 % |  | 50.4 % |  | - |  | - |  |
+| hold, rising CLK, Q rising (every later change) | -59.9 ps | -0.54 | 637.6 ps | 5.78 | -25.9 ps | -0.23 | -58.1 ps | -0.53 |
+| hold, rising CLK, Q rising, first crossing | -59.9 ps | -0.54 | 637.6 ps | 5.78 | -25.9 ps | -0.23 | -58.1 ps | -0.53 |
+| hold, rising CLK, Q falling (every later change) | -35.5 ps | -0.32 | -44.5 ps | -0.40 | -23.6 ps | -0.21 | 27.8 ps | 0.25 |
+| hold, rising CLK, Q falling, first crossing | -35.5 ps | -0.32 | -44.5 ps | -0.40 | -23.6 ps | -0.21 | 27.8 ps | 0.25 |
+| internal race immunity, rising CLK | 342.7 ps | 3.10 | -132.6 ps | -1.20 | 429.8 ps | 3.89 | 445.3 ps | 4.03 |
+| hold, falling CLK, Q rising (every later change) | -25.9 ps | -0.24 | -24.5 ps | -0.22 | - |  | - |  |
+| hold, falling CLK, Q rising, first crossing | -25.9 ps | -0.24 | -24.5 ps | -0.22 | - |  | - |  |
+| hold, falling CLK, Q falling (every later change) | -74.2 ps | -0.67 | -95.6 ps | -0.87 | - |  | - |  |
+| hold, falling CLK, Q falling, first crossing | -74.2 ps | -0.67 | -95.6 ps | -0.87 | - |  | - |  |
+| internal race immunity, falling CLK | 372.7 ps | 3.38 | 587.4 ps | 5.32 | - |  | - |  |
+| internal race immunity, worse edge | 342.7 ps | 3.10 | -132.6 ps | -1.20 | 429.8 ps | 3.89 | 445.3 ps | 4.03 |
+| 10 % push-out setup, rising CLK, Q rising (comparison) | 91.9 ps | 0.83 | 225.2 ps | 2.04 | 185.7 ps | 1.68 | 294.1 ps | 2.66 |
+| glitch setup (Q 10 % of vdd), rising CLK, Q rising (comparison) | 66.4 ps | 0.60 | 159.0 ps | 1.44 | 150.5 ps | 1.36 | 204.3 ps | 1.85 |
+| 10 % push-out setup, rising CLK, Q falling (comparison) | 268.1 ps | 2.43 | 484.2 ps | 4.39 | 180.6 ps | 1.64 | 269.1 ps | 2.44 |
+| glitch setup (Q 10 % of vdd), rising CLK, Q falling (comparison) | 160.0 ps | 1.45 | 327.4 ps | 2.97 | 144.3 ps | 1.31 | 213.1 ps | 1.93 |
+| 10 % push-out setup, falling CLK, Q rising (comparison) | 177.7 ps | 1.61 | 431.4 ps | 3.91 | - |  | - |  |
+| glitch setup (Q 10 % of vdd), falling CLK, Q rising (comparison) | 127.2 ps | 1.15 | 301.9 ps | 2.74 | - |  | - |  |
+| 10 % push-out setup, falling CLK, Q falling (comparison) | 155.2 ps | 1.41 | 415.8 ps | 3.77 | - |  | - |  |
+| glitch setup (Q 10 % of vdd), falling CLK, Q falling (comparison) | 102.4 ps | 0.93 | 284.5 ps | 2.58 | - |  | - |  |
 | C_CLK (charge per edge / vdd, mean of rise and fall) | 7.86 fF |  | 18.1 fF |  | 3.56 fF |  | 4.22 fF |  |
-| C_D | 4.1 fF |  | 12.6 fF |  | 1.63 fF |  | 2.4 fF |  |
+| C_D (charge per edge / vdd, mean of rise and fall) | 4.1 fF |  | 12.6 fF |  | 1.63 fF |  | 2.4 fF |  |
 | energy per clock cycle, cell | 38.3 fJ |  | 63.6 fJ |  | 28.6 fJ |  | 36.7 fJ |  |
 | energy per clock cycle, clk driver | 12.3 fJ |  | 24.4 fJ |  | 6.95 fJ |  | 7.76 fJ |  |
 | energy per clock cycle, d driver | 2.26 fJ |  | 4.4 fJ |  | 0.566 fJ |  | 0.695 fJ |  |
@@ -138,23 +147,23 @@ Times at the cell's pins, 50 % to 50 %; t_DC > 0: data before the clock.  FO4: s
 
 | corner | figure | ours | kit | target | met |
 |---|---|---|---|---|---|
-| tt | worse-edge minimum D-to-Q | 0.6652 ns | 0.5346 ns | <= 1 x kit (0.5346 ns) | no |
-| ss | worse-edge minimum D-to-Q | 1.06 ns | 0.8528 ns | <= 1 x kit (0.8528 ns) | no |
+| tt | worse-edge minimum D-to-Q | 0.6578 ns | 0.5346 ns | <= 1 x kit (0.5346 ns) | no |
+| ss | worse-edge minimum D-to-Q | 1.049 ns | 0.8527 ns | <= 1 x kit (0.8527 ns) | no |
 | tt | energy per bit | 0.05842 pJ | 0.05696 pJ | <= 0.7 x kit (0.03987 pJ) | no |
 | ss | energy per bit | 0.04622 pJ | 0.04511 pJ | <= 0.7 x kit (0.03158 pJ) | no |
 | tt | clock-driver energy per bit | 0.01538 pJ | 0.009715 pJ | <= 0.5 x kit (0.004857 pJ) | no |
 | ss | clock-driver energy per bit | 0.01222 pJ | 0.007763 pJ | <= 0.5 x kit (0.003882 pJ) | no |
 | tt | C_CLK | 0.01868 pF | 0.004406 pF | <= 1 x kit (0.004406 pF) | no |
 | ss | C_CLK | 0.01812 pF | 0.004216 pF | <= 1 x kit (0.004216 pF) | no |
-| tt | internal race immunity | -0.09935 ns | - | >= 0.05 ns | no |
-| ss | internal race immunity | -0.1323 ns | - | >= 0.05 ns | no |
+| tt | internal race immunity | -0.1001 ns | - | >= 0.05 ns | no |
+| ss | internal race immunity | -0.1326 ns | - | >= 0.05 ns | no |
 | - | device region | 171 um2 | - | <= 60 um2 | no |
 
 ## Cost
 
 | source | corner | sweep points | seconds | per point |
 |---|---|---|---|---|
-| schematic | tt | 1231 | 143 s | 114 ms |
-| schematic | ss | 1252 | 150 s | 118 ms |
-| extracted (Magic) | tt | 1319 | 184 s | 138 ms |
-| extracted (Magic) | ss | 1392 | 206 s | 146 ms |
+| schematic | tt | 1254 | 423 s | 334 ms |
+| schematic | ss | 1273 | 438 s | 340 ms |
+| extracted (Magic) | tt | 1346 | 484 s | 357 ms |
+| extracted (Magic) | ss | 1417 | 544 s | 381 ms |
