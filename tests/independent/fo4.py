@@ -78,10 +78,7 @@ def deck(kit, spec, corner: str, inv: Dut) -> str:
              f"Vdd vdd 0 {c.vdd:g}",
              f"Vsrc src 0 PULSE(0 {c.vdd:g} {T0_NS:g}n {EDGE_PS:g}p {EDGE_PS:g}p {HOLD_NS:g}n {2 * stop:g}n)"]
     lines += [_call(x, f"s{k}", nets[k], nets[k + 1]) for k, x in enumerate(cells)]
-    lines += [f".tran {TMAX_PS:g}p {stop:.6g}n 0 {TMAX_PS:g}p",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
-              "wrdata wave.txt v(a) v(y)", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + _transient(stop)) + "\n"
 
 
 def _once(crossings: list[tuple[float, bool]]) -> list[tuple[float, bool]]:
@@ -91,6 +88,13 @@ def _once(crossings: list[tuple[float, bool]]) -> list[tuple[float, bool]]:
         if not out or abs(c[0] - out[-1][0]) > 1e-12 or c[1] != out[-1][1]:
             out.append(c)
     return out
+
+
+def _transient(stop: float) -> list[str]:
+    """The run: the measured stage's input a and output y written to wave.txt for the reader."""
+    return [f".tran {TMAX_PS:g}p {stop:.6g}n 0 {TMAX_PS:g}p",
+            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
+            "wrdata wave.txt v(a) v(y)", "quit", ".endc", ".end"]
 
 
 def delays(t: np.ndarray, a: np.ndarray, y: np.ndarray, vdd: float) -> tuple[float, float]:
@@ -131,10 +135,7 @@ def driven_deck(kit, spec, corner: str, inv: Dut, loads: int) -> str:
              f"Vsrc src 0 PULSE(0 {c.vdd:g} {T0_NS:g}n {EDGE_PS:g}p {EDGE_PS:g}p {HOLD_NS:g}n {2 * stop:g}n)",
              _call(inv, "pre", "src", "n1"), _call(inv, "drv", "n1", "a"), _call(inv, "dut", "a", "y")]
     lines += [_call(inv, f"load{k}", "y", f"open{k}") for k in range(loads)]
-    lines += [f".tran {TMAX_PS:g}p {stop:.6g}n 0 {TMAX_PS:g}p",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
-              "wrdata wave.txt v(a) v(y)", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + _transient(stop)) + "\n"
 
 
 def transitions(t: np.ndarray, a: np.ndarray, vdd: float, frac: tuple[float, float]) -> tuple[float, float]:
