@@ -199,11 +199,40 @@ def test_a_pmos_outside_its_ntap_ring_is_named_alone(cell, cell_gds, layers, rul
     rings, _ = tap_rings(d)
     nwell = _device(0, 0, rules, pmos=True)["NWell"].bbox()
     spots = [s for s in (_free_spot(d, t.hole, nwell, rules) for t in rings if t.kind == "ptap") if s]
-    assert spots, f"{cell.name}: no domain with room for a pmos beside its ntap ring"
+    if not spots:
+        # no room: then every ptap ring's hole is its NWell (and the gap NW.f keeps to the ring)
+        # but for the holes of ntap rings, where a pmos cut off from the ring's NWell is the case
+        # (the next test)
+        holes = db.Region()
+        for t in rings:
+            if t.kind == "ntap":
+                holes += t.hole
+        for t in rings:
+            if t.kind == "ptap":
+                bare = t.hole - d.nwell.sized(rules.nm("nwell_ptap_space_lv_min") + rules.grid) - holes
+                assert bare.sized(-(rules.nm("activ_width_min") // 2)).is_empty(), \
+                    f"{cell.name}: room beside the NWell in ptap ring {d.at(t.polygon.bbox())}, yet no spot found"
+        return
     for i, (x, y) in enumerate(spots):
         extra = _device(x - nwell.left, y - nwell.bottom, rules, pmos=True)
         gds = edited_copy(cell_gds, cell.name, layers, tmp_path / f"pmos_{i}.gds", _added(extra))
         assert check(gds, cell.name, layers) == [f"pmos gate {_gate_of(extra, d)}: not inside a closed ntap ring"]
+
+
+@over(LAYOUT)
+def test_a_pmos_in_an_nwell_island_of_its_own_is_named_alone(cell, cell_gds, layers, rules, tmp_path):
+    """A moat cut in the NWell round one pmos gate: the gate stays inside the ntap ring's hole
+    but its NWell no longer holds the ring (an NWell opening is how an active-column cell keeps
+    its nmos row inside the ntap ring)."""
+    d = read(cell_gds, cell.name, layers)
+    pgates = [g for g in d.gates.each() if not (db.Region(g) & d.nwell).is_empty()]
+    g = min(pgates, key=lambda p: (p.bbox().left, p.bbox().bottom)).bbox()
+    moat = db.Region(g.enlarged(200, 200)) - db.Region(g.enlarged(100, 100))
+
+    def edit(regs):
+        regs["NWell"] = regs["NWell"] - moat
+    gds = edited_copy(cell_gds, cell.name, layers, tmp_path / "moat.gds", edit)
+    assert check(gds, cell.name, layers) == [f"pmos gate {d.at(g)}: not inside a closed ntap ring"]
 
 
 @over(LAYOUT)

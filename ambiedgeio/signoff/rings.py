@@ -3,7 +3,8 @@
 
 A ring is an Activ polygon with exactly one hole, contacted, under Metal1.  A ptap ring lies wholly
 under pSD and outside NWell; an ntap ring wholly inside NWell and clear of pSD.  Every nmos gate
-must sit inside a ptap ring, every pmos gate inside an ntap ring whose NWell holds it, and every
+must sit inside a ptap ring, every pmos gate inside an ntap ring and in the NWell that holds the
+ring (not in an NWell island of its own inside the ring's hole), and every
 ntap ring inside a ptap ring: one ptap ring per supply domain, with its NWell ringed inside.  Every
 tap (Activ under no gate) is such a ring: an open one ties only part of its domain's edge.
 
@@ -99,6 +100,19 @@ def _inside(r: db.Region, rings: list[TapRing]) -> bool:
     return any((r - t.hole).is_empty() for t in rings)
 
 
+def _tied(gate: db.Region, rings: list[TapRing], nwell: db.Region) -> bool:
+    """Inside an ntap ring's hole and in the NWell that holds the ring: a gate in an NWell island
+    of its own (an opening of the ring's NWell, an active-column cell's nmos opening) is not tied
+    by the ring around it."""
+    for t in rings:
+        if not (gate - t.hole).is_empty():
+            continue
+        well = nwell.interacting(db.Region(t.polygon))
+        if (gate - well).is_empty():
+            return True
+    return False
+
+
 def check(gds: Path, cell: str, layers: Layers) -> list[str]:
     d = read(gds, cell, layers)
     rings, problems = tap_rings(d)
@@ -110,7 +124,7 @@ def check(gds: Path, cell: str, layers: Layers) -> list[str]:
         where = f"{'pmos' if pmos else 'nmos'} gate {d.at(g.bbox())}"
         if not _inside(gr, ptaps):
             problems.append(f"{where}: not inside a closed ptap ring")
-        if pmos and not _inside(gr, ntaps):
+        if pmos and not _tied(gr, ntaps, d.nwell):
             problems.append(f"{where}: not inside a closed ntap ring")
     for t in ntaps:
         if not _inside(db.Region(t.polygon), ptaps):
